@@ -1,0 +1,18 @@
+.include gw_clamp.sp
+.include gw_bias.sp
+.include gw_ref.sp
+.include gw_comp.sp
+.include gw_and.sp
+
+.subckt gelid_window vdd vss pin ibias en out
+xclamp pin vss gw_clamp
+xbias vdd vss ibias en vbp vbc gw_bias
+xref vdd vss en ref gw_ref
+xlower vdd vss en vbp vbc pin vss lo gw_comp
+xupper vdd vss en vbp vbc ref pin hi gw_comp
+xand vdd vss en lo hi out gw_and
+
+* estimated wire load
+cpin pin vss 10f
+
+.ends gelid_window

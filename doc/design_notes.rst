@@ -1,0 +1,54 @@
+Design notes
+============
+
+Each entry is a failure met while the detector was built, with its cause and the change that mended it. Figures come from the schematic in ngspice, through ``signoff sim`` unless another command is named.
+
+Second stage tripped before the latch
+-------------------------------------
+
+The first comparator had its second-stage NMOS the same size as the diode load on node ``a``. Its current then followed the input-side current of the pair, and the output changed state wherever that current crossed the 0.1 uA load, close to a balanced input and before the latch flipped. The hysteresis bench at tt showed trip points of +1.5 mV and -25.5 mV. The gain device now sinks several times the load current whenever node ``a`` is up, so only the latch decides.
+
+Hysteresis set by more than the load ratio
+------------------------------------------
+
+A cross-coupled device 4/3 as wide as the diode, which a weak-inversion estimate gives as about 20 mV, gave 49 mV on the hysteresis bench. With equal widths the bench still showed about 13 mV, part of it the slow regeneration of a weak latch at the 1 mV/us ramp. The ratio was set by simulation instead, and 1.15 gives about 20 mV at 27 C.
+
+Comparator too slow for the edge budget
+---------------------------------------
+
+With 12 um2 loads at L = 4 um, a 36 um2 gain device on node ``a`` and a 0.2 uA tail, the comparator took 1.3 us from a 0.1 V/us input crossing zero to its output, and crossing220 gave an edge error of 2.53 us at tt against the 2.5 us limit. Node ``a`` has to rise by about 0.45 V through its gate capacitance before the latch flips, and under a ramp that time grows as the square root of the capacitance over the tail current, so a larger tail alone helps little. The loads were cut to 6 um2 at L = 3 um, the gain device to W = 3 um at L = 1 um, and the tail raised to 0.3 uA. The delay fell to about 0.7 us and the edge error at tt to 1.75 us, while the 3 sigma midpoint of the hysteresis stayed within 9 mV.
+
+PMOS gate-source voltage higher than planned
+--------------------------------------------
+
+The gm/ID tables (``make gmid``) give pfet_01v8 a gate-source voltage of 0.90 to 1.05 V at 100 nA for W = 5 um and L from 1 to 4 um at tt, well above the 0.83 V assumed for the IBIAS pin and the tail headroom. Wide, short devices are lowest, so the bias master, the input pairs and the mirrors use W = 20 um or more at L = 1 um, which puts IBIAS 0.84 V below VDD at tt.
+
+Plain control lines do not take parameters
+------------------------------------------
+
+A ``tran`` line in a ``.control`` block written with ``{...}`` expressions ran under no simulator, because ngspice does not evaluate parameters there. The stop times are written as numbers.
+
+Repeated time stamps in waveform files
+--------------------------------------
+
+The line benches failed in the measurement with "time does not increase", because ngspice printed times to ten digits and steps near a breakpoint shared one stamp. The benches now print fifteen digits, and the measurement keeps the last sample of any repeated stamp and still refuses time that goes backwards.
+
+Pad diode series resistance
+---------------------------
+
+With the pad model's diodes written only as area=50 perim=28.3, the operating point at PIN failed with a singular matrix and line transients stopped with "timestep too small". The kit's diode subcircuits give their series resistance as ``rs_int``, whose default comes to about 1e-10 ohm once the area is in um2. The pad and clamp diodes now pass ``rs_int`` at the kit's value per um2 (981 and 600), which gives about 20 ohm for the 50 um2 pad diodes.
+
+Positive clamp too high at slow_cold
+------------------------------------
+
+Two diode-connected nfet_01v8 at W/L = 25 with L = 1 um held PIN at 2.01 V with 331 uA at slow_cold, above the 1.92 V limit. Each device is now W = 28 um in two fingers at L = 0.18 um, which holds 1.80 V there, keeps the gate capacitance small, and leaks 0.44 nA at 0.2 V at fast_hot.
+
+REF at VDD while disabled
+-------------------------
+
+The divider first had its NMOS switch at the bottom, as planned. With EN low REF then rose to VDD, and with PIN at its negative clamp the upper comparator's tail followed PIN down, so its REF input saw 2.51 V from gate to well at fast_hot on the disabled bench. After EN rose, REF also started above PIN, and the upper comparator reported PIN inside the window until REF had fallen. The switch is now a PMOS at the top of the divider, so REF rests at VSS when disabled.
+
+Output pulse while the comparators start
+----------------------------------------
+
+After EN rises, each comparator's output load turns on as fast as its tail, but the tail must first charge the input pair's well before the first stage can hold the output low. The upper comparator's output therefore rises for about 0.5 us, and crossing220 at tt shows one OUT pulse at 9.3 us, with PIN in the positive clamp. OUT is specified as valid from 20 us after EN rises, and the benches judge it from 21 us on. The pulse itself is still an open item.

@@ -1,0 +1,262 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+CROSSING_COLUMNS = ("time", "v(mains)", "v(out)", "v(vdd)")
+LINE_COLUMNS = ("time", "v(mains)", "v(pin)", "v(out)", "v(vdd)", "i(vdd)")
+HYSTERESIS_COLUMNS = ("time", "v(pin)", "v(lo)", "v(vdd)")
+
+
+def is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def is_finite_number(token):
+    return is_number(token) and math.isfinite(float(token))
+
+
+def read_waveforms(path, columns=("time",)):
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise MeasurementError(error.strerror or str(error)) from error
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"not a text file ({error.reason} at byte {error.start})") from error
+
+    numbered = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    numbered = [(number, tokens) for number, tokens in numbered if tokens]
+    if not numbered:
+        raise MeasurementError("empty file")
+
+    # header
+    _, names = numbered[0]
+    if any(is_number(name) for name in names):
+        raise MeasurementError("no header line naming the columns")
+    names = [name.lower() for name in names]
+    duplicates = sorted({name for name in names if names.count(name) > 1})
+    if duplicates:
+        raise MeasurementError(f"column {duplicates[0]} is named twice")
+
+    # samples
+    rows = numbered[1:]
+    for number, tokens in rows:
+        if len(tokens) != len(names):
+            raise MeasurementError(f"line {number} has {len(tokens)} values for {len(names)} columns")
+    if len(rows) < 2:
+        raise MeasurementError("fewer than two samples")
+    try:
+        data = np.array([tokens for _, tokens in rows], dtype=float)
+        readable = np.all(np.isfinite(data), axis=1)
+    except ValueError:
+        readable = [all(is_finite_number(token) for token in tokens) for _, tokens in rows]
+    if not np.all(readable):
+        raise MeasurementError(f"line {rows[int(np.argmin(readable))][0]} holds a value that is not a finite number")
+    waveforms = {name: data[:, index] for index, name in enumerate(names)}
+
+    # required columns
+    for column in columns:
+        if column.lower() not in waveforms:
+            raise MeasurementError(f"no column {column} (the header names {' '.join(names)})")
+
+    # time axis
+    # ngspice prints time to ten digits, so steps near a breakpoint can share a stamp; the last such sample is kept
+    if "time" in waveforms:
+        steps = np.diff(waveforms["time"])
+        if np.any(steps < 0):
+            index = int(np.flatnonzero(steps < 0)[0])
+            raise MeasurementError(f"time does not increase at line {rows[index + 1][0]}")
+        kept = np.append(steps > 0, True)
+        waveforms = {name: values[kept] for name, values in waveforms.items()}
+        if len(waveforms["time"]) < 2:
+            raise MeasurementError("fewer than two distinct times")
+
+    return waveforms
+
+
+def crossings(time, value, level, direction):
+    # a sample exactly at the level counts as above it, so rising and falling crossings alternate
+    above = value >= level
+    if direction == "rising":
+        starts = np.flatnonzero(~above[:-1] & above[1:])
+    elif direction == "falling":
+        starts = np.flatnonzero(above[:-1] & ~above[1:])
+    elif direction == "both":
+        starts = np.flatnonzero(above[:-1] != above[1:])
+    else:
+        raise ValueError(f"unknown direction {direction}")
+
+    time_before, time_after = time[starts], time[starts + 1]
+    value_before, value_after = value[starts], value[starts + 1]
+    return time_before + (level - value_before) * (time_after - time_before) / (value_after - value_before)
+
+
+def logic_edges(time, voltage, supply, direction):
+    return crossings(time, voltage - supply / 2, 0.0, direction)
+
+
+def line_crossings(time, line):
+    falling = crossings(time, line, 0.0, "falling")
+    rising = crossings(time, line, 0.0, "rising")
+    times = np.concatenate((falling, rising))
+    directions = np.array(["falling"] * len(falling) + ["rising"] * len(rising))
+    order = np.argsort(times, kind="stable")
+    return times[order], directions[order]
+
+
+def crossing_windows(crossing_times):
+    midpoints = (crossing_times[1:] + crossing_times[:-1]) / 2
+    lower = np.concatenate(([-np.inf], midpoints))
+    upper = np.concatenate((midpoints, [np.inf]))
+    return list(zip(lower, upper))
+
+
+def inside(times, window):
+    lower, upper = window
+    return times[(times >= lower) & (times < upper)]
+
+
+def pulses(rising_edges, window):
+    return len(inside(rising_edges, window))
+
+
+def ground_edge(crossing_time, direction, rising_edges, falling_edges, window):
+    candidates = inside(falling_edges if direction == "falling" else rising_edges, window)
+    if len(candidates) == 0:
+        return math.nan
+    return float(candidates[np.argmin(np.abs(candidates - crossing_time))])
+
+
+def edge_error(edge_time, crossing_time):
+    return abs(edge_time - crossing_time)
+
+
+def pulse_width(edge_time, direction, rising_edges, falling_edges):
+    if math.isnan(edge_time):
+        return math.nan
+
+    # a falling line ends its pulse on the ground edge, a rising line starts it there
+    if direction == "falling":
+        starts = rising_edges[rising_edges <= edge_time]
+        return edge_time - starts[-1] if len(starts) else math.nan
+    ends = falling_edges[falling_edges >= edge_time]
+    return ends[0] - edge_time if len(ends) else math.nan
+
+
+def time_average(time, value):
+    area = np.sum((value[1:] + value[:-1]) / 2 * np.diff(time))
+    return area / (time[-1] - time[0])
+
+
+def true_crossings(waveforms):
+    times, directions = line_crossings(waveforms["time"], waveforms["v(mains)"])
+    if len(times) == 0:
+        raise MeasurementError("v(mains) never crosses zero")
+    return times, directions
+
+
+def valid_edges(edges, valid_from):
+    return edges[edges >= valid_from]
+
+
+def measure_crossing(waveforms, valid_from=0.0):
+    time, out, vdd = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"]
+    rising_edges = valid_edges(logic_edges(time, out, vdd, "rising"), valid_from)
+    falling_edges = valid_edges(logic_edges(time, out, vdd, "falling"), valid_from)
+    crossing_times, directions = true_crossings(waveforms)
+
+    figures = []
+    for crossing_time, direction, window in zip(crossing_times, directions, crossing_windows(crossing_times)):
+        edge_time = ground_edge(crossing_time, direction, rising_edges, falling_edges, window)
+        width = pulse_width(edge_time, direction, rising_edges, falling_edges)
+        figures.append(("pulses", pulses(rising_edges, window)))
+        figures.append(("edge_error_us", edge_error(edge_time, crossing_time) * 1e6))
+        figures.append(("width_us", width * 1e6))
+    return figures
+
+
+def measure_line(waveforms, valid_from=0.0):
+    time, out, vdd = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"]
+    pin, supply_current = waveforms["v(pin)"], -waveforms["i(vdd)"]
+    rising_edges = valid_edges(logic_edges(time, out, vdd, "rising"), valid_from)
+    crossing_times, _ = true_crossings(waveforms)
+
+    figures = [("pulses", pulses(rising_edges, window)) for window in crossing_windows(crossing_times)]
+    figures.append(("pin_above_vdd_v", float(np.max(pin - vdd))))
+    figures.append(("pin_min_v", float(np.min(pin))))
+    figures.append(("idd_ua", time_average(time, supply_current) * 1e6))
+    return figures
+
+
+def measure_hysteresis(waveforms, settle=0.0):
+    time, pin, vdd = waveforms["time"], waveforms["v(pin)"], waveforms["v(vdd)"]
+    rising_edges = logic_edges(time, waveforms["v(lo)"], vdd, "rising")
+    falling_edges = logic_edges(time, waveforms["v(lo)"], vdd, "falling")
+    rising_edges = rising_edges[rising_edges >= settle]
+    falling_edges = falling_edges[falling_edges >= settle]
+
+    trip_rise = trip_fall = math.nan
+    if len(rising_edges) == 1 and len(falling_edges) == 1:
+        trip_rise = float(np.interp(rising_edges[0], time, pin)) * 1e3
+        trip_fall = float(np.interp(falling_edges[0], time, pin)) * 1e3
+
+    return [
+        ("trip_rise_mv", trip_rise),
+        ("trip_fall_mv", trip_fall),
+        ("midpoint_mv", (trip_rise + trip_fall) / 2),
+        ("hysteresis_mv", trip_rise - trip_fall),
+        ("output_edges", len(rising_edges) + len(falling_edges)),
+    ]
+
+
+def format_figure(name, value):
+    value = float(value)
+    if value == 0:
+        value = 0.0
+    return f"{name} = {value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gelid.measure")
+    modes = parser.add_subparsers(dest="mode", required=True, metavar="MODE")
+    for mode in ("crossing", "line", "hysteresis"):
+        command = modes.add_parser(mode)
+        command.add_argument("file")
+        if mode == "hysteresis":
+            command.add_argument("--settle", type=float, default=0.0, metavar="SECONDS",
+                                 help="ignore output edges before this time")
+        else:
+            command.add_argument("--valid-from", type=float, default=0.0, metavar="SECONDS",
+                                 help="ignore output edges before this time, while OUT is not yet valid after enable")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.mode == "crossing":
+            figures = measure_crossing(read_waveforms(arguments.file, CROSSING_COLUMNS), arguments.valid_from)
+        elif arguments.mode == "line":
+            figures = measure_line(read_waveforms(arguments.file, LINE_COLUMNS), arguments.valid_from)
+        else:
+            figures = measure_hysteresis(read_waveforms(arguments.file, HYSTERESIS_COLUMNS),
+                                         arguments.settle)
+    except MeasurementError as error:
+        print(f"measure {arguments.mode} {arguments.file}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,210 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gelid.measure import (CROSSING_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS, MeasurementError,
+                           crossings, format_figure, measure_crossing, measure_hysteresis,
+                           measure_line, read_waveforms)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+MODES = {
+    "crossing": (CROSSING_COLUMNS, measure_crossing),
+    "line": (LINE_COLUMNS, measure_line),
+    "hysteresis": (HYSTERESIS_COLUMNS, measure_hysteresis),
+}
+
+
+def measure(mode, name, **options):
+    columns, function = MODES[mode]
+    return function(read_waveforms(CASES / name, columns), **options)
+
+
+def run_measure(*arguments):
+    return subprocess.run([sys.executable, "-m", "gelid.measure", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def parse_figures(stdout):
+    figures = []
+    for line in stdout.splitlines():
+        name, equals, value = line.split()
+        assert equals == "="
+        figures.append((name, float(value)))
+    return figures
+
+
+def assert_figures(actual, expected):
+    assert [name for name, _ in actual] == [name for name, _ in expected]
+    for (name, value), (_, wanted) in zip(actual, expected):
+        if math.isnan(wanted):
+            assert math.isnan(value), name
+        else:
+            assert value == pytest.approx(wanted, rel=1e-9, abs=1e-12), name
+
+
+# crossings
+
+def test_crossings_interpolate_linearly_in_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, -2.0, 2.0])
+
+    assert crossings(time, value, 1.0, "rising") == pytest.approx([0.5, 2.75])
+    assert crossings(time, value, 1.0, "falling") == pytest.approx([1.25])
+    assert crossings(time, value, 1.0, "both") == pytest.approx([0.5, 1.25, 2.75])
+
+
+def test_sample_on_the_level_gives_one_crossing():
+    time = np.array([0.0, 1.0, 2.0])
+
+    assert crossings(time, np.array([-1.0, 0.0, 1.0]), 0.0, "rising") == pytest.approx([1.0])
+    assert crossings(time, np.array([1.0, 0.0, -1.0]), 0.0, "falling") == pytest.approx([1.0])
+    assert crossings(time, np.array([1.0, 0.0, 1.0]), 0.0, "both").size == 0
+
+
+def test_unknown_direction_is_refused():
+    with pytest.raises(ValueError):
+        crossings(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, "up")
+
+
+# crossing mode
+
+def test_crossing_pair_through_the_command_line():
+    result = run_measure("crossing", CASES / "crossing_pair.txt")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    # a swapped edge would give 4.0 and 3.8 us
+    assert_figures(parse_figures(result.stdout), [
+        ("pulses", 1), ("edge_error_us", 1.5), ("width_us", 5.5),
+        ("pulses", 1), ("edge_error_us", 0.8), ("width_us", 3.0),
+    ])
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("crossing_nearest_first.txt", [
+        ("pulses", 2), ("edge_error_us", 1.0), ("width_us", 9.0),
+        ("pulses", 2), ("edge_error_us", 0.5), ("width_us", 3.0),
+    ]),
+    ("crossing_nearest_last.txt", [
+        ("pulses", 2), ("edge_error_us", 2.0), ("width_us", 3.0),
+        ("pulses", 2), ("edge_error_us", 1.5), ("width_us", 4.0),
+    ]),
+])
+def test_nearest_ground_edge_is_taken_in_either_order(name, expected):
+    assert_figures(measure("crossing", name), expected)
+
+
+def test_window_without_a_pulse_gives_nan():
+    assert_figures(measure("crossing", "crossing_no_pulse.txt"), [
+        ("pulses", 1), ("edge_error_us", 1.0), ("width_us", 3.0),
+        ("pulses", 0), ("edge_error_us", math.nan), ("width_us", math.nan),
+    ])
+
+
+# line mode
+
+@pytest.mark.parametrize("name, idd_ua", [
+    ("line_extremes_first.txt", 1.4785),
+    ("line_extremes_last.txt", 1.4775),
+])
+def test_line_extremes_in_either_order(name, idd_ua):
+    # the higher raw pin peak sits where vdd is also higher, so it is not the worst one
+    assert_figures(measure("line", name), [
+        ("pulses", 1), ("pulses", 1),
+        ("pin_above_vdd_v", 0.1), ("pin_min_v", -0.7), ("idd_ua", idd_ua),
+    ])
+
+
+# hysteresis mode
+
+@pytest.mark.parametrize("name, settle, expected", [
+    ("hysteresis_clean.txt", 10e-6, [12.0, -8.0, 2.0, 20.0, 2]),
+    ("hysteresis_clean.txt", 0.0, [math.nan] * 4 + [3]),
+    ("hysteresis_chatter.txt", 0.0, [math.nan] * 4 + [4]),
+    ("hysteresis_chatter.txt", 63.5e-6, [14.0, -8.0, 3.0, 22.0, 2]),
+    ("hysteresis_stuck.txt", 0.0, [math.nan] * 4 + [0]),
+], ids=["settled", "power-up edge", "chatter", "chatter settled", "stuck"])
+def test_hysteresis(name, settle, expected):
+    names = ["trip_rise_mv", "trip_fall_mv", "midpoint_mv", "hysteresis_mv", "output_edges"]
+    assert_figures(measure("hysteresis", name, settle=settle), list(zip(names, expected)))
+
+
+def test_hysteresis_settle_option_through_the_command_line():
+    result = run_measure("hysteresis", CASES / "hysteresis_clean.txt", "--settle", "1e-5")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "trip_rise_mv = 12", "trip_fall_mv = -8", "midpoint_mv = 2", "hysteresis_mv = 20",
+        "output_edges = 2",
+    ]
+
+
+# bad input
+
+BAD_INPUTS = [
+    ("crossing", "absent.txt", "no such file"),
+    ("crossing", "empty.txt", "empty"),
+    ("hysteresis", "header_only.txt", "fewer than two samples"),
+    ("crossing", "headerless.txt", "no header"),
+    ("crossing", "garbled.txt", "line 3"),
+    ("crossing", "ragged.txt", "line 4"),
+    ("crossing", "not_finite.txt", "line 3"),
+    ("crossing", "time_backwards.txt", "time does not increase"),
+    ("crossing", "crossing_no_line_crossing.txt", "never crosses"),
+    ("line", "crossing_pair.txt", r"no column v\(pin\)"),
+    ("hysteresis", "crossing_pair.txt", r"no column v\(pin\)"),
+]
+
+
+@pytest.mark.parametrize("mode, name, reason", BAD_INPUTS)
+def test_bad_input_raises(mode, name, reason):
+    with pytest.raises(MeasurementError, match=f"(?i){reason}"):
+        measure(mode, name)
+
+
+@pytest.mark.parametrize("mode, name, reason", BAD_INPUTS)
+def test_bad_input_fails_the_command(mode, name, reason):
+    result = run_measure(mode, CASES / name)
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert re.search(f"(?i){reason}", result.stderr)
+
+
+# output format
+
+@pytest.mark.parametrize("value, text", [
+    (1.23456789, "1.23457"), (2, "2"), (-0.0, "0"), (math.nan, "nan"), (3.3e-7, "3.3e-07"),
+])
+def test_figure_format(value, text):
+    assert format_figure("figure", value) == f"figure = {text}"
+
+
+def test_repeated_time_keeps_the_last_sample():
+    figures = dict(measure("hysteresis", "time_repeated.txt"))
+    assert figures["output_edges"] == 2
+    assert figures["trip_rise_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["trip_fall_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_start_glitch_counts_until_out_is_valid():
+    counted = dict(measure("crossing", "crossing_start_glitch.txt"))
+    assert counted["pulses"] == 2
+    valid = dict(measure("crossing", "crossing_start_glitch.txt", valid_from=21e-6))
+    assert valid["pulses"] == 1
+    assert valid["edge_error_us"] == pytest.approx(1.55, abs=1e-9)
+    assert valid["width_us"] == pytest.approx(2.5, abs=1e-9)
+
+
+def test_valid_from_through_the_command():
+    result = run_measure("crossing", CASES / "crossing_start_glitch.txt", "--valid-from", "21e-6")
+    assert result.returncode == 0
+    assert "pulses = 1" in result.stdout.splitlines()
