@@ -21,7 +21,7 @@ powerup:
 	$(SIM) powerup --corner tt
 
 injection:
-	$(SIM) injection --corner tt --at fraction=1e-4,3e-4,6e-4,1e-3,2e-3,4e-3
+	$(SIM) injection --corner tt --at fraction=3e-4,1e-3,4e-3,1e-2,3e-2,1e-1
 
 disabled:
 	$(SIM) disabled --corner slow_cold,fast_hot

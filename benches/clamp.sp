@@ -18,6 +18,7 @@ vdd vdd 0 {vdd}
 rdd vdd 0 1meg
 
 .control
+set num_threads=1
 op
 let clamp_positive_v = v(pinpositive)
 let clamp_negative_v = v(pinnegative)

@@ -26,6 +26,7 @@ xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
 cload out 0 10f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

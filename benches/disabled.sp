@@ -23,6 +23,7 @@ xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
 cload out 0 10f
 
 .control
+set num_threads=1
 save pin out vdd#branch xdut.ref xdut.xlower.tail xdut.xupper.tail
 tran 10n 20m 0 2u
 

@@ -22,6 +22,7 @@ xand vdd 0 en lo vdd out gw_and
 cload out 0 10f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -18,6 +18,7 @@ xdut vdd 0 pin ibias en out gelid_window
 cload out 0 10f
 
 .control
+set num_threads=1
 op
 let ibias_below_vdd_v = v(vdd) - v(ibias)
 let upper_tail_headroom_v = v(vdd) - v(xdut.xupper.tail)

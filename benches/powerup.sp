@@ -24,6 +24,7 @@ xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
 cload out 0 10f
 
 .control
+set num_threads=1
 save pin out vdd vdd#branch
 tran 10n 3m 0 1u
 

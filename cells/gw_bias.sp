@@ -1,15 +1,17 @@
 .subckt gw_bias vdd vss ibias en vbp vbc
 
 * enable inverter
+* longer than minimum to cut its leakage
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * master diode
-* wide and short, so 100 nA needs only 0.85 to 1.0 V below vdd
+* wide and short, so 100 nA needs no more than 1.0 V below vdd at slow_cold
 xmaster ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* vbp pass gate and pull-up
+* vbp pass gate and pull-ups
 * ibias keeps flowing when disabled, so the mirror gate is cut from it and pulled to vdd
+* minimum switches, since they carry no current once the gates have settled
 xpassn ibias en vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpassp ibias enb vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,6 +1,7 @@
 .subckt gw_ref vdd vss en ref
 
 * enable inverter
+* longer than minimum to cut its leakage
 Xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -51,4 +51,4 @@ The divider first had its NMOS switch at the bottom, as planned. With EN low REF
 Output pulse while the comparators start
 ----------------------------------------
 
-After EN rises, each comparator's output load turns on as fast as its tail, but the tail must first charge the input pair's well before the first stage can hold the output low. The upper comparator's output therefore rises for about 0.5 us, and crossing220 at tt shows one OUT pulse at 9.3 us, with PIN in the positive clamp. OUT is specified as valid from 20 us after EN rises, and the benches judge it from 21 us on. The pulse itself is still an open item.
+After EN rises, each comparator's output load turns on as fast as its tail, but the tail must first charge the input pair's well before the first stage can hold the output low. The upper comparator's output therefore rose for about 0.5 us, and crossing220 at tt showed an OUT pulse at 9.3 us with PIN in the positive clamp. A first hold that sensed the tail voltage failed, because a starting tail sits at about 0.43 V, too close to its lowest value in operation. The hold in gw_comp now senses node ``b`` instead. It pulls the output low until ``b`` carries current, which it does only once the first stage reports the input above the reference input, and it costs 25 nA while the output is high. crossing220 at tt then shows one pulse at each crossing from the start of the run.

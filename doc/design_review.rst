@@ -74,7 +74,7 @@ Findings
 Review runs
 -----------
 
-Each run below was made once with the make target named, on the schematic, through ``signoff sim``.
+Each run below was made with the make target named, on the schematic, through ``signoff sim``, and the powerup, injection and clamp runs again after the last change to gw_comp. The disabled and pincap benches also carry rows of the configuration, and the figures below for them are those of ``signoff run signoff/gelid_window.toml`` after that change.
 
 .. list-table::
    :header-rows: 1
@@ -85,16 +85,35 @@ Each run below was made once with the make target named, on the schematic, throu
      - Result
    * - ``make powerup``
      - VDD, EN and the load supply ramped from 0 to 1.62 V in 1 ms at tt, with the 220 V line peaking 0.5 ms into the ramp
-     - Current into VDD through the pad averages 142 uA over the ramp and peaks at 327 uA. OUT reaches 0.69 V, below half the final supply. PIN peaks at 1.71 V.
+     - Current into VDD through the pad averages 142 uA over the ramp and peaks at 327 uA. OUT stays below 54 mV. PIN peaks at 1.71 V. An earlier run, before the start-up hold in gw_comp, let OUT reach 0.69 V during the ramp.
    * - ``make injection``
-     - one 220 V cycle at tt, with a share of the line current drawn from the lower comparator's tail while PIN is negative, for shares of 1e-4, 3e-4, 6e-4, 1e-3, 2e-3 and 4e-3
-     - One pulse in each half cycle up to 6e-4. From 1e-3 on, one crossing's window holds two pulses, because the drawn current then exceeds the 0.3 uA tail near the negative peak. The collector ring must hold the share below 6e-4.
+     - one 220 V cycle at tt, with a share of the line current drawn from the lower comparator's tail while PIN is negative, for shares of 3e-4, 1e-3, 4e-3, 1e-2, 3e-2 and 1e-1
+     - One pulse in each half cycle at every share, up to 1e-1. The start-up hold in gw_comp keeps lo low whenever node ``b`` carries no current, which also covers a starved tail. An earlier run, before that hold existed, gave two pulses in one crossing's window from a share of 1e-3 on, where the drawn current exceeds the 0.3 uA tail near the negative peak, and passed at 6e-4. The bench draws the current with an ideal source, which lets the tail fall further than a real well would, so the figures above about 1e-3 show the circuit's logic rather than a physical limit.
    * - ``make disabled``
      - EN low, one 220 V cycle, at slow_cold and fast_hot
      - IDD is 0.100 uA at slow_cold and 0.152 uA at fast_hot, almost all of it the IBIAS reference. OUT stays below 0.1 mV. The largest gate-to-well voltage of the input pairs is 1.22 V at slow_cold and 1.52 V at fast_hot. An earlier run of the same bench, with the divider switch at the bottom, gave 2.51 V on the upper pair's REF input at fast_hot and failed.
    * - ``make pincap``
      - AC at PIN at 0 V with the pad, EN high, at all three corners
-     - 1.175 pF at tt, 1.189 pF at slow_cold and 1.158 pF at fast_hot, inside 1.15 to 1.35 pF. The operating point puts IBIAS 0.84, 1.00 and 0.71 V below VDD, and leaves the upper comparator's tail 0.91, 0.57 and 1.21 V below VDD.
+     - 1.175 pF at tt, 1.189 pF at slow_cold and 1.159 pF at fast_hot, inside 1.15 to 1.35 pF. The operating point puts IBIAS 0.84, 1.00 and 0.71 V below VDD, and leaves the upper comparator's tail 0.91, 0.57 and 1.21 V below VDD.
    * - ``make clamp``
      - gw_clamp alone with 331 uA in, 331 uA out, and held at 0.2 V, at all three corners
      - PIN at +331 uA is 1.71, 1.80 and 1.64 V, at -331 uA it is -0.79, -0.87 and -0.70 V, and the leakage at 0.2 V is 0.013, 0.0005 and 0.44 nA (tt, slow_cold, fast_hot).
+
+Changes to the plan
+-------------------
+
+Two changes to the blocks were made after the review, each because a run showed a fault in the plan. Neither has been through a separate review. The rows and runs named below cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The divider's enable switch is a PMOS at the top of gw_ref, not an NMOS at the bottom, and gw_ref has an enable inverter.
+     - With the bottom switch, REF rose to VDD while disabled and put 2.51 V across the upper pair's REF input at fast_hot.
+     - rows disabled_gate_*; disabled run
+   * - gw_comp holds its output low until node ``b`` carries current, with a 25 nA sense branch.
+     - At enable the output load came up before the tail had charged the pair's well, and OUT gave one false pulse.
+     - rows function and one_pulse_*, judged from the start of each run

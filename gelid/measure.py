@@ -166,14 +166,10 @@ def true_crossings(waveforms):
     return times, directions
 
 
-def valid_edges(edges, valid_from):
-    return edges[edges >= valid_from]
-
-
-def measure_crossing(waveforms, valid_from=0.0):
+def measure_crossing(waveforms):
     time, out, vdd = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"]
-    rising_edges = valid_edges(logic_edges(time, out, vdd, "rising"), valid_from)
-    falling_edges = valid_edges(logic_edges(time, out, vdd, "falling"), valid_from)
+    rising_edges = logic_edges(time, out, vdd, "rising")
+    falling_edges = logic_edges(time, out, vdd, "falling")
     crossing_times, directions = true_crossings(waveforms)
 
     figures = []
@@ -186,10 +182,10 @@ def measure_crossing(waveforms, valid_from=0.0):
     return figures
 
 
-def measure_line(waveforms, valid_from=0.0):
+def measure_line(waveforms):
     time, out, vdd = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"]
     pin, supply_current = waveforms["v(pin)"], -waveforms["i(vdd)"]
-    rising_edges = valid_edges(logic_edges(time, out, vdd, "rising"), valid_from)
+    rising_edges = logic_edges(time, out, vdd, "rising")
     crossing_times, _ = true_crossings(waveforms)
 
     figures = [("pulses", pulses(rising_edges, window)) for window in crossing_windows(crossing_times)]
@@ -236,16 +232,13 @@ def main(argv=None):
         if mode == "hysteresis":
             command.add_argument("--settle", type=float, default=0.0, metavar="SECONDS",
                                  help="ignore output edges before this time")
-        else:
-            command.add_argument("--valid-from", type=float, default=0.0, metavar="SECONDS",
-                                 help="ignore output edges before this time, while OUT is not yet valid after enable")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.mode == "crossing":
-            figures = measure_crossing(read_waveforms(arguments.file, CROSSING_COLUMNS), arguments.valid_from)
+            figures = measure_crossing(read_waveforms(arguments.file, CROSSING_COLUMNS))
         elif arguments.mode == "line":
-            figures = measure_line(read_waveforms(arguments.file, LINE_COLUMNS), arguments.valid_from)
+            figures = measure_line(read_waveforms(arguments.file, LINE_COLUMNS))
         else:
             figures = measure_hysteresis(read_waveforms(arguments.file, HYSTERESIS_COLUMNS),
                                          arguments.settle)

@@ -194,17 +194,3 @@ def test_repeated_time_keeps_the_last_sample():
     assert figures["trip_rise_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["trip_fall_mv"] == pytest.approx(0.0, abs=1e-9)
 
-
-def test_start_glitch_counts_until_out_is_valid():
-    counted = dict(measure("crossing", "crossing_start_glitch.txt"))
-    assert counted["pulses"] == 2
-    valid = dict(measure("crossing", "crossing_start_glitch.txt", valid_from=21e-6))
-    assert valid["pulses"] == 1
-    assert valid["edge_error_us"] == pytest.approx(1.55, abs=1e-9)
-    assert valid["width_us"] == pytest.approx(2.5, abs=1e-9)
-
-
-def test_valid_from_through_the_command():
-    result = run_measure("crossing", CASES / "crossing_start_glitch.txt", "--valid-from", "21e-6")
-    assert result.returncode == 0
-    assert "pulses = 1" in result.stdout.splitlines()
