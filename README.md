@@ -22,7 +22,7 @@ gelid-window is a microwatt mains zero-crossing detector IP for a smart-home rad
 | VDD | supply | 1.62 to 1.98 V | core supply |
 | VSS | ground | 0 V | ground and substrate |
 | PIN | analog input | -1.0 V to VDD + 0.3 V | line through Rext, with the pad |
-| IBIAS | analog | about 0.85 V below VDD | 100 nA reference current sunk from this pin |
+| IBIAS | analog | 0.7 to 1.0 V below VDD over the corners | 100 nA reference current sunk from this pin |
 | EN | digital input | VSS or VDD | high enables; low holds OUT low and stops every branch but IBIAS |
 | OUT | digital output | VSS to VDD | high while PIN is inside the window, valid from 20 us after EN rises |
 
