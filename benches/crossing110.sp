@@ -4,9 +4,8 @@ gelid-window, one falling and one rising crossing at 110 V rms 60 Hz through 470
 
 .param vdd=1.8
 .param vpeak={110*sqrt(2)} frequency=60 rext=470k
-* the falling crossing comes 100 us after the start and the rising one half a period later, and the run ends 100 us after that
-.param lead=100u
-.param phase={180 - 360*frequency*lead}
+* each run puts its crossing 100 us after the start, and the second run shifts the line by half a period
+.param phase=177.84
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -31,7 +30,16 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save mains out vdd
-tran 10n 8.5333m 0 0.5u
-wrdata crossing.txt v(mains) v(out) v(vdd)
+
+* falling crossing
+* a 10 ns step limit resolves the output edges, which ngspice otherwise steps across
+tran 1n 200u 0 10n
+wrdata falling.txt v(mains) v(out) v(vdd)
+
+* rising crossing
+alterparam phase=357.84
+reset
+tran 1n 200u 0 10n
+wrdata rising.txt v(mains) v(out) v(vdd)
 .endc
 .end

@@ -4,9 +4,8 @@ gelid-window, one falling and one rising crossing at 220 V rms 50 Hz through 940
 
 .param vdd=1.8
 .param vpeak={220*sqrt(2)} frequency=50 rext=940k
-* the falling crossing comes 100 us after the start and the rising one half a period later, and the run ends 100 us after that
-.param lead=100u
-.param phase={180 - 360*frequency*lead}
+* each run puts its crossing 100 us after the start, and the second run shifts the line by half a period
+.param phase=178.2
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -31,7 +30,16 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save mains out vdd
-tran 10n 10.2m 0 0.5u
-wrdata crossing.txt v(mains) v(out) v(vdd)
+
+* falling crossing
+* a 10 ns step limit resolves the output edges, which ngspice otherwise steps across
+tran 1n 200u 0 10n
+wrdata falling.txt v(mains) v(out) v(vdd)
+
+* rising crossing
+alterparam phase=358.2
+reset
+tran 1n 200u 0 10n
+wrdata rising.txt v(mains) v(out) v(vdd)
 .endc
 .end

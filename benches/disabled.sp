@@ -25,7 +25,8 @@ cload out 0 10f
 .control
 set num_threads=1
 save pin out vdd#branch xdut.ref xdut.xlower.tail xdut.xupper.tail
-tran 10n 20m 0 2u
+* a 0.25 us step limit keeps a short output glitch visible
+tran 10n 20m 0 0.25u
 
 * supply current and output
 meas tran supply_current avg i(vdd) from=0 to=20m

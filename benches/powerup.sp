@@ -26,7 +26,8 @@ cload out 0 10f
 .control
 set num_threads=1
 save pin out vdd vdd#branch
-tran 10n 3m 0 1u
+* a 0.25 us step limit keeps a short output glitch visible
+tran 10n 3m 0 0.25u
 
 * current into the supply through the pad
 meas tran supply_current_ramp avg i(vdd) from=0 to=1m

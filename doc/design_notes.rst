@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the detector was built, with its cause and the change that mended it. Figures come from the schematic in ngspice, through ``signoff sim`` unless another command is named.
+Each entry is a failure met while the detector was built, with its cause and the change that mended it. Every figure comes from the schematic in ngspice. Figures named after a bench were run on it through ``signoff sim``. The others come from short plain ngspice decks of one block, such as a lone comparator with its bias under a ramp or the clamp under a DC current, which are not kept in the repository.
 
 Second stage tripped before the latch
 -------------------------------------
@@ -52,3 +52,8 @@ Output pulse while the comparators start
 ----------------------------------------
 
 After EN rises, each comparator's output load turns on as fast as its tail, but the tail must first charge the input pair's well before the first stage can hold the output low. The upper comparator's output therefore rose for about 0.5 us, and crossing220 at tt showed an OUT pulse at 9.3 us with PIN in the positive clamp. A first hold that sensed the tail voltage failed, because a starting tail sits at about 0.43 V, too close to its lowest value in operation. The hold in gw_comp now senses node ``b`` instead. It pulls the output low until ``b`` carries current, which it does only once the first stage reports the input above the reference input, and it costs 25 nA while the output is high. crossing220 at tt then shows one pulse at each crossing from the start of the run.
+
+Output edges stepped over
+-------------------------
+
+The first crossing benches ran one transient across both crossings with a 0.5 us step limit. ngspice stepped across each output edge in a single step, so OUT went from 0 to 1.8 V between two samples 0.5 us apart, and the measured edge fell wherever linear interpolation put it. The edge errors of that bench (1.59 and 1.77 us at tt, and the figures of the entries above) carry up to 0.5 us of that error. Each crossing bench now runs two 200 us transients, one around each crossing, with a 10 ns step limit, and crossing220 at tt then gives 1.76 and 1.84 us. The line, injection, disabled and powerup benches now use a 0.25 us limit, so that a gap between two pulses or a short glitch keeps samples of its own.

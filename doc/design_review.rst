@@ -74,7 +74,7 @@ Findings
 Review runs
 -----------
 
-Each run below was made with the make target named, on the schematic, through ``signoff sim``, and the powerup, injection and clamp runs again after the last change to gw_comp. The disabled and pincap benches also carry rows of the configuration, and the figures below for them are those of ``signoff run signoff/gelid_window.toml`` after that change.
+Each run below was made with the make target named, on the schematic, through ``signoff sim``, and the powerup, injection and clamp runs again after the last change to gw_comp and to the benches' step limits. The disabled and pincap benches also carry rows of the configuration, and the figures below for them are those of ``signoff run signoff/gelid_window.toml`` after those changes.
 
 .. list-table::
    :header-rows: 1

@@ -228,22 +228,28 @@ def main(argv=None):
     modes = parser.add_subparsers(dest="mode", required=True, metavar="MODE")
     for mode in ("crossing", "line", "hysteresis"):
         command = modes.add_parser(mode)
-        command.add_argument("file")
+        if mode == "crossing":
+            command.add_argument("files", nargs="+", metavar="file", help="one run each, measured in this order")
+        else:
+            command.add_argument("file")
         if mode == "hysteresis":
             command.add_argument("--settle", type=float, default=0.0, metavar="SECONDS",
                                  help="ignore output edges before this time")
     arguments = parser.parse_args(argv)
 
+    figures, file = [], None
     try:
         if arguments.mode == "crossing":
-            figures = measure_crossing(read_waveforms(arguments.file, CROSSING_COLUMNS))
+            for file in arguments.files:
+                figures += measure_crossing(read_waveforms(file, CROSSING_COLUMNS))
         elif arguments.mode == "line":
-            figures = measure_line(read_waveforms(arguments.file, LINE_COLUMNS))
+            file = arguments.file
+            figures = measure_line(read_waveforms(file, LINE_COLUMNS))
         else:
-            figures = measure_hysteresis(read_waveforms(arguments.file, HYSTERESIS_COLUMNS),
-                                         arguments.settle)
+            file = arguments.file
+            figures = measure_hysteresis(read_waveforms(file, HYSTERESIS_COLUMNS), arguments.settle)
     except MeasurementError as error:
-        print(f"measure {arguments.mode} {arguments.file}: {error}", file=sys.stderr)
+        print(f"measure {arguments.mode} {file}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:

@@ -194,3 +194,20 @@ def test_repeated_time_keeps_the_last_sample():
     assert figures["trip_rise_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["trip_fall_mv"] == pytest.approx(0.0, abs=1e-9)
 
+
+
+def test_crossing_runs_are_measured_in_the_order_given():
+    first, second = CASES / "crossing_no_pulse.txt", CASES / "crossing_pair.txt"
+    forward = run_measure("crossing", first, second)
+    backward = run_measure("crossing", second, first)
+    assert forward.returncode == backward.returncode == 0
+    alone_first = parse_figures(run_measure("crossing", first).stdout)
+    alone_second = parse_figures(run_measure("crossing", second).stdout)
+    assert_figures(parse_figures(forward.stdout), alone_first + alone_second)
+    assert_figures(parse_figures(backward.stdout), alone_second + alone_first)
+
+
+def test_a_bad_second_run_fails_the_command():
+    result = run_measure("crossing", CASES / "crossing_pair.txt", CASES / "garbled.txt")
+    assert result.returncode != 0
+    assert "garbled.txt" in result.stderr

@@ -48,7 +48,7 @@ Every figure below is from the schematic, simulated by `signoff run signoff/geli
 | Gate to well of the input pairs with EN low | at most 1.98 V | | 1.52 V at fast_hot |
 | Model pulse width against the transistors | within 10% | not built yet | |
 
-The last four rows but one are the project's own, and the others are the specification's. The longest bench, line220, takes 197 to 201 s at each corner, and the whole run takes about 5 minutes on 8 cores.
+The rows on pin capacitance and on the disabled state are the project's own, and the others are the specification's. The longest bench, line220, takes 197 to 201 s at each corner, and the whole run takes about 5 minutes on 8 cores.
 
 The runs that answer the design review are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `signoff run` prints.
 
