@@ -32,14 +32,15 @@ set numdgt=15
 save mains out vdd
 
 * falling crossing
-* a 10 ns step limit resolves the output edges, which ngspice otherwise steps across
-tran 1n 200u 0 10n
+* a 50 ns step limit resolves the output edges, which ngspice otherwise steps across
+* with 20 ns or less, crossing110 stalled at slow_cold on the clamp diode's inner node
+tran 1n 200u 0 50n
 wrdata falling.txt v(mains) v(out) v(vdd)
 
 * rising crossing
 alterparam phase=358.2
 reset
-tran 1n 200u 0 10n
+tran 1n 200u 0 50n
 wrdata rising.txt v(mains) v(out) v(vdd)
 .endc
 .end
