@@ -56,4 +56,4 @@ After EN rises, each comparator's output load turns on as fast as its tail, but 
 Output edges stepped over
 -------------------------
 
-The first crossing benches ran one transient across both crossings with a 0.5 us step limit. ngspice stepped across each output edge in a single step, so OUT went from 0 to 1.8 V between two samples 0.5 us apart, and the measured edge fell wherever linear interpolation put it. The edge errors of that bench (1.59 and 1.77 us at tt, and the figures of the entries above) carry up to 0.5 us of that error. Each crossing bench now runs two 200 us transients, one around each crossing, with a 50 ns step limit. A 10 ns limit, tried first, left crossing110 at slow_cold stalled at PIN = -0.1 V, with ngspice reporting the clamp diode's inner node, and it ran through with 50 ns. The line, injection, disabled and powerup benches now use a 0.25 us limit, so that a gap between two pulses or a short glitch keeps samples of its own.
+The first crossing benches ran one transient across both crossings with a 0.5 us step limit. ngspice stepped across each output edge in a single step, so OUT went from 0 to 1.8 V between two samples 0.5 us apart, and the measured edge fell wherever linear interpolation put it. The edge errors of that bench (1.59 and 1.77 us at tt, and the figures of the entries above) carry up to 0.5 us of that error. Each crossing bench now runs two 200 us transients, one around each crossing, with a 50 ns step limit. A 10 ns limit, tried first, left crossing110 at slow_cold stalled at PIN = -0.1 V, with ngspice reporting the clamp diode's inner node, and it ran through with 50 ns. With the new benches ``signoff run`` gives edge errors of 1.75 and 1.85 us at tt, and 1.85 us at worst over the corners. The line, injection, disabled and powerup benches now use a 0.25 us limit, so that a gap between two pulses or a short glitch keeps samples of its own.

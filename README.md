@@ -35,8 +35,8 @@ Every figure below is from the schematic, simulated by `signoff run signoff/geli
 | Pulses at each crossing, 220 V, 940 kOhm | exactly 1 | 1 | 1 at every corner |
 | Pulses in each half cycle, 220 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner |
 | Pulses in each half cycle, 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner |
-| Ground-crossing edge after the true crossing, 220 V | at most 2.5 us | 1.59 and 1.77 us | 1.80 us at slow_cold |
-| Pulse width, 110 V, 470 kOhm | 2 to 8 us | 3.30 and 3.45 us | 3.24 us at slow_cold, 3.88 us at fast_hot |
+| Ground-crossing edge after the true crossing, 220 V | at most 2.5 us | 1.75 and 1.85 us | 1.85 us at tt |
+| Pulse width, 110 V, 470 kOhm | 2 to 8 us | 3.30 and 3.38 us | 2.95 us at slow_cold, 3.71 us at fast_hot |
 | Midpoint of the lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -8.3 to 8.4 mV | -8.6 mV at slow_cold |
 | Pin above VDD at the positive peak, 220 V | at most 0.3 V | -0.09 V | 0.18 V at slow_cold |
 | Pin at the negative peak, 220 V | at least -1.0 V | -0.73 V | -0.81 V at slow_cold |
@@ -48,7 +48,7 @@ Every figure below is from the schematic, simulated by `signoff run signoff/geli
 | Gate to well of the input pairs with EN low | at most 1.98 V | | 1.52 V at fast_hot |
 | Model pulse width against the transistors | within 10% | not built yet | |
 
-The rows on pin capacitance and on the disabled state are the project's own, and the others are the specification's. The longest bench, line220, takes 197 to 201 s at each corner, and the whole run takes about 5 minutes on 8 cores.
+The rows on pin capacitance and on the disabled state are the project's own, and the others are the specification's. The longest bench, line220, takes 193 to 194 s at each corner, and the whole run takes about 4 minutes on 8 cores.
 
 The runs that answer the design review are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `signoff run` prints.
 
