@@ -1,35 +1,47 @@
 CONFIG := signoff/gelid_window.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
+RANGES := slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high,typical_cold,typical_hot
 
-.PHONY: all test gmid clamp powerup injection disabled pincap review clean
+.PHONY: all layout test gmid clamp powerup injection disabled pincap startup ranges review clean
 
-all:
+all: layout
 	$(SIM) crossing220 --corner tt
 
-test:
+layout:
+	python3 layout/gelid_window.py
+
+test: layout
 	python3 -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 gmid:
 	python3 -m gelid.gmid
 
-clamp:
+clamp: layout
 	$(SIM) clamp --corner tt,slow_cold,fast_hot
 
-powerup:
+powerup: layout
 	$(SIM) powerup --corner tt
 
-injection:
-	$(SIM) injection --corner tt --at fraction=3e-4,1e-3,4e-3,1e-2,3e-2,1e-1
+injection: layout
+	$(SIM) injection --corner tt --at fraction=1e-3,3e-3,1e-2,3e-2,1e-1
 
-disabled:
+disabled: layout
 	$(SIM) disabled --corner slow_cold,fast_hot
 
-pincap:
+pincap: layout
 	$(SIM) pincap --corner tt,slow_cold,fast_hot
 
-review: clamp powerup injection disabled pincap
+# the first of the bench's runs takes EN 15, 12, 10 and 8 us before the crossing
+startup: layout
+	$(SIM) enable --corner slow_cold --at rise=85u,88u,90u,92u
+
+ranges: layout
+	set -e; for bench in clamp ref bias and hysteresis crossing220 crossing110 enable; do \
+		signoff sim benches/ranges.toml $$bench --corner $(RANGES); done
+
+review: clamp powerup injection disabled pincap startup
 
 clean:
 	rm -rf build

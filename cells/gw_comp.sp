@@ -9,8 +9,6 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 * three master widths for 0.3 uA, since the trip delay falls only as the square root of the tail current
 xtail tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xtailc tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* estimated wire load
-ctail tail vss 10f
 
 * input pair, wells on the tail
 * 20 um2 each for 1.3 mV of threshold mismatch, wide and short to keep the tail low at 0.2 V common mode
@@ -33,8 +31,6 @@ xgain out a vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6
 * 0.1 uA load at the master's size, its cascode narrow to keep the output node light
 xloadx loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadc out vbc loadx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* estimated wire load
-cout out vss 5f
 
 * disable pull-down
 * minimum size sinks far more than the load, which is off when disabled anyway

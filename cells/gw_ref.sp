@@ -23,6 +23,5 @@ Xunit9 ref vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=317.14 $ equal units hold
 
 * filter
 Xfilter ref vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf, bottom plate on vss
-Cwire ref vss 5f $ estimated wire load
 
 .ends gw_ref

@@ -10,7 +10,11 @@ class MeasurementError(Exception):
 
 
 CROSSING_COLUMNS = ("time", "v(mains)", "v(out)", "v(vdd)")
-LINE_COLUMNS = ("time", "v(mains)", "v(pin)", "v(out)", "v(vdd)", "i(vdd)")
+LINE_COLUMNS = ("time", "v(mains)", "v(pin)", "v(out)", "v(vdd)", "i(vdd)", "i(v.xpad.vesd)")
+ENABLE_COLUMNS = ("time", "v(mains)", "v(en)", "v(out)", "v(vdd)")
+
+# the span around a true crossing in which OUT may be high, from the pulse width and edge error limits
+ALLOWED = {"falling": (-8e-6, 2.5e-6), "rising": (0.0, 10.5e-6)}
 HYSTERESIS_COLUMNS = ("time", "v(pin)", "v(lo)", "v(vdd)")
 
 
@@ -127,8 +131,28 @@ def inside(times, window):
     return times[(times >= lower) & (times < upper)]
 
 
-def pulses(rising_edges, window):
+def level_at(time, out, vdd, moment):
+    moment = min(max(moment, time[0]), time[-1])
+    return float(np.interp(moment, time, out)) > float(np.interp(moment, time, vdd)) / 2
+
+
+def pulses(time, out, vdd, rising_edges, window):
+    # a pulse counts only once it has risen and fallen inside the window, so OUT high at either end gives -1
+    if level_at(time, out, vdd, window[0]) or level_at(time, out, vdd, window[1]):
+        return -1
     return len(inside(rising_edges, window))
+
+
+def high_spans(time, out, vdd):
+    # OUT high from each rising edge to the next falling edge, with the run's ends where OUT starts or ends high
+    edges = logic_edges(time, out, vdd, "both")
+    starts = list(edges[1::2]) if level_at(time, out, vdd, time[0]) else list(edges[0::2])
+    ends = list(edges[0::2]) if level_at(time, out, vdd, time[0]) else list(edges[1::2])
+    if level_at(time, out, vdd, time[0]):
+        starts.insert(0, time[0])
+    if len(ends) < len(starts):
+        ends.append(time[-1])
+    return list(zip(starts, ends))
 
 
 def ground_edge(crossing_time, direction, rising_edges, falling_edges, window):
@@ -176,7 +200,7 @@ def measure_crossing(waveforms):
     for crossing_time, direction, window in zip(crossing_times, directions, crossing_windows(crossing_times)):
         edge_time = ground_edge(crossing_time, direction, rising_edges, falling_edges, window)
         width = pulse_width(edge_time, direction, rising_edges, falling_edges)
-        figures.append(("pulses", pulses(rising_edges, window)))
+        figures.append(("pulses", pulses(time, out, vdd, rising_edges, window)))
         figures.append(("edge_error_us", edge_error(edge_time, crossing_time) * 1e6))
         figures.append(("width_us", width * 1e6))
     return figures
@@ -185,13 +209,35 @@ def measure_crossing(waveforms):
 def measure_line(waveforms):
     time, out, vdd = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"]
     pin, supply_current = waveforms["v(pin)"], -waveforms["i(vdd)"]
+    pad_current = waveforms["i(v.xpad.vesd)"]
     rising_edges = logic_edges(time, out, vdd, "rising")
     crossing_times, _ = true_crossings(waveforms)
 
-    figures = [("pulses", pulses(rising_edges, window)) for window in crossing_windows(crossing_times)]
+    windows = crossing_windows(crossing_times)
+    figures = [("pulses", pulses(time, out, vdd, rising_edges, window)) for window in windows]
     figures.append(("pin_above_vdd_v", float(np.max(pin - vdd))))
     figures.append(("pin_min_v", float(np.min(pin))))
     figures.append(("idd_ua", time_average(time, supply_current) * 1e6))
+    figures.append(("pin_to_vdd_average_na", time_average(time, pad_current) * 1e9))
+    figures.append(("pin_to_vdd_peak_na", float(np.max(pad_current)) * 1e9))
+    return figures
+
+
+def measure_enable(waveforms):
+    time, out, vdd, enable = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"], waveforms["v(en)"]
+    crossing_times, directions = true_crossings(waveforms)
+    if len(crossing_times) != 1:
+        raise MeasurementError(f"v(mains) crosses zero {len(crossing_times)} times, not once")
+    crossing_time, direction = crossing_times[0], directions[0]
+    lower, upper = (crossing_time + offset for offset in ALLOWED[direction])
+
+    # every high span outside the allowed interval is false, even one that overlaps it
+    correct = [(start, end) for start, end in high_spans(time, out, vdd) if start >= lower and end <= upper]
+    false = len(high_spans(time, out, vdd)) - len(correct)
+    figures = [("false_pulses", false), ("correct_pulses", len(correct))]
+    enable_rises = logic_edges(time, enable, vdd, "rising")
+    if correct and len(enable_rises):
+        figures.append(("enable_to_pulse_us", (correct[0][0] - enable_rises[0]) * 1e6))
     return figures
 
 
@@ -226,9 +272,9 @@ def format_figure(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gelid.measure")
     modes = parser.add_subparsers(dest="mode", required=True, metavar="MODE")
-    for mode in ("crossing", "line", "hysteresis"):
+    for mode in ("crossing", "line", "hysteresis", "enable"):
         command = modes.add_parser(mode)
-        if mode == "crossing":
+        if mode in ("crossing", "enable"):
             command.add_argument("files", nargs="+", metavar="file", help="one run each, measured in this order")
         else:
             command.add_argument("file")
@@ -242,6 +288,9 @@ def main(argv=None):
         if arguments.mode == "crossing":
             for file in arguments.files:
                 figures += measure_crossing(read_waveforms(file, CROSSING_COLUMNS))
+        elif arguments.mode == "enable":
+            for file in arguments.files:
+                figures += measure_enable(read_waveforms(file, ENABLE_COLUMNS))
         elif arguments.mode == "line":
             file = arguments.file
             figures = measure_line(read_waveforms(file, LINE_COLUMNS))

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gelid.measure import (CROSSING_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS, MeasurementError,
-                           crossings, format_figure, measure_crossing, measure_hysteresis,
-                           measure_line, read_waveforms)
+from gelid.measure import (CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS,
+                           MeasurementError, crossings, format_figure, measure_crossing,
+                           measure_enable, measure_hysteresis, measure_line, read_waveforms)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -18,6 +18,7 @@ MODES = {
     "crossing": (CROSSING_COLUMNS, measure_crossing),
     "line": (LINE_COLUMNS, measure_line),
     "hysteresis": (HYSTERESIS_COLUMNS, measure_hysteresis),
+    "enable": (ENABLE_COLUMNS, measure_enable),
 }
 
 
@@ -110,16 +111,51 @@ def test_window_without_a_pulse_gives_nan():
 
 # line mode
 
-@pytest.mark.parametrize("name, idd_ua", [
-    ("line_extremes_first.txt", 1.4785),
-    ("line_extremes_last.txt", 1.4775),
+@pytest.mark.parametrize("name, idd_ua, pad_na", [
+    ("line_extremes_first.txt", 1.4785, 0.357994625),
+    ("line_extremes_last.txt", 1.4775, 0.357244375),
 ])
-def test_line_extremes_in_either_order(name, idd_ua):
+def test_line_extremes_in_either_order(name, idd_ua, pad_na):
     # the higher raw pin peak sits where vdd is also higher, so it is not the worst one
     assert_figures(measure("line", name), [
         ("pulses", 1), ("pulses", 1),
         ("pin_above_vdd_v", 0.1), ("pin_min_v", -0.7), ("idd_ua", idd_ua),
+        ("pin_to_vdd_average_na", pad_na), ("pin_to_vdd_peak_na", 3.0),
     ])
+
+
+@pytest.mark.parametrize("name, counts", [
+    ("line_stuck_high.txt", [-1, -1]),
+    ("line_two_pulses.txt", [2, 1]),
+    ("line_no_pulse.txt", [0, 1]),
+], ids=["stuck high", "two pulses", "none"])
+def test_line_pulses_count_only_finished_pulses(name, counts):
+    assert [value for figure, value in measure("line", name) if figure == "pulses"] == counts
+
+
+def test_output_high_at_the_start_voids_the_count():
+    assert_figures(measure("crossing", "crossing_high_at_start.txt"), [
+        ("pulses", -1), ("edge_error_us", 2.0), ("width_us", 3.0),
+    ])
+
+
+# enable mode
+
+@pytest.mark.parametrize("name, expected", [
+    ("enable_correct.txt", [("false_pulses", 0), ("correct_pulses", 1), ("enable_to_pulse_us", 93.0)]),
+    ("enable_glitch.txt", [("false_pulses", 1), ("correct_pulses", 1), ("enable_to_pulse_us", 93.0)]),
+    ("enable_cut_short.txt", [("false_pulses", 0), ("correct_pulses", 1)]),
+    ("enable_early_start.txt", [("false_pulses", 1), ("correct_pulses", 0)]),
+    ("enable_rising.txt", [("false_pulses", 1), ("correct_pulses", 1), ("enable_to_pulse_us", 96.8)]),
+], ids=["correct", "glitch 90 us early", "cut short by en", "starts 9 us early", "rising"])
+def test_enable_pulses(name, expected):
+    assert_figures(measure("enable", name), expected)
+
+
+def test_enable_refuses_two_crossings():
+    with pytest.raises(MeasurementError, match="2 times"):
+        measure_enable(read_waveforms(CASES / "crossing_pair.txt", CROSSING_COLUMNS)
+                       | {"v(en)": np.zeros(12)})
 
 
 # hysteresis mode

@@ -1,0 +1,31 @@
+gelid-window, bias alone driving one comparator tail
+.include ../cells/gw_bias.sp
+
+.param vdd=1.8
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ibias ibias 0 100n
+ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+
+xbias vdd 0 ibias en vbp vbc gw_bias
+
+* comparator tail and its cascode, into a source at the input pair's common mode
+xtail tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xtailc tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+vtail tail 0 0.6
+
+.control
+set num_threads=1
+save vdd ibias vbc vtail#branch
+tran 10n 60u 0 0.1u
+meas tran tail_current avg i(vtail) from=50u to=60u
+meas tran supply avg v(vdd) from=50u to=60u
+meas tran master avg v(ibias) from=50u to=60u
+meas tran cascode avg v(vbc) from=50u to=60u
+let tail_current_na = tail_current*1e9
+let ibias_below_vdd_v = supply - master
+let vbc_below_vdd_v = supply - cascode
+print tail_current_na ibias_below_vdd_v vbc_below_vdd_v
+.endc
+.end

@@ -1,0 +1,60 @@
+gelid-window, enable rising and falling near one falling crossing at 220 V rms 50 Hz through 940 kOhm
+.include ../cells/gelid_window.sp
+.include pad.sp
+
+.param vdd=1.8
+.param vpeak={220*sqrt(2)} frequency=50 rext=940k
+* the line crosses zero falling 100 us after the start
+.param phase=178.2
+.param rise=50u fall=1
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+ibias ibias 0 100n
+ven en 0 pwl(0 0 {rise} 0 {rise + 10n} {vdd} {fall} {vdd} {fall + 10n} 0)
+
+* line, resistor and pad
+vmains mains 0 sin(0 {vpeak} {frequency} 0 0 {phase})
+rext mains pin {rext}
+xpad pin vdd 0 pad
+
+xdut vdd 0 pin ibias en out gelid_window
+
+* output load
+xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
+cload out 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save mains en out vdd
+
+* enable 50, 20 and 5 us before the crossing
+tran 1n 130u 0 50n
+wrdata lead50.txt v(mains) v(en) v(out) v(vdd)
+alterparam rise=80u
+reset
+tran 1n 130u 0 50n
+wrdata lead20.txt v(mains) v(en) v(out) v(vdd)
+alterparam rise=95u
+reset
+tran 1n 130u 0 50n
+wrdata lead5.txt v(mains) v(en) v(out) v(vdd)
+
+* enable inside the pulse, 0.5 us after the crossing
+alterparam rise=100.5u
+reset
+tran 1n 130u 0 50n
+wrdata inside.txt v(mains) v(en) v(out) v(vdd)
+
+* enable falling inside the pulse
+alterparam rise=1u
+alterparam fall=100.5u
+reset
+tran 1n 130u 0 50n
+wrdata falling.txt v(mains) v(en) v(out) v(vdd)
+.endc
+.end
