@@ -12,7 +12,4 @@ xlower vdd vss en vbp vbc pin vss lo gw_comp
 xupper vdd vss en vbp vbc ref pin hi gw_comp
 xand vdd vss en lo hi out gw_and
 
-* estimated wire load
-cpin pin vss 10f
-
 .ends gelid_window

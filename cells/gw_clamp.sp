@@ -1,11 +1,19 @@
 .subckt gw_clamp pin vss
 
 * positive clamp
-Xupper pin pin middle vss sky130_fd_pr__nfet_01v8 w=28 l=0.18 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ w/l 156 holds pin to 1.80 v at 331 ua in slow_cold, short l keeps the gate small
-Xlower middle middle vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.18 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches the upper device
+* four fingers of 7 um a device, w/l 156 in all, hold pin to 1.80 v at 331 ua in slow_cold, short l keeps the gate small
+Xupper1 pin pin middle vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
+Xupper2 pin pin middle vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
+Xupper3 pin pin middle vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
+Xupper4 pin pin middle vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
+Xlower1 middle middle vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
+Xlower2 middle middle vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
+Xlower3 middle middle vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
+Xlower4 middle middle vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=1.3 as=1.3 pd=7.37 ps=7.37
 
 * negative clamp
-* rs_int gives the kit's 981 ohm um2 of series resistance. Its default comes to about 1e-10 ohm when area is in um2.
-Xdiode vss pin sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=13 rs_int=981 $ 2.5 by 4 um holds pin to -0.87 v at 331 ua in slow_cold, small to keep the pin capacitance down
+* magic extracts the diode with area and perimeter only, so its series resistance is a drawn poly resistor that the schematic and the extraction share
+Xdiode vss cathode sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=13 $ 2.5 by 4 um, small to keep the pin capacitance down
+Xseries pin cathode sky130_fd_pr__res_generic_po w=3 l=6 $ about 100 ohm, 3 um wide for the 331 ua peak
 
 .ends gw_clamp

@@ -6,30 +6,61 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascoded tail
-* three master widths for 0.3 uA, since the trip delay falls only as the square root of the tail current
-xtail tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xtailc tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* twelve fingers of the bias master's 5 um unit for 0.3 uA, since the trip delay falls only as the square root of the tail current
+* every mirror is written finger by finger as drawn, because a 5 um finger and one wide device fall in different model bins
+xtail1 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail2 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail3 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail4 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail5 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail6 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail7 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail8 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail9 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail10 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail11 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail12 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc1 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc2 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc3 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc4 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc5 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc6 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, wells on the tail
-* 20 um2 each for 1.3 mV of threshold mismatch, wide and short to keep the tail low at 0.2 V common mode
-xinp a inp tail tail sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinn b inn tail tail sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* four 5 um fingers each, 20 um2 a side for 1.3 mV of threshold mismatch, wide and short to keep the tail low at 0.2 V common mode
+xinp1 a inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp2 a inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp3 a inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp4 a inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn1 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn2 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn3 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn4 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * diode loads
-* 6 um2 each, small because their gates set the trip delay, yet large enough to keep the midpoint within 9 mV at 3 sigma
-xloada a a vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadb b b vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 um2 each in two fingers, small because their gates set the trip delay, yet large enough to keep the midpoint within 9 mV at 3 sigma
+xloada1 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloada2 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadb1 b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadb2 b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pair
 * 15% wider than the diodes for about 20 mV of hysteresis at 27 C
-xcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=3 ad=0.67 as=0.67 pd=5.18 ps=5.18
-xcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=3 ad=0.67 as=0.67 pd=5.18 ps=5.18
+xcrossa1 a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xcrossa2 a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xcrossb1 b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xcrossb2 b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
 
 * second stage
 * short and small on node a, yet it sinks several times the load once node a is up
-xgain out a vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 0.1 uA load at the master's size, its cascode narrow to keep the output node light
-xloadx loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgain1 out a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xgain2 out a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* 0.1 uA load in four master fingers, its cascode one finger to keep the output node light
+xloadx1 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadx2 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadx3 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadx4 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadc out vbc loadx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * disable pull-down
@@ -38,9 +69,10 @@ xoff out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * start-up hold
 * out is held low until node b carries current, because at enable the output load comes up before the tail has charged the pair's well and out would pulse
-* a quarter of the master current, against a sense device that sinks far more once node b is up
+* one master finger, 25 nA, against a sense device that sinks far more once node b is up
 xholdload hold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xholdsense hold b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdsense1 hold b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdsense2 hold b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends gw_comp

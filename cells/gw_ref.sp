@@ -7,7 +7,10 @@ Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 
 * enable switch
 * at the top, so ref falls to vss when disabled, which keeps the upper pair's gates within 1.98 V of its well with pin at its negative clamp and gives no false pulse while ref settles after enable
-Xswitch top enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 kohm, 0.1 % of a unit
+Xswitch1 top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.58 ps=6.58 $ four fingers, about 1 kohm, 0.1 % of a unit
+Xswitch2 top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.58 ps=6.58
+Xswitch3 top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.58 ps=6.58
+Xswitch4 top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.58 ps=6.58
 
 * nine equal units
 * ngspice drops the model's tc1 and tc2 on this resistor, so the simulated divider current stays flat over temperature.

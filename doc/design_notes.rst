@@ -57,3 +57,23 @@ Output edges stepped over
 -------------------------
 
 The first crossing benches ran one transient across both crossings with a 0.5 us step limit. ngspice stepped across each output edge in a single step, so OUT went from 0 to 1.8 V between two samples 0.5 us apart, and the measured edge fell wherever linear interpolation put it. The edge errors of that bench (1.59 and 1.77 us at tt, and the figures of the entries above) carry up to 0.5 us of that error. Each crossing bench now runs two 200 us transients, one around each crossing, with a 50 ns step limit. A 10 ns limit, tried first, left crossing110 at slow_cold stalled at PIN = -0.1 V, with ngspice reporting the clamp diode's inner node, and it ran through with 50 ns. With the new benches ``signoff run`` gives edge errors of 1.75 and 1.85 us at tt, and 1.85 us at worst over the corners. The line, injection, disabled and powerup benches now use a 0.25 us limit, so that a gap between two pulses or a short glitch keeps samples of its own.
+
+Mirror fingers in another model bin
+-----------------------------------
+
+The first bias bench loaded vbp and vbc with a tail written as one pfet of W = 60 um, while the drawn master is four fingers of W = 5 um. On the extracted gw_bias the tail then carried 202 to 211 nA over the corners against 272 to 275 nA on the schematic. The kit's models are binned by finger width, and at 100 nA a 5 um finger needs about 14 mV less gate voltage than one 20 um device, which in weak inversion moves a mirror's current by tens of percent. Every mirror in cells/ is now written finger by finger as it is drawn, with the same 5 um finger in the bias master, the comparators' tails and loads, and the hold load, and the bias bench loads vbp with the comparator's twelve tail fingers. The bias bench then gives 284.8 nA at tt on both the schematic and the extraction (``signoff sim signoff/gw_bias.toml bias``).
+
+Narrow load fingers cut the hysteresis
+--------------------------------------
+
+The comparator's loads were first drawn as common-centroid units of four fingers a device, 0.5 um for the diodes and 0.575 um for the cross-coupled pair. Those fingers fall in a different model bin from 1 um, and the extracted hysteresis fell from 19.7 to 13.0 mV at tt. The loads are now two fingers a device (1.0 and 1.15 um), interdigitated in one row each with vss dummies at the ends, and the extracted hysteresis is 20.9 mV at tt (``signoff run signoff/gw_comp.toml``).
+
+Extracted clamp diode without series resistance
+-----------------------------------------------
+
+The clamp's diode carried the kit's series resistance as ``rs_int=981``. Magic's extraction writes only area and perimeter, so the extracted gw_clamp held PIN at -0.852 V with 331 uA out at slow_cold against -0.874 V on the schematic, and line220 at slow_cold on that extraction ran through with PIN at -0.812 V at worst. The series resistance is now a drawn poly resistor of about 98 ohm (res_generic_po, W = 3 um, L = 6 um) between the diode's cathode and PIN, written the same way in the schematic, and the diode carries no ``rs_int``. The clamp bench gives -0.8720 V extracted and -0.8720 V on the schematic at slow_cold (``signoff sim signoff/gw_clamp.toml clamp``). The diode's own spreading resistance is in neither netlist, so on silicon the negative clamp sits a few tens of millivolts lower at the peak.
+
+Generated units reloaded empty
+------------------------------
+
+The layout script takes resistor bars, the MIM capacitor, the clamp's diode and its series resistor from the kit's Magic generators. On a second run Magic loaded the unit saved by the first, without its generated device cell, and wrote an empty GDS. The script now deletes the saved unit before it calls Magic.

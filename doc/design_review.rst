@@ -117,3 +117,162 @@ Two changes to the blocks were made after the review, each because a run showed 
    * - gw_comp holds its output low until node ``b`` carries current, with a 25 nA sense branch.
      - At enable the output load came up before the tail had charged the pair's well, and OUT gave one false pulse.
      - rows function and one_pulse_*, judged from the start of each run
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as built, with the same aim of breaking it by worked cases. R10 to R16 below are its findings. The runs named in the last column are recorded in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 30 24 18
+
+   * - Item
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R10
+     - The pulse count passes an OUT stuck high
+     - serious
+     - The count took the rising edges in a crossing's window, so with the upper comparator's inputs swapped OUT rose once, stayed high through the positive half cycle, and the rows function, one_pulse_110 and one_pulse_220 still read 1.
+     - A pulse counts only once OUT has risen and fallen inside its window, and a window with OUT high at either end reads -1. The swapped-input fault now fails function as well as edge_error.
+     - pytest cases (stuck high, high at the start, two pulses, none); faults upper_inputs_swapped_edge and upper_inputs_swapped_function
+   * - R11
+     - No figure for current from PIN into VDD in operation
+     - serious
+     - At slow_cold the positive peak sits 0.18 V above VDD across the pad's diode, and a weaker clamp would push line current into VDD with no row failing until +0.3 V.
+     - The pad model measures the current in its diode to VDD, and the line benches print its average and peak. Rows pin_to_vdd_220 and pin_to_vdd_110 hold the average to at most 1 nA.
+     - rows pin_to_vdd_220 and pin_to_vdd_110
+   * - R12
+     - EN never toggled near a crossing, and a false-pulse window that cannot fail
+     - minor
+     - The start-up time in the README came from no run, and a bench with one crossing could not count OUT high far from it.
+     - The enable bench raises EN 50, 20 and 5 us before a falling 220 V crossing and 0.5 us after it, and drops EN 0.5 us after it. OUT may be high only from 8 us before to 2.5 us after a falling crossing (0 to 10.5 us after a rising one), a pulse that EN cuts short is correct, and any other high span is a false pulse.
+     - row enable_false_pulses; pytest cases (glitch 90 us before the crossing, pulse ending 1.8 us after it); ``make startup``
+   * - R13
+     - The extracted clamp diode loses its series resistance
+     - serious
+     - The schematic passed rs_int=981, which Magic's extraction drops, so every extracted row ran with the clamp diode at about 1e-10 ohm. The extracted clamp held -0.852 V against -0.874 V on the schematic at slow_cold.
+     - A drawn poly resistor of about 98 ohm between the diode and PIN, in schematic and layout alike, and no rs_int on the diode. Schematic and extraction then agree within 0.1 mV.
+     - gw_clamp configuration (clamp bench, rows clamp_positive and clamp_negative); line220 on the extraction
+   * - R14
+     - Under injection the start-up hold is the weakest node, and the injection bench could not see it
+     - serious
+     - The bench drew its share from the lower tail alone. The hold node's n+ drain collects electrons as the pair's well does, and once it takes more than the 25 nA pull-up the hold releases.
+     - The injection bench splits the share among both comparators' n-type junctions at a positive potential (pair wells, VDD wells and the drains of a, b, hold and out) by their drawn areas. One pulse per half cycle holds up to a share of 0.1, above 1e-2, so the hold was not changed.
+     - ``make injection``
+   * - R15
+     - Most of the negative current flows outside the IP's rings
+     - minor
+     - At the 331 uA negative peak the pad's 50 um2 diode takes about 260 uA and the IP about 70 uA, so the rings round gw_clamp cover only the IP's share of the injection.
+     - The datasheet is to state the split and ask the integrator to ring the pad's ESD diode or keep it away from the core. The datasheet is not written yet.
+     - datasheet (open)
+   * - R16
+     - A straight divider unit is longer than the core
+     - minor
+     - A 317 um res_xhigh_po unit with its heads is about 321.5 um long, against a core of about 150 x 200 um.
+     - Each unit and each dummy is drawn as three bars of 105.71 um joined in metal, interdigitated by bar in one guarded row of 33 bars, so that every unit's three bars average to the middle bar of the row.
+     - gw_ref configuration (LVS, rows reference_ratio and reference_settling)
+
+Runs for the first circuit's review
+-----------------------------------
+
+Each run below went through ``signoff sim`` on the extracted leaf blocks (the top cell as schematic), unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Run
+     - Conditions
+     - Result
+   * - ``make injection``
+     - one 220 V cycle at tt, with a share of the negative line current drawn from both comparators' junctions by drawn area (pair wells 121.9 um2, VDD wells 444.0 um2, drains of a 1.064, b 1.108, hold 0.720 and out 0.876 um2, each comparator), for shares of 1e-3, 3e-3, 1e-2, 3e-2 and 0.1; then 0.2 and 0.3 at tt, and 0.1 at slow_cold and fast_hot
+     - One pulse in each half cycle up to a share of 0.1 at all three corners. At 0.2 and 0.3 OUT is high at a window's edge. At 0.1 the hold junction takes about 21 nA at the negative peak against its 25 nA pull-up, and at 0.2 about 42 nA, which releases the hold while the tail is starved. The supply current averages 1.88 uA at a share of 1e-2 and 9.27 uA at 0.1, almost all of it the share of the VDD wells.
+   * - ``make startup``
+     - EN rising 15, 12, 10 and 8 us before a falling 220 V crossing, at slow_cold, on the schematic before the layout
+     - A pulse that starts with its normal timing from 15 us, one that starts 0.29 us late at 12 us, one that starts 1.27 us late at 10 us, and none at 8 us. No run gave a false pulse.
+   * - line220 with only gw_clamp extracted
+     - slow_cold, the clamp diode still with rs_int=981 in the schematic and none in the extraction
+     - The transient ran through, with one pulse a half cycle and PIN between -0.812 and VDD + 0.184 V, the same as on the schematic. This run came before the series resistor of R13.
+
+Range runs
+----------
+
+Before the corners were counted as closed, each block's shortest bench and the whole circuit's crossing and enable benches were run once, outside CI, at the crossings of process, supply, temperature and passives that the specification's ranges allow. ``make ranges`` runs them through the configuration benches/ranges.toml, which adds six corners and the blocks' own benches to the whole circuit's configuration. The figures below are from the extracted leaf blocks, with the top cell as schematic, after the last change to the blocks. A first pass on the schematic, before the layout, gave the same verdicts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 8 10 8
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+   * - slow_cold_high_supply
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - fast_hot_low_supply
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - slow_passives_low
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - fast_passives_high
+     - ff
+     - 1.98
+     - 85
+     - high
+   * - typical_cold
+     - tt
+     - 1.8
+     - -40
+     - typical
+   * - typical_hot
+     - tt
+     - 1.8
+     - 85
+     - typical
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Bench
+     - Figure
+     - Result over the six corners
+   * - clamp
+     - PIN at +331 uA, at -331 uA, and leakage at 0.2 V
+     - 1.640 to 1.805 V, -0.869 to -0.689 V, and at most 0.446 nA. PIN stays below VDD + 0.3 V at every corner, 0.18 V above VDD at worst (ss, 1.62 V, -40 C).
+   * - ref
+     - REF against VDD/9, and settling after EN
+     - 0.023 to 0.040 %, and 4.3 to 7.8 us
+   * - bias
+     - tail current from vbp and vbc, IBIAS below VDD
+     - 280.6 to 286.4 nA, and IBIAS 0.69 to 0.99 V below VDD
+   * - and
+     - output errors over the eight input states
+     - 0
+   * - hysteresis
+     - midpoint, mean and 3 sigma of 30 mismatch samples
+     - within -10.5 and +9.3 mV (limit 15 mV), hysteresis of single samples 13.3 to 28.6 mV
+   * - crossing220
+     - pulses, ground-edge error
+     - one pulse at each crossing, edge error 1.76 to 1.94 us (limit 2.5 us)
+   * - crossing110
+     - pulses, pulse width
+     - one pulse at each crossing, width 2.91 to 3.72 us (limit 2 to 8 us)
+   * - enable
+     - false pulses
+     - none at any corner
+
+No block stopped working or missed a row at these corners, so no case was added as a row. The line benches (two full cycles) were not run at these corners, since the clamp bench covers the pin's range at the peaks and the crossing benches the pulses.
