@@ -20,8 +20,8 @@ Findings
      - Substrate injection from the negative clamp
      - serious
      - At each negative peak the clamp diode injects up to 331 uA of electrons. A grounded p+ ring collects none. If the lower comparator's tail well collects enough of it, the tail starves, lo reads high with PIN near -0.8 V, and OUT pulses through the negative half cycle.
-     - An n-well collector ring tied to VSS around the clamp inside the p+ ring, and the comparator wells at the far side of the core. Extraction models no injection, which the datasheet must state. The layout is not drawn yet.
-     - injection run; layout (open)
+     - An n-well collector ring tied to VSS around the clamp outside its p+ ring, and the comparator wells at the far end of the core, about 64 um from the clamp. Extraction models no injection, which the datasheet must state.
+     - injection run; gw_clamp layout (rings, DRC and LVS in its configuration)
    * - R2
      - Line current flows into VDD while VDD is below about 1 V
      - serious
@@ -192,8 +192,8 @@ Each run below went through ``signoff sim`` on the extracted leaf blocks (the to
      - one 220 V cycle at tt, with a share of the negative line current drawn from both comparators' junctions by drawn area (pair wells 121.9 um2, VDD wells 444.0 um2, drains of a 1.064, b 1.108, hold 0.720 and out 0.876 um2, each comparator), for shares of 1e-3, 3e-3, 1e-2, 3e-2 and 0.1; then 0.2 and 0.3 at tt, and 0.1 at slow_cold and fast_hot
      - One pulse in each half cycle up to a share of 0.1 at all three corners. At 0.2 and 0.3 OUT is high at a window's edge. At 0.1 the hold junction takes about 21 nA at the negative peak against its 25 nA pull-up, and at 0.2 about 42 nA, which releases the hold while the tail is starved. The supply current averages 1.88 uA at a share of 1e-2 and 9.27 uA at 0.1, almost all of it the share of the VDD wells.
    * - ``make startup``
-     - EN rising 15, 12, 10 and 8 us before a falling 220 V crossing, at slow_cold, on the schematic before the layout
-     - A pulse that starts with its normal timing from 15 us, one that starts 0.29 us late at 12 us, one that starts 1.27 us late at 10 us, and none at 8 us. No run gave a false pulse.
+     - EN rising 15, 12, 10 and 8 us before a falling 220 V crossing, at slow_cold
+     - On the extracted leaf blocks, a pulse that starts 0.25 us later than with 50 or 20 us of lead at 15 us, and none at 12, 10 or 8 us. On the schematic, before the layout, the pulse kept its timing at 15 us, started 0.29 and 1.27 us late at 12 and 10 us, and was missing at 8 us. No run gave a false pulse. The enable bench in CI shows the normal pulse with 20 us of lead at every corner.
    * - line220 with only gw_clamp extracted
      - slow_cold, the clamp diode still with rs_int=981 in the schematic and none in the extraction
      - The transient ran through, with one pulse a half cycle and PIN between -0.812 and VDD + 0.184 V, the same as on the schematic. This run came before the series resistor of R13.
