@@ -10,7 +10,7 @@ ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 
 xbias vdd 0 ibias en vbp vbc gw_bias
 
-* comparator tail and its cascode as the comparator draws them, into a source at the input pair's common mode
+* comparator tail and its cascode as the comparator draws them
 xtail1 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail2 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail3 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -29,7 +29,8 @@ xtailc3 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 xtailc4 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc5 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc6 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vtail tail 0 0.6
+* the tail is held where it has the least headroom, the upper comparator's tail at slow_cold (0.58 V below vdd in the pincap run)
+vtail tail 0 {vdd - 0.55}
 
 .control
 set num_threads=1

@@ -33,9 +33,10 @@ set numdgt=15
 save mains en out vdd
 
 * enable 50, 20 and 5 us before the crossing
+* the 20 us run starts its edge 10 ns early, so that EN crosses VDD/2 just before the start-up time
 tran 1n 130u 0 50n
 wrdata lead50.txt v(mains) v(en) v(out) v(vdd)
-alterparam rise=80u
+alterparam rise=79.99u
 reset
 tran 1n 130u 0 50n
 wrdata lead20.txt v(mains) v(en) v(out) v(vdd)

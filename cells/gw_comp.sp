@@ -39,7 +39,7 @@ xinn3 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 xinn4 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * diode loads
-* 6 um2 each in two fingers, small because their gates set the trip delay, yet large enough to keep the midpoint within 9 mV at 3 sigma
+* 6 um2 each in two fingers, small because their gates set the trip delay, yet large enough to keep the extracted midpoint within 10.5 mV at 3 sigma
 xloada1 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloada2 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadb1 b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58

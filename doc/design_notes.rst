@@ -61,7 +61,7 @@ The first crossing benches ran one transient across both crossings with a 0.5 us
 Mirror fingers in another model bin
 -----------------------------------
 
-The first bias bench loaded vbp and vbc with a tail written as one pfet of W = 60 um, while the drawn master is four fingers of W = 5 um. On the extracted gw_bias the tail then carried 202 to 211 nA over the corners against 272 to 275 nA on the schematic. The kit's models are binned by finger width, and at 100 nA a 5 um finger needs about 14 mV less gate voltage than one 20 um device, which in weak inversion moves a mirror's current by tens of percent. Every mirror in cells/ is now written finger by finger as it is drawn, with the same 5 um finger in the bias master, the comparators' tails and loads, and the hold load, and the bias bench loads vbp with the comparator's twelve tail fingers. The bias bench then gives 284.8 nA at tt on both the schematic and the extraction (``signoff sim signoff/gw_bias.toml bias``).
+The first bias bench loaded vbp and vbc with a tail written as one pfet of W = 60 um, while the drawn master is four fingers of W = 5 um. On the extracted gw_bias the tail then carried 202 to 211 nA over the corners against 272 to 275 nA on the schematic. The kit's models are binned by finger width, and at 100 nA a 5 um finger needs about 14 mV less gate voltage than one 20 um device, which in weak inversion moves a mirror's current by tens of percent. Every mirror in cells/ is now written finger by finger as it is drawn, with the same 5 um finger in the bias master, the comparators' tails and loads, and the hold load, and the bias bench loads vbp with the comparator's twelve tail fingers. The bias bench, with the tail held 0.55 V below VDD, then gives 284.7 nA at tt on both the schematic and the extraction (``signoff sim signoff/gw_bias.toml bias``).
 
 Narrow load fingers cut the hysteresis
 --------------------------------------

@@ -150,7 +150,7 @@ The first circuit was reviewed as built, with the same aim of breaking it by wor
      - minor
      - The start-up time in the README came from no run, and a bench with one crossing could not count OUT high far from it.
      - The enable bench raises EN 50, 20 and 5 us before a falling 220 V crossing and 0.5 us after it, and drops EN 0.5 us after it. OUT may be high only from 8 us before to 2.5 us after a falling crossing (0 to 10.5 us after a rising one), a pulse that EN cuts short is correct, and any other high span is a false pulse.
-     - row enable_false_pulses; pytest cases (glitch 90 us before the crossing, pulse ending 1.8 us after it); ``make startup``
+     - rows enable_false_pulses and enable_started (a correct pulse wherever EN rose at least 20 us before the crossing); pytest cases (glitch 90 us before the crossing, pulse ending 1.8 us after it); ``make startup``
    * - R13
      - The extracted clamp diode loses its series resistance
      - serious
@@ -190,7 +190,7 @@ Each run below went through ``signoff sim`` on the extracted leaf blocks (the to
      - Result
    * - ``make injection``
      - one 220 V cycle at tt, with a share of the negative line current drawn from both comparators' junctions by drawn area (pair wells 121.9 um2, VDD wells 444.0 um2, drains of a 1.064, b 1.108, hold 0.720 and out 0.876 um2, each comparator), for shares of 1e-3, 3e-3, 1e-2, 3e-2 and 0.1; then 0.2 and 0.3 at tt, and 0.1 at slow_cold and fast_hot
-     - One pulse in each half cycle up to a share of 0.1 at all three corners. At 0.2 and 0.3 OUT is high at a window's edge. At 0.1 the hold junction takes about 21 nA at the negative peak against its 25 nA pull-up, and at 0.2 about 42 nA, which releases the hold while the tail is starved. The supply current averages 1.88 uA at a share of 1e-2 and 9.27 uA at 0.1, almost all of it the share of the VDD wells.
+     - One pulse in each half cycle up to a share of 0.1 at all three corners. At 0.2 and 0.3 OUT is high at a window's edge. By the bench's split, the hold junction is drawn about 21 nA at the negative peak at 0.1 and about 42 nA at 0.2, against its 25 nA pull-up, so the failure at 0.2 is most likely the hold releasing while the tail is starved. The hold node itself was not probed in these runs. The supply current averages 1.88 uA at a share of 1e-2 and 9.27 uA at 0.1, almost all of it the share of the VDD wells.
    * - ``make startup``
      - EN rising 15, 12, 10 and 8 us before a falling 220 V crossing, at slow_cold
      - On the extracted leaf blocks, a pulse that starts 0.25 us later than with 50 or 20 us of lead at 15 us, and none at 12, 10 or 8 us. On the schematic, before the layout, the pulse kept its timing at 15 us, started 0.29 and 1.27 us late at 12 and 10 us, and was missing at 8 us. No run gave a false pulse. The enable bench in CI shows the normal pulse with 20 us of lead at every corner.
@@ -258,7 +258,7 @@ Before the corners were counted as closed, each block's shortest bench and the w
      - 0.023 to 0.040 %, and 4.3 to 7.8 us
    * - bias
      - tail current from vbp and vbc, IBIAS below VDD
-     - 280.6 to 286.4 nA, and IBIAS 0.69 to 0.99 V below VDD
+     - 280.5 to 286.3 nA with the tail 0.55 V below VDD, and IBIAS 0.69 to 0.99 V below VDD
    * - and
      - output errors over the eight input states
      - 0

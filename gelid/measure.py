@@ -12,10 +12,13 @@ class MeasurementError(Exception):
 CROSSING_COLUMNS = ("time", "v(mains)", "v(out)", "v(vdd)")
 LINE_COLUMNS = ("time", "v(mains)", "v(pin)", "v(out)", "v(vdd)", "i(vdd)", "i(v.xpad.vesd)")
 ENABLE_COLUMNS = ("time", "v(mains)", "v(en)", "v(out)", "v(vdd)")
+HYSTERESIS_COLUMNS = ("time", "v(pin)", "v(lo)", "v(vdd)")
 
 # the span around a true crossing in which OUT may be high, from the pulse width and edge error limits
 ALLOWED = {"falling": (-8e-6, 2.5e-6), "rising": (0.0, 10.5e-6)}
-HYSTERESIS_COLUMNS = ("time", "v(pin)", "v(lo)", "v(vdd)")
+
+# OUT is valid for a crossing that comes at least this long after EN rises
+STARTUP = 20e-6
 
 
 def is_number(token):
@@ -232,10 +235,15 @@ def measure_enable(waveforms):
     lower, upper = (crossing_time + offset for offset in ALLOWED[direction])
 
     # every high span outside the allowed interval is false, even one that overlaps it
-    correct = [(start, end) for start, end in high_spans(time, out, vdd) if start >= lower and end <= upper]
-    false = len(high_spans(time, out, vdd)) - len(correct)
-    figures = [("false_pulses", false), ("correct_pulses", len(correct))]
+    spans = high_spans(time, out, vdd)
+    correct = [(start, end) for start, end in spans if start >= lower and end <= upper]
+    figures = [("false_pulses", len(spans) - len(correct)), ("correct_pulses", len(correct))]
+
+    # a run whose EN rose early enough must show its pulse
     enable_rises = logic_edges(time, enable, vdd, "rising")
+    enabled_early = level_at(time, enable, vdd, time[0]) or (len(enable_rises) and enable_rises[0] <= crossing_time - STARTUP)
+    if enabled_early:
+        figures.append(("started_pulses", len(correct)))
     if correct and len(enable_rises):
         figures.append(("enable_to_pulse_us", (correct[0][0] - enable_rises[0]) * 1e6))
     return figures

@@ -142,12 +142,16 @@ def test_output_high_at_the_start_voids_the_count():
 # enable mode
 
 @pytest.mark.parametrize("name, expected", [
-    ("enable_correct.txt", [("false_pulses", 0), ("correct_pulses", 1), ("enable_to_pulse_us", 93.0)]),
-    ("enable_glitch.txt", [("false_pulses", 1), ("correct_pulses", 1), ("enable_to_pulse_us", 93.0)]),
-    ("enable_cut_short.txt", [("false_pulses", 0), ("correct_pulses", 1)]),
-    ("enable_early_start.txt", [("false_pulses", 1), ("correct_pulses", 0)]),
-    ("enable_rising.txt", [("false_pulses", 1), ("correct_pulses", 1), ("enable_to_pulse_us", 96.8)]),
-], ids=["correct", "glitch 90 us early", "cut short by en", "starts 9 us early", "rising"])
+    ("enable_correct.txt", [("false_pulses", 0), ("correct_pulses", 1), ("started_pulses", 1),
+                            ("enable_to_pulse_us", 93.0)]),
+    ("enable_glitch.txt", [("false_pulses", 1), ("correct_pulses", 1), ("started_pulses", 1),
+                           ("enable_to_pulse_us", 93.0)]),
+    ("enable_cut_short.txt", [("false_pulses", 0), ("correct_pulses", 1), ("started_pulses", 1)]),
+    ("enable_early_start.txt", [("false_pulses", 1), ("correct_pulses", 0), ("started_pulses", 0)]),
+    ("enable_rising.txt", [("false_pulses", 1), ("correct_pulses", 1), ("started_pulses", 1),
+                           ("enable_to_pulse_us", 96.8)]),
+    ("enable_late.txt", [("false_pulses", 0), ("correct_pulses", 0)]),
+], ids=["correct", "glitch 90 us early", "cut short by en", "starts 9 us early", "rising", "enabled 5 us before"])
 def test_enable_pulses(name, expected):
     assert_figures(measure("enable", name), expected)
 

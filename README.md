@@ -23,11 +23,11 @@ gelid-window is a microwatt mains zero-crossing detector IP for a smart-home rad
 | VDD | supply | 1.62 to 1.98 V | core supply |
 | VSS | ground | 0 V | ground and substrate |
 | PIN | analog input | -1.0 V to VDD + 0.3 V | line through Rext, with the pad |
-| IBIAS | analog | 0.7 to 1.0 V below VDD over the corners | 100 nA reference current sunk from this pin |
+| IBIAS | analog | 0.69 to 0.99 V below VDD over the corners (bias bench) | 100 nA reference current sunk from this pin |
 | EN | digital input | VSS or VDD | high enables; low holds OUT low and stops every branch but IBIAS |
 | OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a crossing that comes at least 20 us after EN rises |
 
-The enable bench gives the normal pulse with EN rising 20 us before the crossing at every corner. At slow_cold with the extracted blocks, 15 us of lead gives a pulse that starts 0.25 us late and 12 us gives none, and no lead gives a false pulse.
+The enable bench gives the normal pulse with EN rising 20 us before the crossing at every corner, which the row enable_started holds. At slow_cold with the extracted blocks, 15 us of lead gives a pulse that starts 0.25 us late and 12 us gives none, and no lead gives a false pulse.
 
 ## Results
 
@@ -49,6 +49,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Supply current over two cycles, IBIAS included | at most 4 uA (stretch 1.5 uA) | 1.04 uA | judged at tt only | extracted blocks |
 | Current from PIN into VDD through the pad's diode, average over two cycles, 220 V and 110 V | at most 1 nA | -0.001 nA | -0.03 nA at fast_hot (reverse leakage) | extracted blocks |
 | False pulses with EN toggled near a 220 V crossing | none | 0 | 0 at every corner | extracted blocks |
+| Correct pulse at a crossing 20 us or more after EN rises | exactly 1 | 1 | 1 at every corner | extracted blocks |
 | Capacitance at PIN at 0 V with the pad | 1.15 to 1.35 pF | 1.183 pF | 1.165 pF at fast_hot | extracted blocks |
 | OUT with EN low and the line live | at most 0.18 V | | 0.1 mV at fast_hot | extracted blocks |
 | Gate to well of the input pairs with EN low | at most 1.98 V | | 1.34 V at fast_hot | extracted blocks |
@@ -63,11 +64,11 @@ Each drawn block also has a configuration of its own, which checks it in KLayout
 | signoff/gw_clamp.toml | PIN at -331 uA | at least -1.0 V | -0.780 V | -0.872 V | -0.689 V |
 | signoff/gw_ref.toml | REF against VDD/9 | within 1 % | 0.032 % | 0.027 % | 0.036 % |
 | signoff/gw_ref.toml | REF settling after EN | at most 10 us | 5.8 us | 7.3 us | 4.6 us |
-| signoff/gw_bias.toml | comparator tail current | 240 to 360 nA | 284.8 nA | 281.5 nA | 283.3 nA |
+| signoff/gw_bias.toml | comparator tail current, at its least headroom | 240 to 360 nA | 284.7 nA | 281.4 nA | 283.0 nA |
 | signoff/gw_and.toml | output errors over all input states | none | 0 | 0 | 0 |
 | signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.95 us | 1.95 us | 1.91 us |
 
-The rows on pin capacitance, pin current into VDD, false pulses, the disabled state and the blocks are the project's own, and the others are the specification's. The runs that answer the design review and the range runs at the crossings of process, supply, temperature and passives are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `signoff run` prints.
+The rows on pin capacitance, pin current into VDD, false pulses, start-up, the disabled state and the blocks are the project's own, and the others are the specification's. The runs that answer the design review and the range runs at the crossings of process, supply, temperature and passives are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `signoff run` prints.
 
 ## Layout
 
