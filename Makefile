@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 RANGES := slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high,typical_cold,typical_hot
 
-.PHONY: all layout test gmid clamp powerup injection disabled pincap startup ranges review clean
+.PHONY: all layout test gmid clamp powerup injection disabled pincap startup ranges review plots clean
 
 all: layout
 	$(SIM) crossing220 --corner tt
@@ -42,6 +42,13 @@ ranges: layout
 		signoff sim benches/ranges.toml $$bench --corner $(RANGES); done
 
 review: clamp powerup injection disabled pincap startup
+
+# matplotlib is not installed by CI, so the plots are drawn here
+plots: layout
+	$(SIM) waveforms --corner tt
+	$(SIM) hysteresis --corner tt,slow_cold,fast_hot
+	$(SIM) model --corner tt
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

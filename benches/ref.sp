@@ -25,8 +25,10 @@ op
 let ref_op_v = v(ref)
 let op_error = abs(v(ref)*9/v(vdd) - 1)
 print ref_op_v
+* a REF far from VDD/9 is judged from the operating point, and the transient is not run
 if op_error > 0.05
-  echo "REF operating point is not near VDD/9, so no figure is given"
+  let ref_error_pct = (v(ref)*9/v(vdd) - 1)*100
+  print ref_error_pct
 else
   save ref en vdd
   tran 10n 40u 0 20n

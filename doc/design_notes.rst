@@ -77,3 +77,8 @@ Generated units reloaded empty
 ------------------------------
 
 The layout script takes resistor bars, the MIM capacitor, the clamp's diode and its series resistor from the kit's Magic generators. On a second run Magic loaded the unit saved by the first, without its generated device cell, and wrote an empty GDS. The script now deletes the saved unit before it calls Magic.
+
+Silent divider in .noise
+------------------------
+
+The first .noise run at REF gave 2.9 nV/rtHz and 1.5 uV rms, where the divider's Thevenin resistance of 0.89 MOhm should give about 120 nV/rtHz and some 60 uV. The kit writes the body of sky130_fd_pr__res_xhigh_po as a resistor whose value depends on its own voltage, and ngspice turns it into a behavioural source, which makes no noise and also drops the temperature coefficients. Only the heads and the switch were left in the figure. The model now takes the divider's resistance and capacitance from an AC run at REF and adds their thermal noise itself, and the model bench prints the simulated figure beside it.

@@ -85,7 +85,7 @@ Each run below was made with the make target named, on the schematic, through ``
      - Result
    * - ``make powerup``
      - VDD, EN and the load supply ramped from 0 to 1.62 V in 1 ms at tt, with the 220 V line peaking 0.5 ms into the ramp
-     - Current into VDD through the pad averages 142 uA over the ramp and peaks at 327 uA. OUT stays below 54 mV. PIN peaks at 1.71 V. An earlier run, before the start-up hold in gw_comp, let OUT reach 0.69 V during the ramp.
+     - Current into VDD through the pad averages 142 uA over the ramp and peaks at 327 uA. OUT stays below 54 mV. PIN peaks at 1.71 V. An earlier run, before the start-up hold in gw_comp, let OUT reach 0.69 V during the ramp. Run again on the extracted blocks, it gives 142.2 uA average and 327.0 uA peak, with OUT below 64.7 mV.
    * - ``make injection``
      - one 220 V cycle at tt, with a share of the line current drawn from the lower comparator's tail while PIN is negative, for shares of 3e-4, 1e-3, 4e-3, 1e-2, 3e-2 and 1e-1
      - One pulse in each half cycle at every share, up to 1e-1. The start-up hold in gw_comp keeps lo low whenever node ``b`` carries no current, which also covers a starved tail. An earlier run, before that hold existed, gave two pulses in one crossing's window from a share of 1e-3 on, where the drawn current exceeds the 0.3 uA tail near the negative peak, and passed at 6e-4. The bench draws the current with an ideal source, which lets the tail fall further than a real well would, so the figures above about 1e-3 show the circuit's logic rather than a physical limit.
@@ -167,8 +167,8 @@ The first circuit was reviewed as built, with the same aim of breaking it by wor
      - Most of the negative current flows outside the IP's rings
      - minor
      - At the 331 uA negative peak the pad's 50 um2 diode takes about 260 uA and the IP about 70 uA, so the rings round gw_clamp cover only the IP's share of the injection.
-     - The datasheet is to state the split and ask the integrator to ring the pad's ESD diode or keep it away from the core. The datasheet is not written yet.
-     - datasheet (open)
+     - The datasheet states the split and asks the integrator to ring the pad's ESD diode or keep it away from the core.
+     - datasheet, application circuit
    * - R16
      - A straight divider unit is longer than the core
      - minor

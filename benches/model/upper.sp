@@ -1,0 +1,79 @@
+gelid-window model, upper comparator trip points, delays and noise
+.include header.spice
+.include cells.spice
+
+* the input holds below the trip, ramps up, holds above and ramps back
+.param centre={vdd/9} below=25m above=25m slope=500 hold=20u
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ibias ibias 0 100n
+ven en 0 dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
+
+* drive through a low resistance
+vdrive drive 0 dc {centre} ac 1 pwl(0 {centre-below} {hold} {centre-below} {hold+(below+above)/slope} {centre+above}
++ {2*hold+(below+above)/slope} {centre+above} {2*hold+2*(below+above)/slope} {centre-below})
+rdrive drive pin 1k
+
+xbias vdd 0 ibias en vbp vbc gw_bias
+xref vdd 0 en ref gw_ref
+xupper vdd 0 en vbp vbc ref pin hi gw_comp
+xand vdd 0 en vdd hi out gw_and
+
+* small-signal probe of the divider's impedance
+iprobe 0 ref dc 0 ac 0
+
+* output load
+vload vload 0 {vdd}
+xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
+cload out 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save pin hi ref out vdd
+
+* trip points from a ramp of 0.5 mV/us
+tran 10n 240u 0 0.1u
+wrdata upper_trips.txt v(pin) v(hi) v(out) v(vdd)
+
+* delays from ramps of 30, 70 and 160 mV/us between the clamp levels
+alterparam below=0.6
+alterparam above=0.8
+alterparam slope=30e3
+reset
+tran 1n 140u 0 20n
+wrdata upper_slope30.txt v(pin) v(hi) v(out) v(vdd)
+
+alterparam slope=70e3
+reset
+tran 1n 80u 0 20n
+wrdata upper_slope70.txt v(pin) v(hi) v(out) v(vdd)
+
+alterparam slope=160e3
+reset
+tran 1n 60u 0 20n
+wrdata upper_slope160.txt v(pin) v(hi) v(out) v(vdd)
+
+* input noise with the input at the threshold
+op
+noise v(xupper.a, xupper.b) vdrive dec 20 50 1meg
+print inoise_total onoise_total
+
+* divider noise and impedance at REF
+noise v(ref) vdrive dec 20 50 1meg
+let reference_noise_v = onoise_total
+print reference_noise_v
+
+alter vdrive acmag=0
+alter iprobe acmag=1
+ac lin 1 10 10
+let reference_resistance = real(v(ref))
+print reference_resistance
+ac lin 1 10meg 10meg
+let reference_capacitance = -1/(2*pi*10e6*imag(v(ref)))
+print reference_capacitance
+.endc
+.end

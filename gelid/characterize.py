@@ -1,0 +1,260 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gelid import measure, model
+from gelid.measure import MeasurementError
+from gelid.model import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+
+SLOPES = {"slope30": 30e3, "slope70": 70e3, "slope160": 160e3}
+
+# ignore output edges while the enable settles
+SETTLE = 15e-6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# each comparator's output edge for a pin moving in each direction
+OUTPUT_EDGE = {
+    "lower": {"rising": "rising", "falling": "falling"},
+    "upper": {"rising": "falling", "falling": "rising"},
+}
+OUTPUT_NODE = {"lower": "v(lo)", "upper": "v(hi)"}
+
+# the specification's two line cases
+CASE_110 = (110.0, 60.0, 470e3)
+CASE_220 = (220.0, 50.0, 940e3)
+
+
+def printed(log, name):
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, flags=re.MULTILINE)
+    if len(values) != 1:
+        raise ModelError(f"{name} is printed {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError as error:
+        raise ModelError(f"{name} = {values[0]} is not a number") from error
+    if not math.isfinite(value):
+        raise ModelError(f"{name} = {values[0]} is not finite")
+    return value
+
+
+def capacitance_table(log):
+    rows = re.findall(r"^pin_capacitance\s+(\S+)\s+(\S+)\s*$", log, flags=re.MULTILINE)
+    if len(rows) < 2:
+        raise ModelError(f"{len(rows)} pin capacitance lines, fewer than two")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ModelError("a pin capacitance line holds no number") from error
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1] <= 0):
+        raise ModelError("a pin capacitance is not a positive number")
+    return table[:, 0], table[:, 1]
+
+
+def current_table(path):
+    waveforms = measure.read_waveforms(path, ("v-sweep", "pin_current"))
+    voltages, currents = waveforms["v-sweep"], waveforms["pin_current"]
+    if np.any(np.diff(voltages) <= 0):
+        raise ModelError(f"{path}: the pin sweep does not rise")
+    return voltages, currents
+
+
+def trip_points(waveforms, comparator):
+    time, pin, vdd = waveforms["time"], waveforms["v(pin)"], waveforms["v(vdd)"]
+    trip = {}
+    for direction in model.DIRECTIONS:
+        edges = measure.logic_edges(time, waveforms[OUTPUT_NODE[comparator]], vdd, OUTPUT_EDGE[comparator][direction])
+        edges = edges[edges >= SETTLE]
+        if len(edges) != 1:
+            raise ModelError(f"{comparator} comparator: {len(edges)} output edges for a {direction} input, not one")
+        trip[direction] = float(np.interp(edges[0], time, pin))
+    if trip["rising"] <= trip["falling"]:
+        raise ModelError(f"{comparator} comparator: the trip points show no hysteresis")
+    return trip
+
+
+def delays(waveforms, comparator, trip):
+    time, pin, vdd, out = waveforms["time"], waveforms["v(pin)"], waveforms["v(vdd)"], waveforms["v(out)"]
+    comparator_delay, gate_delay = {}, {}
+    for direction in model.DIRECTIONS:
+        passes = measure.crossings(time, pin, trip[direction], direction)
+        passes = passes[passes >= SETTLE]
+        edges = measure.logic_edges(time, waveforms[OUTPUT_NODE[comparator]], vdd, OUTPUT_EDGE[comparator][direction])
+        edges = edges[edges >= SETTLE]
+        outputs = measure.logic_edges(time, out, vdd, OUTPUT_EDGE[comparator][direction])
+        outputs = outputs[outputs >= SETTLE]
+        if not len(passes) == len(edges) == len(outputs) == 1:
+            raise ModelError(f"{comparator} comparator: a {direction} ramp gives {len(passes)} trip passes, "
+                             f"{len(edges)} comparator edges and {len(outputs)} output edges, not one each")
+        comparator_delay[direction] = float(edges[0] - passes[0])
+        gate_delay[direction] = float(outputs[0] - edges[0])
+    return comparator_delay, gate_delay
+
+
+def comparator_parameters(folder, comparator, log):
+    columns = ("time", "v(pin)", OUTPUT_NODE[comparator], "v(out)", "v(vdd)")
+    trip = trip_points(measure.read_waveforms(folder / f"{comparator}_trips.txt", columns), comparator)
+
+    slopes = {direction: [] for direction in model.DIRECTIONS}
+    comparator_delays = {direction: [] for direction in model.DIRECTIONS}
+    gate_delays = {direction: [] for direction in model.DIRECTIONS}
+    for name, slope in SLOPES.items():
+        comparator_delay, gate_delay = delays(measure.read_waveforms(folder / f"{comparator}_{name}.txt", columns), comparator, trip)
+        for direction in model.DIRECTIONS:
+            slopes[direction].append(slope)
+            comparator_delays[direction].append(comparator_delay[direction])
+            gate_delays[direction].append(gate_delay[direction])
+
+    # the gate sees sharp edges from the comparator, so its delay is one figure a direction
+    gate = {direction: float(np.mean(gate_delays[direction])) for direction in model.DIRECTIONS}
+    return model.Comparator(trip, slopes, comparator_delays, gate, printed(log, "inoise_total"))
+
+
+def assemble(deck, folder, top):
+    # point a bench's includes at the corner's models and netlist, as signoff does for a deck
+    lines = deck.read_text(encoding="utf-8").splitlines()
+    body = [lines[0], ".include header.spice", ".include cells.spice"]
+    for line in lines[1:]:
+        if line.lower().startswith(".include ../cells/"):
+            body.append(top)
+        elif line.lower().startswith(".param vdd="):
+            continue
+        else:
+            body.append(line)
+    (folder / deck.name).write_text("\n".join(body) + "\n", encoding="utf-8")
+
+
+def simulate(folder, deck):
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w", encoding="utf-8") as stream:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(encoding="utf-8", errors="replace")
+    if result.returncode != 0:
+        raise ModelError(f"ngspice {deck} ended with code {result.returncode}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, flags=re.IGNORECASE)]
+    if errors:
+        raise ModelError(f"ngspice {deck}: {errors[0].strip()}")
+    return text
+
+
+def transistor_widths(folder):
+    widths = {}
+    for direction, name in (("falling", "falling.txt"), ("rising", "rising.txt")):
+        figures = measure.measure_crossing(measure.read_waveforms(folder / name, measure.CROSSING_COLUMNS))
+        pulses = [value for key, value in figures if key == "pulses"]
+        width = [value for key, value in figures if key == "width_us"]
+        if pulses != [1] or len(width) != 1 or not math.isfinite(width[0]):
+            raise ModelError(f"the transistors give no single pulse at the {direction} 110 V crossing")
+        widths[direction] = width[0] * 1e-6
+    return widths
+
+
+def characterize(folder, temperature, vdd):
+    top = "\n".join(line for line in (ROOT / "cells" / "gelid_window.sp").read_text(encoding="utf-8").splitlines()
+                    if not line.lower().startswith(".include"))
+    (folder / "top.spice").write_text(top + "\n", encoding="utf-8")
+    shutil.copy(ROOT / "benches" / "pad.sp", folder / "pad.sp")
+    for deck in ("pin.sp", "lower.sp", "upper.sp"):
+        shutil.copy(DECKS / deck, folder / deck)
+        simulate(folder, deck)
+    return read_parameters(folder, temperature, vdd)
+
+
+def read_parameters(folder, temperature, vdd):
+    logs = {}
+    for name in ("pin", "lower", "upper"):
+        try:
+            logs[name] = (folder / f"{name}.log").read_text(encoding="utf-8", errors="replace")
+        except OSError as error:
+            raise ModelError(f"{folder / name}.log: {error.strerror}") from error
+
+    # pin
+    reference = printed(logs["pin"], "reference_v")
+    if abs(reference * 9 / vdd - 1) > 0.05:
+        raise ModelError(f"REF is {reference:.4f} V, not near VDD/9")
+    voltages, currents = current_table(folder / "current.txt")
+    pin = model.Pin(voltages, currents, *capacitance_table(logs["pin"]))
+
+    # comparators
+    lower = comparator_parameters(folder, "lower", logs["lower"])
+    upper = comparator_parameters(folder, "upper", logs["upper"])
+
+    return model.Parameters(temperature, reference, printed(logs["upper"], "reference_resistance"),
+                            printed(logs["upper"], "reference_capacitance"), printed(logs["upper"], "reference_noise_v"),
+                            pin, lower, upper)
+
+
+def report(parameters, transistor):
+    figures = []
+
+    # parameters
+    figures.append(("reference_v", parameters.reference))
+    figures.append(("pin_capacitance_pf", parameters.pin.capacitance(0.0) * 1e12))
+    figures.append(("pin_leakage_at_reference_na", parameters.pin.current(parameters.reference) * 1e9))
+    for name in ("lower", "upper"):
+        comparator = getattr(parameters, name)
+        figures.append((f"{name}_trip_rising_mv", comparator.trip["rising"] * 1e3))
+        figures.append((f"{name}_trip_falling_mv", comparator.trip["falling"] * 1e3))
+        figures.append((f"{name}_hysteresis_mv", comparator.hysteresis * 1e3))
+        for direction in model.DIRECTIONS:
+            for slope, delay in zip(comparator.slopes[direction], comparator.delays[direction]):
+                figures.append((f"{name}_delay_{direction}_{slope / 1e3:.0f}_us", delay * 1e6))
+            figures.append((f"{name}_gate_delay_{direction}_us", comparator.gate_delays[direction] * 1e6))
+        figures.append((f"{name}_input_noise_uv", comparator.noise * 1e6))
+    figures.append(("reference_noise_simulated_uv", parameters.reference_noise * 1e6))
+
+    # pulse width at 110 V against the transistors
+    errors = []
+    for direction in model.DIRECTIONS:
+        width = model.crossing(parameters, *CASE_110, direction).width
+        figures.append((f"width_{direction}_us", width * 1e6))
+        figures.append((f"width_{direction}_transistors_us", transistor[direction] * 1e6))
+        errors.append(model.width_error_percent(width, transistor[direction]))
+    figures.append(("width_error_pct", max(errors)))
+
+    # edge error at 220 V
+    edges = [model.crossing(parameters, *CASE_220, direction) for direction in model.DIRECTIONS]
+    figures.append(("lag_us", edges[0].lag * 1e6))
+    figures.append(("edge_error_us", max(abs(edge.ground_edge) for edge in edges) * 1e6))
+
+    # noise at both line cases
+    for label, case in (("110", CASE_110), ("220", CASE_220)):
+        rext = case[2]
+        for name in ("lower", "upper"):
+            figures.append((f"noise_{name}_{label}_uv", model.decision_noise(parameters, rext, name) * 1e6))
+        figures.append((f"noise_margin_{label}", min(model.noise_margin(parameters, rext, name)
+                                                      for name in ("lower", "upper"))))
+        figures.append((f"second_pulse_chance_{label}", max(model.second_pulse_chance(parameters, *case, name)
+                                                             for name in ("lower", "upper"))))
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        parameters = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+
+        # the whole circuit on transistors, one crossing each way
+        assemble(ROOT / "benches" / "crossing110.sp", folder, (folder / "top.spice").read_text(encoding="utf-8"))
+        simulate(folder, "crossing110.sp")
+        figures = report(parameters, transistor_widths(folder))
+    except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(measure.format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,202 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+
+# line noise of the specification's one-pulse rows
+LINE_NOISE = 2e-3
+LINE_BANDWIDTH = 1e6
+
+DIRECTIONS = ("falling", "rising")
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Pin:
+    voltages: np.ndarray
+    currents: np.ndarray
+    capacitance_voltages: np.ndarray
+    capacitances: np.ndarray
+
+    def current(self, voltage):
+        return float(np.interp(voltage, self.voltages, self.currents))
+
+    def conductance(self, voltage):
+        return float(np.interp(voltage, self.voltages, np.gradient(self.currents, self.voltages)))
+
+    def capacitance(self, voltage):
+        return float(np.interp(voltage, self.capacitance_voltages, self.capacitances))
+
+
+@dataclass
+class Comparator:
+    trip: dict
+    slopes: dict
+    delays: dict
+    gate_delays: dict
+    noise: float
+
+    @property
+    def hysteresis(self):
+        return self.trip["rising"] - self.trip["falling"]
+
+    @property
+    def midpoint(self):
+        return (self.trip["rising"] + self.trip["falling"]) / 2
+
+    def delay(self, direction, slope):
+        # delay against slope is taken as straight in log slope between the ramps, and flat beyond them
+        slopes, delays = np.asarray(self.slopes[direction]), np.asarray(self.delays[direction])
+        return float(np.interp(math.log(slope), np.log(slopes), delays))
+
+
+@dataclass
+class Parameters:
+    temperature: float
+    reference: float
+    reference_resistance: float
+    reference_capacitance: float
+    reference_noise: float
+    pin: Pin
+    lower: Comparator
+    upper: Comparator
+
+
+@dataclass
+class Crossing:
+    direction: str
+    slope: float
+    lag: float
+    ground_edge: float
+    upper_edge: float
+    width: float
+
+
+def line_slope(rms, frequency):
+    return 2 * math.pi * frequency * math.sqrt(2) * rms
+
+
+def rc_lag(rext, capacitance):
+    return rext * capacitance
+
+
+def pin_waveform(pin, rext, line, start, stop, step=5e-9):
+    # C(V) dV/dt = (Vline - V)/Rext - I(V), backward Euler with one Newton step a sample
+    times = np.arange(start, stop, step)
+    voltage = settled_pin(pin, rext, line(start))
+    voltages = np.empty_like(times)
+    for index, time in enumerate(times):
+        capacitance = pin.capacitance(voltage)
+        residual = (line(time) - voltage) / rext - pin.current(voltage)
+        admittance = capacitance / step + 1 / rext + pin.conductance(voltage)
+        voltage += residual / admittance
+        voltages[index] = voltage
+    return times, voltages
+
+
+def settled_pin(pin, rext, line_voltage):
+    # (Vline - V)/Rext = I(V) by bisection over the swept range
+    low, high = pin.voltages[0], pin.voltages[-1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (line_voltage - middle) / rext - pin.current(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def passing_time(times, voltages, level, direction):
+    sign = 1 if direction == "rising" else -1
+    above = sign * (voltages - level) >= 0
+    starts = np.flatnonzero(~above[:-1] & above[1:])
+    if len(starts) == 0:
+        raise ModelError(f"the pin never passes {level * 1e3:.1f} mV {direction}")
+    index = starts[0]
+    fraction = (level - voltages[index]) / (voltages[index + 1] - voltages[index])
+    time = times[index] + fraction * (times[index + 1] - times[index])
+    slope = abs(voltages[index + 1] - voltages[index]) / (times[index + 1] - times[index])
+    return time, slope
+
+
+def crossing(parameters, rms, frequency, rext, direction):
+    if direction not in DIRECTIONS:
+        raise ModelError(f"unknown direction {direction}")
+    sign = 1 if direction == "rising" else -1
+    slope = line_slope(rms, frequency)
+    amplitude = math.sqrt(2) * rms
+
+    def line(time):
+        return sign * amplitude * math.sin(2 * math.pi * frequency * time)
+
+    # from the line at 1 V beyond ground to well past REF
+    start = -math.asin(min(1.0 / amplitude, 1.0)) / (2 * math.pi * frequency)
+    stop = (parameters.reference + 0.3) / slope + 3 * rc_lag(rext, parameters.pin.capacitance(0.0))
+    times, voltages = pin_waveform(parameters.pin, rext, line, start, stop)
+
+    edges = {}
+    for name in ("lower", "upper"):
+        comparator = getattr(parameters, name)
+        time, pin_slope = passing_time(times, voltages, comparator.trip[direction], direction)
+        edges[name] = time + comparator.delay(direction, pin_slope) + comparator.gate_delays[direction]
+
+    # a falling line opens the pulse at REF and closes it at ground, a rising line the reverse
+    width = edges["lower"] - edges["upper"] if direction == "falling" else edges["upper"] - edges["lower"]
+    if width <= 0:
+        raise ModelError(f"the {direction} crossing's edges come in the wrong order")
+
+    lag = rc_lag(rext, parameters.pin.capacitance(0.0))
+    return Crossing(direction, slope, lag, edges["lower"], edges["upper"], width)
+
+
+def width_error_percent(model_width, transistor_width):
+    if not transistor_width > 0 or not model_width > 0:
+        raise ModelError("a pulse width is not positive")
+    return abs(model_width - transistor_width) / transistor_width * 100
+
+
+def filtered_noise(density, corner, bandwidth):
+    # white noise through one pole, counted up to the bandwidth
+    return math.sqrt(density * corner * math.atan(bandwidth / corner))
+
+
+def noise_rate(corner, bandwidth):
+    # mean rate of level crossings of that noise
+    ratio = bandwidth / corner
+    return corner * math.sqrt((ratio - math.atan(ratio)) / math.atan(ratio))
+
+
+def decision_noise(parameters, rext, comparator):
+    temperature = parameters.temperature + CELSIUS
+    capacitance = parameters.pin.capacitance(0.0)
+    corner = 1 / (2 * math.pi * rc_lag(rext, capacitance))
+
+    line = filtered_noise(LINE_NOISE**2 / LINE_BANDWIDTH, corner, LINE_BANDWIDTH)
+    resistor = math.sqrt(BOLTZMANN * temperature / capacitance)
+    terms = [line, resistor, getattr(parameters, comparator).noise]
+
+    # ngspice makes the body of res_xhigh_po a behavioural source, which is silent, so the divider's thermal noise is added here
+    if comparator == "upper":
+        reference_corner = 1 / (2 * math.pi * parameters.reference_resistance * parameters.reference_capacitance)
+        thermal = filtered_noise(4 * BOLTZMANN * temperature * parameters.reference_resistance,
+                                 reference_corner, LINE_BANDWIDTH)
+        terms.append(max(thermal, parameters.reference_noise))
+    return math.sqrt(sum(term**2 for term in terms))
+
+
+def noise_margin(parameters, rext, comparator):
+    return getattr(parameters, comparator).hysteresis / 2 / decision_noise(parameters, rext, comparator)
+
+
+def second_pulse_chance(parameters, rms, frequency, rext, comparator):
+    # Rice's rate of the noise undoing a decision, integrated while the pin moves away from the trip point
+    sigma = decision_noise(parameters, rext, comparator)
+    corner = 1 / (2 * math.pi * rc_lag(rext, parameters.pin.capacitance(0.0)))
+    margin = noise_margin(parameters, rext, comparator)
+    return noise_rate(corner, LINE_BANDWIDTH) * math.sqrt(math.pi) * sigma / line_slope(rms, frequency) * math.erfc(margin)

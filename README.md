@@ -53,7 +53,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Capacitance at PIN at 0 V with the pad | 1.15 to 1.35 pF | 1.183 pF | 1.165 pF at fast_hot | extracted blocks |
 | OUT with EN low and the line live | at most 0.18 V | | 0.1 mV at fast_hot | extracted blocks |
 | Gate to well of the input pairs with EN low | at most 1.98 V | | 1.34 V at fast_hot | extracted blocks |
-| Model pulse width against the transistors | within 10% | not built yet | | |
+| Model pulse width against the transistors, 110 V, 470 kOhm | within 10% | 1.57 % | 1.57 % at tt (0.88 % at slow_cold and fast_hot) | model against extracted blocks, model bench |
 
 Each drawn block also has a configuration of its own, which checks it in KLayout's and Magic's design rules, matches it against its schematic, and holds one row on the block alone, extracted.
 
@@ -68,6 +68,18 @@ Each drawn block also has a configuration of its own, which checks it in KLayout
 | signoff/gw_and.toml | output errors over all input states | none | 0 | 0 | 0 |
 | signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.95 us | 1.95 us | 1.91 us |
 
+The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. Its figures at tt, slow_cold and fast_hot come from the same run.
+
+| Model figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Pulse width, falling and rising crossing, 110 V | 3.24, 3.35 us | 2.93, 3.04 us | 3.58, 3.68 us | model |
+| The same on transistors | 3.29, 3.35 us | 2.91, 3.01 us | 3.55, 3.71 us | extracted blocks |
+| Ground edge, 220 V, 940 kOhm | 1.88 us | 1.88 us | 1.84 us | model |
+| RC lag, 220 V, 940 kOhm | 1.11 us | 1.13 us | 1.10 us | model |
+| Noise margin, half hysteresis over rms noise, 110 V and 220 V | 7.8, 10.4 | 7.9, 10.6 | 6.9, 9.1 | model, estimate from .noise |
+
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the edge-error budget, the noise estimate and the conditions that an integrator must know.
+
 The rows on pin capacitance, pin current into VDD, false pulses, start-up, the disabled state and the blocks are the project's own, and the others are the specification's. The runs that answer the design review and the range runs at the crossings of process, supply, temperature and passives are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `signoff run` prints.
 
 ## Layout
@@ -78,7 +90,7 @@ The core is 92.9 x 147.8 um and is drawn by one gdstk script, layout/gelid_windo
 
 ## Use
 
-The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk (matplotlib only to redraw the plots), GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run of signoff/gelid_window.toml ends SIGNOFF OPEN, because the model is still an open item, and the block and core configurations end SIGNOFF PASS.
+The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk (matplotlib only to redraw the plots), GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The runs of every configuration in signoff/ end SIGNOFF PASS, and signoff/pending holds no row.
 
 | Command | What it does |
 |---|---|
@@ -88,6 +100,7 @@ The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK
 | `make gmid` | writes the gm/ID tables in gelid/tables/ from the kit's devices |
 | `make powerup`, `make injection`, `make disabled`, `make pincap`, `make clamp`, `make startup` | the runs that answer the design review |
 | `make ranges` | the blocks' and the crossing benches at the six range corners of benches/ranges.toml |
+| `make plots` | runs the waveforms, hysteresis and model benches and redraws the datasheet's plots with doc/plots.py |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -97,8 +110,8 @@ The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK
 |---|---|
 | cells/ | one ngspice subcircuit a block, and the top cell gelid_window |
 | layout/ | the gdstk script that draws every block and the core |
-| benches/ | ngspice decks, the pad model and the range-run configuration |
-| gelid/ | waveform measurement and the gm/ID tables with their generator |
+| benches/ | ngspice decks, the model's block decks in model/, the pad model and the range-run configuration |
+| gelid/ | waveform measurement, the model and its characterisation, and the gm/ID tables with their generator |
 | signoff/ | the configurations, the locked limits, the shared corners and the open items |
 | tests/ | pytest tests, their inputs in cases/ and planted faults in faults/ |
-| doc/ | design review, design notes, and the layout picture with its script |
+| doc/ | datasheet, design review, design notes, and the plots with their scripts |
