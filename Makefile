@@ -45,7 +45,7 @@ review: clamp powerup injection disabled pincap startup
 
 # matplotlib is not installed by CI, so the plots are drawn here
 plots: layout
-	$(SIM) waveforms --corner tt
+	$(SIM) crossing220 --corner tt
 	$(SIM) hysteresis --corner tt,slow_cold,fast_hot
 	$(SIM) model --corner tt
 	python3 doc/plots.py

@@ -8,7 +8,7 @@ gelid-window detects the zero crossings of the mains line for a sky130A SoC. The
 
 .. image:: crossing.png
 
-The figure shows PIN, the comparator outputs lo and hi, and OUT at a falling and a rising crossing at 220 V rms, 50 Hz through 940 kOhm, at tt (``make plots``, waveforms bench, extracted blocks).
+The figure shows PIN, the comparator outputs lo and hi, and OUT at a falling and a rising crossing at 220 V rms, 50 Hz through 940 kOhm, at tt (``make plots``, crossing220 bench, extracted blocks).
 
 Pins
 ----
@@ -124,14 +124,14 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - mV
      - extracted, model bench
    * - Hysteresis, lower comparator
-     -
+     - trip points at a 0.5 mV/us ramp
      - 17.1
      - 19.2
      - 19.4
      - mV
      - extracted, model bench
    * - Hysteresis, upper comparator
-     -
+     - trip points at a 0.5 mV/us ramp
      - 17.9
      - 19.7
      - 19.8
@@ -256,7 +256,7 @@ Note that ngspice turns the body of sky130_fd_pr__res_xhigh_po into a behavioura
 Special conditions
 ------------------
 
-Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak. The clamp's p+ ring and n-well collector ring are what limits them. The injection bench feeds a share of the clamp's negative current into the comparators' n-type junctions, split by drawn area. It gives one pulse per half cycle up to a share of 0.1 at tt, slow_cold and fast_hot, and fails at 0.2 (``make injection``, extracted blocks).
+Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak. The clamp's p+ ring and n-well collector ring are what limits them. The injection bench feeds a share of the clamp's negative current into the comparators' n-type junctions, split by drawn area. It gives one pulse per half cycle up to a share of 0.1 at tt, slow_cold and fast_hot, and fails at 0.2 and 0.3, which were run at tt only. These are the injection runs of the design review, made through ``signoff sim`` on the extracted blocks.
 
 With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 65 mV (``make powerup``, extracted blocks, tt). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
 

@@ -81,4 +81,4 @@ The layout script takes resistor bars, the MIM capacitor, the clamp's diode and 
 Silent divider in .noise
 ------------------------
 
-The first .noise run at REF gave 2.9 nV/rtHz and 1.5 uV rms, where the divider's Thevenin resistance of 0.89 MOhm should give about 120 nV/rtHz and some 60 uV. The kit writes the body of sky130_fd_pr__res_xhigh_po as a resistor whose value depends on its own voltage, and ngspice turns it into a behavioural source, which makes no noise and also drops the temperature coefficients. Only the heads and the switch were left in the figure. The model now takes the divider's resistance and capacitance from an AC run at REF and adds their thermal noise itself, and the model bench prints the simulated figure beside it.
+A plain ngspice .noise run of the extracted gw_ref at tt, not kept, gave 2.9 nV/rtHz and 1.5 uV rms at REF, where the divider's Thevenin resistance of 0.89 MOhm should give about 120 nV/rtHz and some 60 uV. The kit writes the body of sky130_fd_pr__res_xhigh_po as a resistor whose value depends on its own voltage, and ngspice turns it into a behavioural source, which makes no noise and also drops the temperature coefficients. Only the heads and the switch were left in the figure. The model now takes the divider's resistance and capacitance from an AC run at REF and adds their thermal noise itself, and the model bench prints the simulated figure beside it.

@@ -23,7 +23,7 @@ from gelid.measure import MeasurementError, measure_crossing, read_waveforms, tr
 DOC = ROOT / "doc"
 
 # the run folders that `make plots` leaves
-WAVEFORMS = ROOT / "build" / "signoff" / "gelid_window.sim.waveforms" / "spec" / "waveforms" / "tt"
+WAVEFORMS = ROOT / "build" / "signoff" / "gelid_window.sim.crossing220" / "spec" / "crossing220" / "tt"
 HYSTERESIS = ROOT / "build" / "signoff" / "gelid_window.sim.hysteresis" / "spec"
 MODEL = ROOT / "build" / "signoff" / "gelid_window.sim.model" / "spec" / "model" / "tt"
 
@@ -237,7 +237,7 @@ def save(figure, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     parser.add_argument("--waveforms", type=Path, default=WAVEFORMS, metavar="DIR",
-                        help=f"run folder of the waveforms bench at tt (default {WAVEFORMS.relative_to(ROOT)})")
+                        help=f"run folder of the crossing220 bench at tt (default {WAVEFORMS.relative_to(ROOT)})")
     parser.add_argument("--hysteresis", type=Path, default=HYSTERESIS, metavar="DIR",
                         help=f"spec folder of the hysteresis run at three corners "
                              f"(default {HYSTERESIS.relative_to(ROOT)})")

@@ -20,8 +20,6 @@ SLOPES = {"slope30": 30e3, "slope70": 70e3, "slope160": 160e3}
 # ignore output edges while the enable settles
 SETTLE = 15e-6
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 # each comparator's output edge for a pin moving in each direction
 OUTPUT_EDGE = {
     "lower": {"rising": "rising", "falling": "falling"},
@@ -193,6 +191,11 @@ def read_parameters(folder, temperature, vdd):
                             pin, lower, upper)
 
 
+def worst_width_error(model_widths, transistor_widths):
+    return max(model.width_error_percent(model_widths[direction], transistor_widths[direction])
+               for direction in model.DIRECTIONS)
+
+
 def report(parameters, transistor):
     figures = []
 
@@ -213,13 +216,11 @@ def report(parameters, transistor):
     figures.append(("reference_noise_simulated_uv", parameters.reference_noise * 1e6))
 
     # pulse width at 110 V against the transistors
-    errors = []
+    widths = {direction: model.crossing(parameters, *CASE_110, direction).width for direction in model.DIRECTIONS}
     for direction in model.DIRECTIONS:
-        width = model.crossing(parameters, *CASE_110, direction).width
-        figures.append((f"width_{direction}_us", width * 1e6))
+        figures.append((f"width_{direction}_us", widths[direction] * 1e6))
         figures.append((f"width_{direction}_transistors_us", transistor[direction] * 1e6))
-        errors.append(model.width_error_percent(width, transistor[direction]))
-    figures.append(("width_error_pct", max(errors)))
+    figures.append(("width_error_pct", worst_width_error(widths, transistor)))
 
     # edge error at 220 V
     edges = [model.crossing(parameters, *CASE_220, direction) for direction in model.DIRECTIONS]
@@ -239,8 +240,8 @@ def report(parameters, transistor):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
         parameters = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
 
         # the whole circuit on transistors, one crossing each way

@@ -106,6 +106,12 @@ def test_width_error_is_absolute(model_width, error):
     assert model.width_error_percent(model_width, 3.0e-6) == pytest.approx(error)
 
 
+@pytest.mark.parametrize("falling, rising", [(3.3e-6, 3.0e-6), (3.0e-6, 3.3e-6)])
+def test_worst_width_error_takes_either_crossing(falling, rising):
+    widths = {"falling": falling, "rising": rising}
+    assert characterize.worst_width_error(widths, {"falling": 3.0e-6, "rising": 3.0e-6}) == pytest.approx(10.0)
+
+
 def test_width_error_refuses_a_missing_width():
     with pytest.raises(ModelError):
         model.width_error_percent(3e-6, math.nan)

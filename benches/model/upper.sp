@@ -39,7 +39,7 @@ save pin hi ref out vdd
 tran 10n 240u 0 0.1u
 wrdata upper_trips.txt v(pin) v(hi) v(out) v(vdd)
 
-* delays from ramps of 30, 70 and 160 mV/us between the clamp levels
+* delays from ramps of 30, 70 and 160 mV/us from 0.6 V below the trip to 0.8 V above it
 alterparam below=0.6
 alterparam above=0.8
 alterparam slope=30e3

@@ -1,44 +1,0 @@
-gelid-window, waveforms at one falling and one rising crossing at 220 V rms 50 Hz through 940 kOhm, for the datasheet's plots
-.include ../cells/gelid_window.sp
-.include pad.sp
-
-.param vdd=1.8
-.param vpeak={220*sqrt(2)} frequency=50 rext=940k
-* each run puts its crossing 100 us after the start, and the second run shifts the line by half a period
-.param phase=178.2
-
-* supplies and bias
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
-ibias ibias 0 100n
-ven en 0 pwl(0 0 1u 0 1.01u {vdd})
-
-* line, resistor and pad
-vmains mains 0 sin(0 {vpeak} {frequency} 0 0 {phase})
-rext mains pin {rext}
-xpad pin vdd 0 pad
-
-xdut vdd 0 pin ibias en out gelid_window
-
-* output load
-xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
-cload out 0 10f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-save mains pin xdut.lo xdut.hi out vdd
-
-* falling crossing, with the step limit of crossing220
-tran 1n 200u 0 50n
-wrdata falling.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(vdd)
-
-* rising crossing
-alterparam phase=358.2
-reset
-tran 1n 200u 0 50n
-wrdata rising.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(vdd)
-.endc
-.end

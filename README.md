@@ -68,7 +68,7 @@ Each drawn block also has a configuration of its own, which checks it in KLayout
 | signoff/gw_and.toml | output errors over all input states | none | 0 | 0 | 0 |
 | signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.95 us | 1.95 us | 1.91 us |
 
-The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. Its figures at tt, slow_cold and fast_hot come from the same run.
+The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. The figures below come from the model bench of `signoff run signoff/gelid_window.toml` at each corner.
 
 | Model figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK
 | `make gmid` | writes the gm/ID tables in gelid/tables/ from the kit's devices |
 | `make powerup`, `make injection`, `make disabled`, `make pincap`, `make clamp`, `make startup` | the runs that answer the design review |
 | `make ranges` | the blocks' and the crossing benches at the six range corners of benches/ranges.toml |
-| `make plots` | runs the waveforms, hysteresis and model benches and redraws the datasheet's plots with doc/plots.py |
+| `make plots` | runs the crossing220, hysteresis and model benches and redraws the datasheet's plots with doc/plots.py |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
