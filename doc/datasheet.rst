@@ -48,9 +48,9 @@ Pins
 Application circuit
 -------------------
 
-Rext connects the line to the PIN pad. It sets both the peak current into the clamp and the lag of the crossing edge. The specified cases are 470 kOhm at 110 V rms and 940 kOhm at 220 V rms, which both give 331 uA at the line peak. Rext must be rated for the full line voltage and its surge. The pad's own ESD diodes and about 1 pF of bond pad were part of every bench (pad model 1 pF, pw2nd and pd2nw diodes of 50 um2).
+Rext connects the line to the PIN pad. It sets both the peak current into the clamp and the lag of the crossing edge. The specified cases are 470 kOhm at 110 V rms and 940 kOhm at 220 V rms, which both give 331 uA at the line peak. Rext must be rated for the full line voltage and its surge. The pad's own ESD diodes and about 1 pF of bond pad were part of every bench of the whole circuit (pad model 1 pF, pw2nd and pd2nw diodes of 50 um2).
 
-Most of the negative clamp current flows in the pad's ESD diode to VSS, not in the IP. At the -331 uA peak that diode takes about 260 uA and the IP's clamp about 70 uA. The IP's clamp sits inside a grounded p+ ring and an n-well collector ring, but the pad's diode lies outside them. The integrator must ring the pad's ESD diode in the same way or place it away from the core.
+Most of the negative clamp current flows in the pad's ESD diode to VSS, not in the IP. At the -331 uA peak that diode takes about 260 uA and the IP's clamp about 70 uA, as the design review records under R15. The IP's clamp sits inside a grounded p+ ring and an n-well collector ring, but the pad's diode lies outside them. The integrator must ring the pad's ESD diode in the same way or place it away from the core.
 
 Electrical characteristics
 --------------------------
