@@ -1,0 +1,239 @@
+import gdstk
+
+from primitives import grown, label, mos, rect, ring, tap, via, wire, write
+
+# comparator wiring widths
+LINE = 0.23
+TRACK = 0.3
+
+
+def drop(cell, x, y):
+    via(cell, x, y, "met1", "met2")
+
+
+def line(cell, x, y0, y1):
+    wire(cell, "met1", [(x, y0), (x, y1)], LINE)
+
+
+def track(cell, y, x0, x1):
+    wire(cell, "met2", [(x0, y), (x1, y)], TRACK)
+
+
+def pad(cell, net, x, y):
+    # met2 landing pad at the cell edge
+    rect(cell, "met2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    label(cell, "met2", net, x, y)
+
+
+def middle(box):
+    return (box[1] + box[3]) / 2
+
+
+def union(boxes):
+    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
+
+
+def bridge(cell, row, gate, column):
+    # a gate head joined to a contact column of the same row
+    xg, _, _, head = row["gates"][gate]
+    xc, _, box = row["columns"][column]
+    y = middle(head)
+    wire(cell, "met1", [(xg, y), (xc, y)], 0.29)
+    line(cell, xc, middle(box), y)
+
+
+def draw(library):
+    cell = library.new_cell("gw_comp")
+    width, height = 36.0, 30.2
+    ground, supply = 0.3, 29.7
+    origin = 7.355
+
+    # supply rails over their taps
+    tap(cell, (0.2, ground - 0.15, width - 0.2, ground + 0.15), "p")
+    rect(cell, "met2", 0.0, ground - 0.3, width, ground + 0.3)
+    tap(cell, (3.7, supply - 0.15, 33.3, supply + 0.15), "n")
+    rect(cell, "met2", 0.0, supply - 0.3, width, supply + 0.3)
+    label(cell, "met2", "vss", 0.3, ground)
+    label(cell, "met2", "vdd", 0.3, supply)
+
+    # diode loads above the cross-coupled pair, each ABBA in one diffusion with separate vss dummies
+    # two fingers a device, since narrower fingers fall in another model bin and shift the width ratio that sets the hysteresis
+    # the load row sits 0.84 um left of the cross row, so that every column of both rows has a vertical of its own
+    cross = mos(cell, origin, 1.2, "nfet", 1.15, 3, ["a", "b", "b", "a"], ["b", "vss", "a", "vss", "b"], heads="top")
+    loads = mos(cell, origin - 0.84, 4.5, "nfet", 1.0, 3, ["a", "b", "b", "a"], ["a", "vss", "b", "vss", "a"], heads="top")
+    dummies = []
+    for y, w in ((1.2, 1.15), (4.5, 1.0)):
+        for x in (origin - 4.76, cross["box"][2] + 0.27):
+            dummies.append(mos(cell, x, y, "nfet", w, 3, ["vss"], ["vss", "vss"], heads="top"))
+    for row in (cross, loads):
+        boxes = [row["box"]] + [dummy["box"] for dummy in dummies if dummy["box"][1] == row["box"][1]]
+        rect(cell, "nsdm", *grown(union(boxes), 0.13, 0.13))
+    for dummy in dummies:
+        outer = 0 if dummy["box"][0] < origin else 1
+        bridge(cell, dummy, 0, outer)
+        for x, _, box in dummy["columns"]:
+            line(cell, x, ground, middle(box))
+            via(cell, x, ground, "li", "met2")
+    for gate, column in ((0, 0), (1, 2), (2, 2), (3, 4)):
+        bridge(cell, loads, gate, column)
+
+    # a and b tracks between the rows, vss straight down to the rail
+    tracks = {"b": 3.35, "a": 3.95}
+    ends = {"a": [], "b": []}
+    for x, net, box in loads["columns"] + cross["columns"]:
+        if net == "vss":
+            line(cell, x, ground, middle(box))
+            via(cell, x, ground, "li", "met2")
+        else:
+            line(cell, x, middle(box), tracks[net])
+            drop(cell, x, tracks[net])
+            ends[net].append(x)
+    for x, net, _, head in cross["gates"]:
+        line(cell, x, middle(head), tracks[net])
+        drop(cell, x, tracks[net])
+        ends[net].append(x)
+    b_side = 25.8
+    ends["b"].append(b_side)
+    for net, xs in ends.items():
+        track(cell, tracks[net], min(xs), max(xs))
+
+    # input pair, ABBA of two-finger units with tail dummies, in its own well on the tail
+    gates = ["tail", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tail"]
+    contacts = ["tail", "tail", "a", "tail", "b", "tail", "b", "tail", "a", "tail", "tail"]
+    sides = ["top" if net == "inp" else "bottom" for net in gates]
+    pair = mos(cell, origin - 4.24, 7.8, "pfet", 5, 1, gates, contacts, heads=sides)
+    well = ring(cell, grown(pair["box"], 0.4, 0.9), "n")
+    bridge(cell, pair, 0, 0)
+    bridge(cell, pair, 9, 10)
+
+    # gate strips out to the left edge
+    for net in ("inp", "inn"):
+        heads = [(x, head) for x, name, _, head in pair["gates"] if name == net]
+        y = middle(heads[0][1])
+        for x, _ in heads:
+            drop(cell, x, y)
+        track(cell, y, 0.15, max(x for x, _ in heads))
+        pad(cell, net, 0.3, y)
+
+    # pair drains and tail over the diffusion, a and b up from the load row
+    pair_tracks = {"b": 8.8, "a": 10.0, "tail": 11.4}
+    for x, net, _ in pair["columns"]:
+        drop(cell, x, pair_tracks[net])
+    load_a, load_b = loads["columns"][0], loads["columns"][2]
+    entry_a, entry_b = pair["gates"][2][0], pair["gates"][7][0]
+    head_y = middle(loads["gates"][0][3])
+    jog = 6.3
+    wire(cell, "met1", [(load_a[0], head_y), (load_a[0], jog), (entry_a, jog), (entry_a, pair_tracks["a"])], LINE)
+    wire(cell, "met1", [(load_b[0], head_y), (load_b[0], jog), (entry_b, jog), (entry_b, pair_tracks["b"])], LINE)
+    drop(cell, entry_a, pair_tracks["a"])
+    drop(cell, entry_b, pair_tracks["b"])
+    for net, entry in (("a", [entry_a]), ("b", [entry_b]), ("tail", [])):
+        xs = [x for x, name, _ in pair["columns"] if name == net] + entry
+        track(cell, pair_tracks[net], min(xs), max(xs))
+
+    # well taps tied to the centre tail column
+    centre, _, centre_box = pair["columns"][5]
+    for y in ((well[1] + pair["box"][1] - 0.9) / 2, (well[3] + pair["box"][3] + 0.9) / 2):
+        via(cell, centre, y, "li", "met1")
+        line(cell, centre, y, middle(centre_box))
+
+    # tail and output cascodes
+    cascode = mos(cell, centre - 2.865, 16.6, "pfet", 5, 1, ["vbc"] * 6, ["tail", "tailx"] * 3 + ["tail"], heads="bottom")
+    output = mos(cell, cascode["box"][0] + 7 * 1.36, 16.6, "pfet", 5, 1, ["vbc"], ["loadx", "out"], heads="bottom")
+    bias_y = middle(cascode["gates"][0][3])
+    for x, _, _, _ in cascode["gates"] + output["gates"]:
+        drop(cell, x, bias_y)
+    track(cell, bias_y, 0.15, output["gates"][0][0])
+    pad(cell, "vbc", 0.3, bias_y)
+    tails = [x for x, net, _ in cascode["columns"] if net == "tail"]
+    for x in tails:
+        drop(cell, x, 17.8)
+    track(cell, 17.8, min(tails), max(tails))
+    line(cell, centre, middle(centre_box), middle(cascode["columns"][2][2]))
+
+    # vbp mirrors, one finger size side by side
+    # the single hold finger leaves the row ending on its drain, so the dummy beside it is a diffusion of its own
+    contacts = ["vdd", "vdd"] + ["tailx", "vdd"] * 3 + ["loadx", "vdd"] * 2 + ["tailx", "vdd"] * 3 + ["hold"]
+    mirror = mos(cell, cascode["box"][0] - 3.4, 23.3, "pfet", 5, 1, ["vdd"] + ["vbp"] * 17, contacts, heads="top")
+    spare = mos(cell, mirror["box"][2] + 0.27, 23.3, "pfet", 5, 1, ["vdd"], ["vdd", "vdd"], heads="top")
+    rect(cell, "psdm", mirror["box"][2], 23.17, spare["box"][0], 28.43)
+    bridge(cell, mirror, 0, 0)
+    bridge(cell, spare, 0, 0)
+    mirror_y = middle(mirror["gates"][0][3])
+    heads = [x for x, net, _, _ in mirror["gates"] if net == "vbp"]
+    for x in heads:
+        drop(cell, x, mirror_y)
+    track(cell, mirror_y, 0.15, max(heads))
+    pad(cell, "vbp", 0.3, mirror_y)
+    for x, net, box in mirror["columns"] + spare["columns"]:
+        if net == "vdd":
+            line(cell, x, middle(box), supply)
+            via(cell, x, supply, "li", "met2")
+
+    # mirror drains to the cascode sources
+    channel = {"tailx": 22.15, "loadx": 22.75}
+    ends = {"tailx": [], "loadx": []}
+    for x, net, box in mirror["columns"] + cascode["columns"] + output["columns"]:
+        if net in channel:
+            line(cell, x, middle(box), channel[net])
+            drop(cell, x, channel[net])
+            ends[net].append(x)
+    for net, xs in ends.items():
+        track(cell, channel[net], min(xs), max(xs))
+
+    # enable inverter, one device above the other
+    inverter_p = mos(cell, 32.0, 16.6, "pfet", 0.42, 0.5, ["en"], ["enb", "vdd"], heads="bottom")
+    inverter_n = mos(cell, 32.0, 8.0, "nfet", 0.42, 0.5, ["en"], ["enb", "vss"], heads="top")
+    line(cell, inverter_p["columns"][1][0], middle(inverter_p["columns"][1][2]), supply)
+    via(cell, inverter_p["columns"][1][0], supply, "li", "met2")
+    enb_x, en_x = inverter_p["columns"][0][0], inverter_p["gates"][0][0]
+    line(cell, enb_x, middle(inverter_p["columns"][0][2]), middle(inverter_n["columns"][0][2]))
+    line(cell, en_x, middle(inverter_p["gates"][0][3]), middle(inverter_n["gates"][0][3]))
+    rect(cell, "nwell", mirror["box"][0] - 0.4, 15.5, 33.6, height)
+
+    # second stage, start-up hold, and the disable and hold pull-downs
+    # each placed so that its gate sits on the vertical that brings the gate net
+    gain = mos(cell, loads["columns"][4][0] - 0.825, 8.0, "nfet", 1.5, 1, ["a", "a"], ["vss", "out", "vss"], heads="bottom")
+    sense = mos(cell, b_side - 1.435, 8.0, "nfet", 2, 0.5, ["b", "b"], ["vss", "hold", "vss"], heads="bottom")
+    pulldowns = mos(cell, mirror["columns"][-1][0] - 1.57, 8.0, "nfet", 0.42, 0.15, ["enb", "hold"], ["vss", "out", "vss"],
+                    heads="top", spacing=0.8)
+    rect(cell, "nsdm", *grown(union([sense["box"], pulldowns["box"]]), 0.13, 0.13))
+    for row, x, y in ((gain, loads["columns"][4][0], head_y), (sense, b_side, tracks["b"])):
+        head = middle(row["gates"][0][3])
+        wire(cell, "met1", [(row["gates"][0][0], head), (row["gates"][1][0], head)], 0.29)
+        line(cell, x, y, head)
+    drop(cell, b_side, tracks["b"])
+
+    # local vss over its tap, fed from the rail beside the load rows
+    tap(cell, (19.2, 6.85, 33.3, 7.15), "p")
+    track(cell, 7.0, 19.42, 33.005)
+    for x, net, box in gain["columns"] + sense["columns"] + pulldowns["columns"] + inverter_n["columns"]:
+        if net == "vss":
+            line(cell, x, middle(box), 7.0)
+            via(cell, x, 7.0, "li", "met2")
+    for x in (sense["columns"][2][0], 30.0, inverter_n["columns"][1][0]):
+        line(cell, x, ground, 7.0)
+        via(cell, x, ground, "li", "met2")
+        drop(cell, x, 7.0)
+
+    # hold, out, enb and en tracks above the second stage
+    upper = {"hold": 10.8, "out": 11.6, "enb": 12.4, "en": 13.2}
+    ends = {"hold": [], "out": [width - 0.15], "enb": [enb_x], "en": [en_x, width - 0.15]}
+    columns = [mirror["columns"][-1], output["columns"][1]] + gain["columns"] + sense["columns"] + pulldowns["columns"]
+    starts = [(x, net, middle(box)) for x, net, box in columns if net in upper]
+    starts += [(x, net, middle(head)) for x, net, _, head in pulldowns["gates"]]
+    for x, net, y in starts:
+        line(cell, x, y, upper[net])
+        drop(cell, x, upper[net])
+        ends[net].append(x)
+    drop(cell, enb_x, upper["enb"])
+    drop(cell, en_x, upper["en"])
+    for net, xs in ends.items():
+        track(cell, upper[net], min(xs), max(xs))
+    pad(cell, "out", width - 0.3, upper["out"])
+    pad(cell, "en", width - 0.3, upper["en"])
+    return cell
+
+
+if __name__ == "__main__":
+    write(draw(gdstk.Library("gw_comp", unit=1e-6, precision=1e-9)))

@@ -86,7 +86,7 @@ The rows on pin capacitance, pin current into VDD, false pulses, start-up, the d
 
 ![gelid_window core](doc/layout.png)
 
-The core is 92.9 x 147.8 um and is drawn by one gdstk script, layout/gelid_window.py. The clamp sits at the lower left inside a grounded p+ ring and an n-well collector ring tied to VSS, and PIN reaches it from the core's edge on a short 2.5 um met3 route. The two comparators sit at the top, about 64 um from the clamp, and a 0.4 um strap brings PIN to their gates along the core's edge. gw_bias and gw_and form the row between, and gw_ref takes the right side, with its nine divider units and two dummies drawn as 33 bars of 105.71 um in one guarded row. Each input pair is ABBA of two-finger units with a dummy at each end in a well of its own, the loads and the cross-coupled pair are interdigitated, and every vbp mirror uses the bias master's 5 um finger. The resistor bars, the MIM capacitor, the clamp diode and its series resistor come from the kit's own Magic generators, and the script draws the transistors and all wiring. Extraction models no substrate injection, so the clamp's rings are what limits it. `python3 doc/layout.py` redraws the picture above from build/gds/gelid_window.gds.
+The core is 92.9 x 147.8 um and is drawn by gdstk scripts in layout/, one a block, with the shared rows, contacts, rings and vias in layout/primitives.py and the core in layout/gelid_window.py. The clamp sits at the lower left inside a grounded p+ ring and an n-well collector ring tied to VSS, and PIN reaches it from the core's edge on a short 2.5 um met3 route. The two comparators sit at the top, about 64 um from the clamp, and a 0.4 um strap brings PIN to their gates along the core's edge. gw_bias and gw_and form the row between, and gw_ref takes the right side, with its nine divider units and two dummies drawn as 33 bars of 105.71 um in one guarded row. Each input pair is ABBA of two-finger units with a dummy at each end in a well of its own, the loads and the cross-coupled pair are interdigitated, and every vbp mirror uses the bias master's 5 um finger. The resistor bars, the MIM capacitor, the clamp diode and its series resistor come from the kit's own Magic generators, and the script draws the transistors and all wiring. Extraction models no substrate injection, so the clamp's rings are what limits it. `python3 doc/layout.py` redraws the picture above from build/gds/gelid_window.gds.
 
 ## Use
 
@@ -109,7 +109,7 @@ The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK
 | Path | Contents |
 |---|---|
 | cells/ | one ngspice subcircuit a block, and the top cell gelid_window |
-| layout/ | the gdstk script that draws every block and the core |
+| layout/ | one gdstk script a block, their shared primitives, and the core's script, which draws them all |
 | benches/ | ngspice decks, the model's block decks in model/, the pad model and the range-run configuration |
 | gelid/ | waveform measurement, the model and its characterisation, and the gm/ID tables with their generator |
 | signoff/ | the configurations, the locked limits, the shared corners and the open items |
