@@ -2,20 +2,26 @@ CONFIG := signoff/gelid_window.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 RANGES := slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high,typical_cold,typical_hot
+VENV := build/venv
+
+# every python3 of the recipes and of signoff's benches is the project's environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: all layout test gmid clamp powerup injection disabled pincap startup ranges review plots clean
 
 all: layout
 	$(SIM) crossing220 --corner tt
 
-layout:
+layout: $(VENV)/requirements.txt
 	python3 layout/gelid_window.py
 
 test: layout
 	python3 -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-gmid:
+gmid: $(VENV)/requirements.txt
 	python3 -m gelid.gmid
 
 clamp: layout
@@ -44,11 +50,23 @@ ranges: layout
 review: clamp powerup injection disabled pincap startup
 
 # matplotlib is not installed by CI, so the plots are drawn here
-plots: layout
+plots: layout $(VENV)/requirements-plots.txt
 	$(SIM) crossing220 --corner tt
 	$(SIM) hysteresis --corner tt,slow_cold,fast_hot
 	$(SIM) model --corner tt
 	python3 doc/plots.py
+
+# python environment
+# the environment keeps a copy of each pinned file it was built from, and is built anew when the pins change
+$(VENV)/requirements.txt: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	cp requirements.txt $@
+
+$(VENV)/requirements-plots.txt: requirements-plots.txt $(VENV)/requirements.txt
+	$(VENV)/bin/pip install -q -r requirements-plots.txt
+	cp requirements-plots.txt $@
 
 clean:
 	rm -rf build

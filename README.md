@@ -90,19 +90,21 @@ The core is 92.9 x 147.8 um and is drawn by gdstk scripts in layout/, one a bloc
 
 ## Use
 
-The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk (matplotlib only to redraw the plots), GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The runs of every configuration in signoff/ end SIGNOFF PASS, and signoff/pending holds no row.
+`make` and `make test` build the Python environment themselves. They create build/venv, install in it numpy, pytest and gdstk with their dependencies at the versions pinned in requirements.txt, and build it anew whenever that file changes. The Makefile puts build/venv/bin first on the path, so its own Python steps and the scripts of signoff's benches all run in that environment. matplotlib is pinned apart in requirements-plots.txt and installed by `make plots` alone.
+
+The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The runs of every configuration in signoff/ end SIGNOFF PASS, and signoff/pending holds no row.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the layout, runs crossing220 at tt and prints its figures |
+| `make` | builds the Python environment, draws the layout, runs crossing220 at tt and prints its figures |
+| `make test` | builds the Python environment, draws the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make layout` | writes the GDS of every block and of the core into build/gds/ |
-| `make test` | draws the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make gmid` | writes the gm/ID tables in gelid/tables/ from the kit's devices |
 | `make powerup`, `make injection`, `make disabled`, `make pincap`, `make clamp`, `make startup` | the runs that answer the design review |
 | `make ranges` | the blocks' and the crossing benches at the six range corners of benches/ranges.toml |
-| `make plots` | runs the crossing220, hysteresis and model benches and redraws the datasheet's plots with doc/plots.py |
+| `make plots` | adds matplotlib to the environment, runs the crossing220, hysteresis and model benches and redraws the datasheet's plots with doc/plots.py |
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs make and patch, checks that the other tools and the kit are on the machine, and calls `make test`.
 
 ## Repository
 
