@@ -18,6 +18,7 @@ layout: $(VENV)/requirements.txt
 	python3 layout/gelid_window.py
 
 test: layout
+	cat signoff/pending
 	python3 -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
@@ -26,12 +27,13 @@ gmid: $(VENV)/requirements.txt
 
 clamp: layout
 	$(SIM) clamp --corner tt,slow_cold,fast_hot
+	$(SIM) linemax --corner tt,slow_cold,fast_hot
 
 powerup: layout
 	$(SIM) powerup --corner tt
 
 injection: layout
-	$(SIM) injection --corner tt --at fraction=1e-3,3e-3,1e-2,3e-2,1e-1
+	$(SIM) injection --corner tt,slow_cold,fast_hot --at fraction=1e-2,2e-2,3e-2,1.78e-1,1.98e-1
 
 disabled: layout
 	$(SIM) disabled --corner slow_cold,fast_hot
@@ -53,7 +55,7 @@ review: clamp powerup injection disabled pincap startup
 plots: layout $(VENV)/requirements-plots.txt
 	$(SIM) crossing220 --corner tt
 	$(SIM) hysteresis --corner tt,slow_cold,fast_hot
-	$(SIM) model --corner tt
+	$(SIM) model --corner tt,slow_cold,fast_hot
 	python3 doc/plots.py
 
 # python environment

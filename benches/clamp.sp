@@ -3,10 +3,10 @@ gelid-window, clamp alone at the line peaks and at the top of the window
 
 .param vdd=1.8
 
-* positive and negative peak current, 331 uA
-ipositive 0 pinpositive 331u
+* positive and negative peak current at the largest pin current, 400 uA
+ipositive 0 pinpositive 400u
 xpositive pinpositive 0 gw_clamp
-inegative pinnegative 0 331u
+inegative pinnegative 0 400u
 xnegative pinnegative 0 gw_clamp
 
 * leakage at 0.2 V

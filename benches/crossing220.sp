@@ -6,6 +6,8 @@ gelid-window, one falling and one rising crossing at 220 V rms 50 Hz through 940
 .param vpeak={220*sqrt(2)} frequency=50 rext=940k
 * each run puts its crossing 100 us after the start, and the second run shifts the line by half a period
 .param phase=178.2
+* package and board capacitance at PIN beyond the pad
+.param cboard=0
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -17,6 +19,7 @@ ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 vmains mains 0 sin(0 {vpeak} {frequency} 0 0 {phase})
 rext mains pin {rext}
 xpad pin vdd 0 pad
+cboard pin 0 {cboard}
 
 xdut vdd 0 pin ibias en out gelid_window
 

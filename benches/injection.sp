@@ -1,4 +1,4 @@
-gelid-window, substrate injection collected by the comparators' n-type junctions
+gelid-window, substrate injection collected by the n-type junctions of every block
 .include ../cells/gelid_window.sp
 .include pad.sp
 
@@ -19,23 +19,50 @@ xpad pin vdd 0 pad
 
 xdut vdd 0 pin ibias en out gelid_window
 
-* drawn areas in um2 of each comparator's n-type junctions at a positive potential, from the layout
-.param pair_well=121.9 supply_well=444.0 drain_a=1.064 drain_b=1.108 drain_hold=0.720 drain_out=0.876
-.param share={fraction/(2*(pair_well + supply_well + drain_a + drain_b + drain_hold + drain_out))}
+* drawn areas in um2 of the n-type junctions at a positive potential, a set for each block
+* wells are the n-well area of each node and drains the nfet diffusion on each node, from Magic's extraction of each drawn block
+* the enable inverters' outputs sit at ground while enabled and are left out
+.param bias_well=175.88 bias_nbias=2.380 bias_vbc=2.090 bias_vbp=0.229 bias_ibias=0.229
+.param ref_well=73.15
+.param comp_tail=121.91 comp_well=643.93 comp_a=0.699 comp_b=0.699 comp_hold=0.720 comp_out=0.606
+.param and_well=22.80 and_nand=0.290 and_stack1=0.336 and_stack2=0.336 and_out=0.273
+.param bias_total={bias_well + bias_nbias + bias_vbc + bias_vbp + bias_ibias}
+.param comp_total={comp_tail + comp_well + comp_a + comp_b + comp_hold + comp_out}
+.param and_total={and_well + and_nand + and_stack1 + and_stack2 + and_out}
+.param total={bias_total + ref_well + 2*comp_total + and_total}
 
-* bench-only collection currents
-* a share of the line current while the pin is negative leaves the junctions as electrons, split by area
-blower_tail xdut.xlower.tail 0 i={share*pair_well*max(0, (v(pin) - v(mains))/rext)}
-blower_a xdut.xlower.a 0 i={share*drain_a*max(0, (v(pin) - v(mains))/rext)}
-blower_b xdut.xlower.b 0 i={share*drain_b*max(0, (v(pin) - v(mains))/rext)}
-blower_hold xdut.xlower.hold 0 i={share*drain_hold*max(0, (v(pin) - v(mains))/rext)}
-blower_out xdut.lo 0 i={share*drain_out*max(0, (v(pin) - v(mains))/rext)}
-bupper_tail xdut.xupper.tail 0 i={share*pair_well*max(0, (v(pin) - v(mains))/rext)}
-bupper_a xdut.xupper.a 0 i={share*drain_a*max(0, (v(pin) - v(mains))/rext)}
-bupper_b xdut.xupper.b 0 i={share*drain_b*max(0, (v(pin) - v(mains))/rext)}
-bupper_hold xdut.xupper.hold 0 i={share*drain_hold*max(0, (v(pin) - v(mains))/rext)}
-bupper_out xdut.hi 0 i={share*drain_out*max(0, (v(pin) - v(mains))/rext)}
-bsupply_wells vdd 0 i={2*share*supply_well*max(0, (v(pin) - v(mains))/rext)}
+* line current while the pin is negative, in uA
+belectrons electrons 0 v={1e6*max(0, (v(pin) - v(mains))/rext)}
+.param share={1e-6*fraction/total}
+
+* bench-only collection currents, each junction taking the share of its area
+bbias_well vdd 0 i={share*bias_well*v(electrons)}
+bbias_nbias xdut.xbias.nbias 0 i={share*bias_nbias*v(electrons)}
+bbias_vbc xdut.vbc 0 i={share*bias_vbc*v(electrons)}
+bbias_vbp xdut.vbp 0 i={share*bias_vbp*v(electrons)}
+bbias_ibias ibias 0 i={share*bias_ibias*v(electrons)}
+
+bref_well vdd 0 i={share*ref_well*v(electrons)}
+
+blower_tail xdut.xlower.tail 0 i={share*comp_tail*v(electrons)}
+blower_well vdd 0 i={share*comp_well*v(electrons)}
+blower_a xdut.xlower.a 0 i={share*comp_a*v(electrons)}
+blower_b xdut.xlower.b 0 i={share*comp_b*v(electrons)}
+blower_hold xdut.xlower.hold 0 i={share*comp_hold*v(electrons)}
+blower_out xdut.lo 0 i={share*comp_out*v(electrons)}
+
+bupper_tail xdut.xupper.tail 0 i={share*comp_tail*v(electrons)}
+bupper_well vdd 0 i={share*comp_well*v(electrons)}
+bupper_a xdut.xupper.a 0 i={share*comp_a*v(electrons)}
+bupper_b xdut.xupper.b 0 i={share*comp_b*v(electrons)}
+bupper_hold xdut.xupper.hold 0 i={share*comp_hold*v(electrons)}
+bupper_out xdut.hi 0 i={share*comp_out*v(electrons)}
+
+band_well vdd 0 i={share*and_well*v(electrons)}
+band_nand xdut.xand.nand 0 i={share*and_nand*v(electrons)}
+band_stack1 xdut.xand.stack1 0 i={share*and_stack1*v(electrons)}
+band_stack2 xdut.xand.stack2 0 i={share*and_stack2*v(electrons)}
+band_out out 0 i={share*and_out*v(electrons)}
 
 * output load
 xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1

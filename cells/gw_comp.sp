@@ -6,7 +6,7 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascoded tail
-* twelve fingers of the bias master's 5 um unit for 0.3 uA, since the trip delay falls only as the square root of the tail current
+* eighteen fingers of the bias master's 5 um unit for 0.45 uA, the most that the 1.5 uA budget leaves with the faster second stage
 * every mirror is written finger by finger as drawn, because a 5 um finger and one wide device fall in different model bins
 xtail1 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail2 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -20,12 +20,21 @@ xtail9 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.5
 xtail10 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail11 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail12 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail13 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail14 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail15 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail16 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail17 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtail18 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc1 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc2 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc3 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc4 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc5 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc6 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc7 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc8 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailc9 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, wells on the tail
 * four 5 um fingers each, 20 um2 a side for 1.3 mV of threshold mismatch, wide and short to keep the tail low at 0.2 V common mode
@@ -39,28 +48,29 @@ xinn3 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 xinn4 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * diode loads
-* 6 um2 each in two fingers, small because their gates set the trip delay, yet large enough to keep the extracted midpoint within 10.5 mV at 3 sigma
-xloada1 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloada2 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadb1 b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadb2 b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one 3 um2 finger each, since their gates and the cross pair's make most of the 0.1 pF that the first stage regenerates across
+* half the area of two fingers took 0.1 us off the ground edge and adds about 1 mV to the 3 sigma midpoint
+xloada a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadb b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pair
 * 15% wider than the diodes for about 20 mV of hysteresis at 27 C
-xcrossa1 a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
-xcrossa2 a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
-xcrossb1 b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
-xcrossb2 b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
 
 * second stage
-* short and small on node a, yet it sinks several times the load once node a is up
-xgain1 out a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xgain2 out a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* 0.1 uA load in four master fingers, its cascode one finger to keep the output node light
+* half the former width, so that node a falls less far to release out and carries less of out's swing as Miller charge
+xgain1 out a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xgain2 out a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* 0.2 uA load in eight master fingers for a faster rising out, its cascode one finger to keep the output node light
 xloadx1 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadx2 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadx3 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadx4 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadx5 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadx6 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadx7 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadx8 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadc out vbc loadx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * disable pull-down

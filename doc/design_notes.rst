@@ -82,3 +82,12 @@ Silent divider in .noise
 ------------------------
 
 A plain ngspice .noise run of the extracted gw_ref at tt, not kept, gave 2.9 nV/rtHz and 1.5 uV rms at REF, where the divider's Thevenin resistance of 0.89 MOhm should give about 120 nV/rtHz and some 60 uV. The kit writes the body of sky130_fd_pr__res_xhigh_po as a resistor whose value depends on its own voltage, and ngspice turns it into a behavioural source, which makes no noise and also drops the temperature coefficients. Only the heads and the switch were left in the figure. The model now takes the divider's resistance and capacitance from an AC run at REF and adds their thermal noise itself, and the model bench prints the simulated figure beside it.
+
+Faster ground comparator
+------------------------
+
+With 0.7 pF at PIN beyond the pad, the first comparator gave a ground edge of 2.43 us at slow_cold on the schematic and 2.55 us on the extracted blocks. Its first stage regenerates with a net positive feedback of 15% of gm across about 0.1 pF of long load gates, and that sets most of its delay. Four attempts preceded the present sizes. Each was run as crossing220 with 0.7 pF added at tt, slow_cold and fast_hot on the schematic, and the hysteresis bench with 30 mismatch samples at tt.
+
+Twice the tail current in both comparators brought the edge to 2.32 us at slow_cold, but the supply current at tt came to 1.61 uA against the 1.5 uA stretch limit. Loads and cross-coupled devices of a quarter of the area (0.5 by 1.5 um) brought it to 2.23 us, but the 3 sigma midpoint grew to 17.4 mV against 15 mV and single samples kept as little as 1.9 mV of hysteresis. Half-width fingers at the old length moved the devices into another model bin, and the hysteresis of single samples fell to 1.6 mV. A second stage of one 1 by 0.5 um device gave 2.53 us, since node a then had to rise further before out fell.
+
+The comparator now has one finger of 1 by 3 um for each load and 1.15 by 3 um for each cross-coupled device, eighteen tail fingers for 0.45 uA, a second-stage device of half the former width, and a 0.2 uA second-stage load. The upper comparator shares the drawn cell and so the faster sizes. On the schematic the edge with 0.7 pF is 2.23 us at slow_cold, and 2.31 us on the extracted blocks (``signoff sim signoff/gelid_window.toml crossing220 --corner slow_cold --at cboard=0.7p`` before the whole circuit moved to the flat core). The extracted 3 sigma midpoint is 12.0 mV at tt, and single samples keep 8.8 mV of hysteresis at least.

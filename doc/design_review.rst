@@ -276,3 +276,61 @@ Before the corners were counted as closed, each block's shortest bench and the w
      - none at any corner
 
 No block stopped working or missed a row at these corners, so no case was added as a row. The line benches (two full cycles) were not run at these corners, since the clamp bench covers the pin's range at the peaks and the crossing benches the pulses.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core and the model were reviewed for the margin that a deployed IP needs. R17 to R23 below are its findings. Each run in the last column went through ``signoff sim`` or ``signoff run`` on the configuration named, and the runs of R17 and R18 are recorded in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 30 24 18
+
+   * - Item
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - The ground edge has room for little capacitance beyond the pad
+     - serious
+     - With 0.7 pF added at PIN, crossing220 gave 2.46 and 2.55 us at slow_cold on the extracted blocks. The comparator's own delay at the 220 V slope was 0.56 to 0.70 us at tt, most of it the first stage regenerating across about 0.1 pF of long load gates.
+     - The comparator has one load finger a side, eighteen tail fingers for 0.45 uA, a second-stage device of half the width and a 0.2 uA second-stage load. The design notes keep the four attempts before it. crossing220 takes the added capacitance as a parameter, and the datasheet states the allowance from the model with the 3 sigma midpoint counted.
+     - rows edge_error_board (0.7 pF) and edge_error_board_stretch (1.0 pF) on the flat extracted core; model bench (capacitance_allowance_pf); supply_current_stretch
+   * - R18
+     - The tolerated injection share broke the supply row, and the split left out the nearest block
+     - serious
+     - The datasheet said one pulse holds up to a share of 0.1, while the supply current reached 4 uA from a share of about 3.6e-2. The split covered the comparators alone, though gw_bias lies nearest the clamp with nodes of 25 nA.
+     - The injection bench splits the share over the n-type junctions at a positive potential of every block by drawn area and prints the supply current. An n-well plate tied to VSS, tapped round its edge and across its middle, lies between the clamp and the row of gw_bias and gw_and. The datasheet gives the tolerated share as the lower of the one-pulse and 4 uA limits and says that no simulation bounds the real share.
+     - rows injection_one_pulse and injection_supply at a share of 2.5e-2; ``make injection``
+   * - R19
+     - Only one row saw the top-level wiring
+     - minor
+     - The rows of the whole circuit simulated extracted leaves wired by the top's schematic, and the flat extraction adds about 12 fF on PIN and moves the edge 33 to 52 ns later.
+     - The configuration of the whole circuit lists the core among its cells, so every whole-circuit bench simulates the flat extraction of the assembled core. The model bench keeps its list of leaves, and the hysteresis bench keeps the drawn comparator's extraction. signoff/core.toml keeps the core's DRC and LVS, which the whole circuit's configuration does not run for its kind, and its edge row.
+     - every row of signoff/gelid_window.toml in CI
+   * - R20
+     - The clamp's current path narrowed to 0.5 um, and its series resistor was longer than its netlist
+     - minor
+     - All current into the diode branch crossed a met2 overlap of 0.3 by 0.5 um, and the middle node carried the stack's current in a 0.5 um bar and 0.29 um stubs. The generated resistor kept about 1.9 um of bare poly at each end outside its body marker, so it drew about 157 ohm against 96 ohm simulated.
+     - The clamp's fingers alternate so that each middle column lies between an upper and a lower finger, and the stack's current crosses in the diffusion. The pin and vss strips are 0.6 um wide, and the pin plate overlaps the pad by 2.5 by 1.65 um. The resistor is generated shorter with its marker stretched to the contacts, so that drawn, extracted and netlisted lengths are all 6 um (96 ohm at tt).
+     - gw_clamp configuration (DRC, LVS, rows clamp_positive and clamp_negative at 400 uA)
+   * - R21
+     - Datasheet figures that no run printed
+     - minor
+     - The model bench printed the worse ground edge and the falling lag only, while the datasheet quoted each direction.
+     - The model bench prints each direction's lag, edge and lower comparator delay at 220 V, the edge with 0.5, 0.7 and 1.0 pF added, the midpoint it counts and the allowance.
+     - model bench
+   * - R22
+     - No maximum pin current
+     - minor
+     - The model's plot ran to 797 uA peak, a 230 V line 10% high gives 381 uA through 940 kOhm, and only 331 uA was run.
+     - The datasheet states 400 uA as the largest pin current. The clamp bench runs at +400 and -400 uA, linemax runs a 253 V line through 940 kOhm, and the model's plot stops at 400 uA.
+     - rows clamp_positive and clamp_negative; rows pin_high_max, pin_low_max and pin_to_vdd_max
+   * - R23
+     - No fault moved a figure of the model
+     - minor
+     - The divider fault was caught by reference_ratio, and the model bench met a slipped REF with an error from its own check rather than a moved figure.
+     - Own rows model_edge_error, model_noise_margin_110 and model_noise_margin_220 at every corner. The fault cross_width_slipped draws and netlists the cross-coupled devices 1.05 um wide instead of 1.15 um. The model bench completes and prints a noise margin of 2.79 at 110 V at tt, against 7.39 without the fault, with a lower hysteresis of 6.95 mV.
+     - fault cross_width_slipped on row model_noise_margin_110

@@ -3,6 +3,7 @@ import csv
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -25,7 +26,9 @@ DOC = ROOT / "doc"
 # the run folders that `make plots` leaves
 WAVEFORMS = ROOT / "build" / "signoff" / "gelid_window.sim.crossing220" / "spec" / "crossing220" / "tt"
 HYSTERESIS = ROOT / "build" / "signoff" / "gelid_window.sim.hysteresis" / "spec"
-MODEL = ROOT / "build" / "signoff" / "gelid_window.sim.model" / "spec" / "model" / "tt"
+MODEL = ROOT / "build" / "signoff" / "gelid_window.sim.model" / "spec" / "model"
+CONFIGURATION = ROOT / "signoff" / "gelid_window.toml"
+CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # one style for every figure: small, 100 dpi, small type
 SIZE = (6.0, 3.0)
@@ -49,9 +52,13 @@ CORNER_COLOURS = {"tt": "#2f6fc8", "slow_cold": "#1a9e8f", "fast_hot": "#e0902a"
 SPAN_US = 6.0
 MIDPOINT_LIMIT_MV = 15.0
 
-# line range of the model's curves
-VOLTAGES = np.arange(85.0, 266.0, 10.0)
-FREQUENCIES = (45.0, 50.0, 60.0, 65.0)
+# line range of the model's curves, up to the largest peak pin current
+LOWEST_LINE = 85.0
+LARGEST_PIN_CURRENT = 400e-6
+FREQUENCIES = {45.0: "#2f6fc8", 50.0: "#1a9e8f", 60.0: "#e0902a", 65.0: "#7a4fb0"}
+
+# capacitance added at PIN beyond the pad
+ADDED_CAPACITANCES = np.linspace(0.0, 1.5e-12, 16)
 
 
 class PlotError(Exception):
@@ -193,38 +200,119 @@ def transistor_figures(folder, name):
     return figures
 
 
-def model_curves(model_folder, waveform_folder):
+def corner_conditions(path):
+    # the corners stand in the locked limits that the configuration includes
     try:
-        parameters = characterize.read_parameters(model_folder, 27.0, 1.8)
+        configuration = tomllib.loads(need(path).read_text(encoding="utf-8"))
+        included = configuration.get("include", [])
+        corners = list(configuration.get("corner", []))
+        for name in [included] if isinstance(included, str) else included:
+            corners += tomllib.loads(need(ROOT / name).read_text(encoding="utf-8")).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise PlotError(f"{path}: {error}") from error
+    return {corner["name"]: (float(corner["temp"]), float(corner["vdd"])) for corner in corners}
+
+
+def corner_parameters(folder, corner, conditions):
+    if corner not in conditions:
+        raise PlotError(f"{CONFIGURATION.relative_to(ROOT)} has no corner {corner}")
+    try:
+        return characterize.read_parameters(folder / corner, *conditions[corner])
     except (model.ModelError, MeasurementError) as error:
-        raise PlotError(f"{model_folder}: {error}") from error
+        raise PlotError(f"{folder / corner}: {error}") from error
+
+
+def printed_figure(folder, name):
+    try:
+        return characterize.printed(need(folder / "command.log").read_text(encoding="utf-8"), name)
+    except model.ModelError as error:
+        raise PlotError(f"{folder / 'command.log'}: {error}") from error
+
+
+def line_voltages(rext):
+    return np.linspace(LOWEST_LINE, LARGEST_PIN_CURRENT * rext / math.sqrt(2), 19)
+
+
+def pin_current_axis(axis, rext):
+    top = axis.secondary_xaxis("top", functions=(lambda voltage: voltage * math.sqrt(2) / rext * 1e6,
+                                                 lambda current: current * 1e-6 * rext / math.sqrt(2)))
+    top.set_xlabel("peak pin current (uA)")
+
+
+def model_curves(model_folder, waveform_folder, conditions):
+    parameters = corner_parameters(model_folder, "tt", conditions)
 
     figure, (edge_axis, width_axis) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
-    for frequency in FREQUENCIES:
+    edge_voltages, width_voltages = line_voltages(940e3), line_voltages(470e3)
+    for frequency, colour in FREQUENCIES.items():
         edges = [max(model.crossing(parameters, voltage, frequency, 940e3, direction).ground_edge
-                     for direction in model.DIRECTIONS) * 1e6 for voltage in VOLTAGES]
+                     for direction in model.DIRECTIONS) * 1e6 for voltage in edge_voltages]
         widths = [min(model.crossing(parameters, voltage, frequency, 470e3, direction).width
-                      for direction in model.DIRECTIONS) * 1e6 for voltage in VOLTAGES]
-        edge_axis.plot(VOLTAGES, edges, label=f"{frequency:.0f} Hz")
-        width_axis.plot(VOLTAGES, widths, label=f"{frequency:.0f} Hz")
+                      for direction in model.DIRECTIONS) * 1e6 for voltage in width_voltages]
+        edge_axis.plot(edge_voltages, edges, color=colour, label=f"{frequency:.0f} Hz")
+        width_axis.plot(width_voltages, widths, color=colour, label=f"{frequency:.0f} Hz")
 
     # transistor points at the two specified cases
     edge_axis.plot([220] * 2, transistor_figures(waveform_folder, "edge_error_us"), "ko", markersize=3,
                    label="transistors")
-    width_axis.plot([110] * 2, transistor_figures(model_folder, "width_us"), "ko", markersize=3, label="transistors")
+    width_axis.plot([110] * 2, transistor_figures(model_folder / "tt", "width_us"), "ko", markersize=3,
+                    label="transistors")
     edge_axis.axhline(2.5, color=LIMIT_COLOUR, linewidth=1.0)
     width_axis.axhline(2.0, color=LIMIT_COLOUR, linewidth=1.0)
+    width_axis.axhline(8.0, color=LIMIT_COLOUR, linewidth=1.0)
+    edge_axis.set_xlim(edge_voltages[0], edge_voltages[-1])
+    width_axis.set_xlim(width_voltages[0], width_voltages[-1])
     edge_axis.set_ylim(0, 3)
     width_axis.set_ylim(0, 8.5)
-    width_axis.axhline(8.0, color=LIMIT_COLOUR, linewidth=1.0)
     edge_axis.set_xlabel("line (V rms), 940 kOhm")
     width_axis.set_xlabel("line (V rms), 470 kOhm")
     edge_axis.set_ylabel("ground edge after crossing (us)")
     width_axis.set_ylabel("pulse width (us)")
-    for axis in (edge_axis, width_axis):
+    for axis, rext in ((edge_axis, 940e3), (width_axis, 470e3)):
+        pin_current_axis(axis, rext)
         axis.grid(color="0.9", linewidth=0.5)
     width_axis.legend(frameon=False, loc="upper right")
-    figure.subplots_adjust(left=0.09, right=0.98, top=0.96, bottom=0.15, wspace=0.3)
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.85, bottom=0.15, wspace=0.3)
+    return figure
+
+
+def capacitance_curves(model_folder, conditions):
+    rms, frequency, rext = characterize.CASE_220
+    limit = characterize.EDGE_LIMIT * 1e6
+    figure, axis = plt.subplots(figsize=(4.5, 2.8), dpi=DPI)
+    midpoints = set()
+    for corner in CORNERS:
+        parameters = corner_parameters(model_folder, corner, conditions)
+        midpoint = printed_figure(model_folder / corner, "midpoint_mv") * 1e-3
+        midpoints.add(midpoint)
+
+        # the allowance is the bench's own figure, checked against the model here
+        edges = [model.crossing(parameters, rms, frequency, rext, direction) for direction in model.DIRECTIONS]
+        allowance = model.capacitance_allowance(parameters, edges, rext, midpoint, characterize.EDGE_LIMIT) * 1e12
+        printed = printed_figure(model_folder / corner, "capacitance_allowance_pf")
+        if not math.isclose(allowance, printed, abs_tol=1e-3):
+            raise PlotError(f"{model_folder / corner}: the model gives an allowance of {allowance:.3f} pF, "
+                            f"but the bench printed {printed:.3f} pF")
+
+        curve = [max(model.crossing(parameters, rms, frequency, rext, direction, added).ground_edge
+                     for direction in model.DIRECTIONS) * 1e6 for added in ADDED_CAPACITANCES]
+        colour = CORNER_COLOURS[corner]
+        axis.plot(ADDED_CAPACITANCES * 1e12, curve, color=colour, label=f"{corner}, allowance {allowance:.2f} pF")
+        axis.axvline(allowance, color=colour, linewidth=0.8, linestyle="--")
+
+    if len(midpoints) != 1:
+        raise PlotError(f"{model_folder}: the corners were run with different midpoints")
+    midpoint_time = abs(midpoints.pop()) / model.line_slope(rms, frequency) * 1e6
+    axis.axhline(limit, color=LIMIT_COLOUR, linewidth=1.2, label="limit, 2.5 us")
+    axis.axhline(limit - midpoint_time, color="0.3", linewidth=0.8, linestyle=":",
+                 label=f"limit less the 3 sigma midpoint, {midpoint_time:.2f} us")
+    axis.set_xlim(0, ADDED_CAPACITANCES[-1] * 1e12)
+    axis.set_ylim(1.5, 3.5)
+    axis.set_xlabel("capacitance added at PIN (pF)")
+    axis.set_ylabel("ground edge, 220 V (us)")
+    axis.grid(color="0.9", linewidth=0.5)
+    axis.legend(frameon=False, loc="upper left")
+    figure.subplots_adjust(left=0.13, right=0.97, top=0.97, bottom=0.16)
     return figure
 
 
@@ -242,13 +330,16 @@ def main(argv=None):
                         help=f"spec folder of the hysteresis run at three corners "
                              f"(default {HYSTERESIS.relative_to(ROOT)})")
     parser.add_argument("--model", type=Path, default=MODEL, metavar="DIR",
-                        help=f"run folder of the model bench at tt (default {MODEL.relative_to(ROOT)})")
+                        help=f"folder of the model bench's runs at tt, slow_cold and fast_hot "
+                             f"(default {MODEL.relative_to(ROOT)})")
     arguments = parser.parse_args(argv)
 
     try:
+        conditions = corner_conditions(CONFIGURATION)
         save(crossing(arguments.waveforms.resolve()), "crossing.png")
         save(hysteresis(arguments.hysteresis.resolve()), "hysteresis.png")
-        save(model_curves(arguments.model.resolve(), arguments.waveforms.resolve()), "model.png")
+        save(model_curves(arguments.model.resolve(), arguments.waveforms.resolve(), conditions), "model.png")
+        save(capacitance_curves(arguments.model.resolve(), conditions), "added_capacitance.png")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -27,9 +28,17 @@ OUTPUT_EDGE = {
 }
 OUTPUT_NODE = {"lower": "v(lo)", "upper": "v(hi)"}
 
-# the specification's two line cases
+# the specification's two line cases and its ground edge limit
 CASE_110 = (110.0, 60.0, 470e3)
 CASE_220 = (220.0, 50.0, 940e3)
+EDGE_LIMIT = 2.5e-6
+
+# package and board capacitance at PIN beyond the pad
+ADDED_CAPACITANCES = (0.5e-12, 0.7e-12, 1.0e-12)
+
+# 3 sigma midpoint of the lower hysteresis from the hysteresis bench of signoff/gelid_window.toml
+# at tt, the largest of its three corners
+MIDPOINT = 12.0e-3
 
 
 def printed(log, name):
@@ -196,7 +205,11 @@ def worst_width_error(model_widths, transistor_widths):
                for direction in model.DIRECTIONS)
 
 
-def report(parameters, transistor):
+def worst_edge(edges):
+    return max(abs(edge.ground_edge) for edge in edges)
+
+
+def report(parameters, transistor, midpoint=MIDPOINT):
     figures = []
 
     # parameters
@@ -224,8 +237,21 @@ def report(parameters, transistor):
 
     # edge error at 220 V
     edges = [model.crossing(parameters, *CASE_220, direction) for direction in model.DIRECTIONS]
-    figures.append(("lag_us", edges[0].lag * 1e6))
-    figures.append(("edge_error_us", max(abs(edge.ground_edge) for edge in edges) * 1e6))
+    figures.append(("lag_us", model.rc_lag(CASE_220[2], parameters.pin.capacitance(0.0)) * 1e6))
+    for edge in edges:
+        figures.append((f"lag_{edge.direction}_us", edge.lag * 1e6))
+        figures.append((f"edge_{edge.direction}_us", edge.ground_edge * 1e6))
+        figures.append((f"lower_delay_{edge.direction}_220_us", parameters.lower.delay(edge.direction, edge.slope) * 1e6))
+    figures.append(("edge_error_us", worst_edge(edges) * 1e6))
+
+    # capacitance at PIN beyond the pad
+    for added in ADDED_CAPACITANCES:
+        loaded = [model.crossing(parameters, *CASE_220, direction, added) for direction in model.DIRECTIONS]
+        figures.append((f"edge_error_{added * 1e12:.1f}pf_us".replace(".", "p"), worst_edge(loaded) * 1e6))
+    figures.append(("midpoint_mv", midpoint * 1e3))
+    figures.append(("midpoint_time_us", abs(midpoint) / edges[0].slope * 1e6))
+    figures.append(("capacitance_allowance_pf",
+                    model.capacitance_allowance(parameters, edges, CASE_220[2], midpoint, EDGE_LIMIT) * 1e12))
 
     # noise at both line cases
     for label, case in (("110", CASE_110), ("220", CASE_220)):
@@ -239,7 +265,15 @@ def report(parameters, transistor):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gelid.characterize")
+    parser.add_argument("--midpoint-mv", type=float, default=MIDPOINT * 1e3, metavar="MV",
+                        help="3 sigma midpoint of the lower comparator's hysteresis, counted against the capacitance "
+                             f"allowance at PIN (default {MIDPOINT * 1e3:g}, the hysteresis run at slow_cold)")
+    arguments = parser.parse_args(argv)
+    if not math.isfinite(arguments.midpoint_mv):
+        parser.error(f"--midpoint-mv {arguments.midpoint_mv} is not finite")
+
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         parameters = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
@@ -247,7 +281,7 @@ def main():
         # the whole circuit on transistors, one crossing each way
         assemble(ROOT / "benches" / "crossing110.sp", folder, (folder / "top.spice").read_text(encoding="utf-8"))
         simulate(folder, "crossing110.sp")
-        figures = report(parameters, transistor_widths(folder))
+        figures = report(parameters, transistor_widths(folder), arguments.midpoint_mv * 1e-3)
     except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -77,6 +77,11 @@ class Crossing:
     upper_edge: float
     width: float
 
+    @property
+    def response(self):
+        # the ground comparator's trip point over the slope, its delay and the gate's
+        return self.ground_edge - self.lag
+
 
 def line_slope(rms, frequency):
     return 2 * math.pi * frequency * math.sqrt(2) * rms
@@ -86,13 +91,13 @@ def rc_lag(rext, capacitance):
     return rext * capacitance
 
 
-def pin_waveform(pin, rext, line, start, stop, step=5e-9):
-    # C(V) dV/dt = (Vline - V)/Rext - I(V), backward Euler with one Newton step a sample
+def pin_waveform(pin, rext, line, start, stop, step=5e-9, added_capacitance=0.0):
+    # (C(V) + Cadded) dV/dt = (Vline - V)/Rext - I(V), backward Euler with one Newton step a sample
     times = np.arange(start, stop, step)
     voltage = settled_pin(pin, rext, line(start))
     voltages = np.empty_like(times)
     for index, time in enumerate(times):
-        capacitance = pin.capacitance(voltage)
+        capacitance = pin.capacitance(voltage) + added_capacitance
         residual = (line(time) - voltage) / rext - pin.current(voltage)
         admittance = capacitance / step + 1 / rext + pin.conductance(voltage)
         voltage += residual / admittance
@@ -125,9 +130,11 @@ def passing_time(times, voltages, level, direction):
     return time, slope
 
 
-def crossing(parameters, rms, frequency, rext, direction):
+def crossing(parameters, rms, frequency, rext, direction, added_capacitance=0.0):
     if direction not in DIRECTIONS:
         raise ModelError(f"unknown direction {direction}")
+    if not added_capacitance >= 0:
+        raise ModelError(f"added capacitance {added_capacitance} F is not zero or positive")
     sign = 1 if direction == "rising" else -1
     slope = line_slope(rms, frequency)
     amplitude = math.sqrt(2) * rms
@@ -137,8 +144,9 @@ def crossing(parameters, rms, frequency, rext, direction):
 
     # from the line at 1 V beyond ground to well past REF
     start = -math.asin(min(1.0 / amplitude, 1.0)) / (2 * math.pi * frequency)
-    stop = (parameters.reference + 0.3) / slope + 3 * rc_lag(rext, parameters.pin.capacitance(0.0))
-    times, voltages = pin_waveform(parameters.pin, rext, line, start, stop)
+    capacitance = parameters.pin.capacitance(parameters.lower.trip[direction]) + added_capacitance
+    stop = (parameters.reference + 0.3) / slope + 3 * rc_lag(rext, capacitance)
+    times, voltages = pin_waveform(parameters.pin, rext, line, start, stop, added_capacitance=added_capacitance)
 
     edges = {}
     for name in ("lower", "upper"):
@@ -151,8 +159,18 @@ def crossing(parameters, rms, frequency, rext, direction):
     if width <= 0:
         raise ModelError(f"the {direction} crossing's edges come in the wrong order")
 
-    lag = rc_lag(rext, parameters.pin.capacitance(0.0))
-    return Crossing(direction, slope, lag, edges["lower"], edges["upper"], width)
+    return Crossing(direction, slope, rc_lag(rext, capacitance), edges["lower"], edges["upper"], width)
+
+
+def capacitance_allowance(parameters, crossings, rext, midpoint, limit):
+    # Rext (Cpin + Cadded) + response + |midpoint| / slope = limit, solved for Cadded at each crossing
+    allowances = []
+    for edge in crossings:
+        pin = parameters.pin.capacitance(parameters.lower.trip[edge.direction])
+        allowances.append((limit - edge.response - abs(midpoint) / edge.slope) / rext - pin)
+    if not allowances:
+        raise ModelError("no crossing to take an allowance from")
+    return min(allowances)
 
 
 def width_error_percent(model_width, transistor_width):

@@ -5,7 +5,7 @@ import gw_bias
 import gw_clamp
 import gw_comp
 import gw_ref
-from primitives import CUTS, LABELS, LAYERS, label, rect, snap, via, wire, write
+from primitives import CUTS, LABELS, LAYERS, cuts, grown, label, rect, ring, snap, tap, via, wire, write
 
 # top floorplan, left to right
 STRAP = 1.25
@@ -15,6 +15,8 @@ CHANNEL = 13.6
 COMPARATOR_GAP = 1.0
 ROW_GAP = 1.5
 GROUND_BAR = 2.0
+COLLECTOR_GAP = 1.5
+COLLECTOR_TAP = 0.5
 
 # channel column offsets
 # the vss trunk runs between hi and lo to keep them from coupling, so lo passes under it on met2 into gw_and
@@ -89,6 +91,23 @@ def hop(cell, start, turn, end):
     path(cell, "met2", [start, (turn, y)], STUB)
     via(cell, turn, y, "met2", "met3")
     path(cell, "met3", [(turn, y), end], SIGNAL)
+
+
+def collector(cell, box):
+    # n-well plate tied to vss between the clamp and the buffer row, tapped round its edge and across its middle
+    width = COLLECTOR_TAP
+    inner = grown(box, -(0.2 + width))
+    outer = ring(cell, inner, "n", width)
+    middle = snap((inner[1] + inner[3]) / 2)
+    bar = (inner[0], middle - width / 2, inner[2], middle + width / 2)
+    tap(cell, bar, "n")
+    for x0, y0, x1, y1 in [(outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3])]:
+        rect(cell, "met1", x0, y0, x1, y1)
+        cuts(cell, "mcon", x0, y0 + 0.14, x1, y1 - 0.14)
+    for x0, y0, x1, y1 in [(inner[0], outer[1], inner[2], inner[1]), bar, (inner[0], inner[3], inner[2], outer[3])]:
+        rect(cell, "met1", x0, y0, x1, y1)
+        cuts(cell, "mcon", x0 + 0.14, y0, x1 - 0.14, y1)
+    return [(outer[1] + inner[1]) / 2, middle, (inner[3] + outer[3]) / 2]
 
 
 def draw_top(library, cells):
@@ -214,6 +233,13 @@ def draw_top(library, cells):
         rect(top, "met3", column[net] - 0.5, 0, column[net] + 0.5, 1.0)
         label(top, "met3", net, column[net], 0.5)
 
+    # collector between the clamp and the buffer row, reaching across to the reference
+    # the clamp injects electrons at every negative peak, and gw_bias, the nearest block, holds nodes of 25 nA
+    band = (0.5, clamp.box[3] + COLLECTOR_GAP, reference.box[0] - COLLECTOR_GAP, bias.box[1] - COLLECTOR_GAP)
+    if band[3] - band[1] < 5.0:
+        raise ValueError("the collector does not fit between the clamp and the buffer row")
+    straps = collector(top, band)
+
     # ground bar and vss trunk
     trunk = column["vss"]
     clamp_ground = clamp.pad("vss")
@@ -230,6 +256,8 @@ def draw_top(library, cells):
     for start, (_, y0, _, y1) in branches:
         rect(top, "met2", start, y0, trunk + TRUNK / 2, y1)
         array(top, (trunk - TRUNK / 2, y0, trunk + TRUNK / 2, y1))
+    for y in straps:
+        via(top, trunk, y, "met1", "met3", columns=4)
     reference_ground = reference.pad("vss")
     array(top, (trunk - TRUNK / 2, lift - 0.2, trunk + TRUNK / 2, lift + 0.2))
     rect(top, "met2", trunk, lift - 0.2, reference_ground[2], lift + 0.2)

@@ -28,15 +28,33 @@ def collector(cell, box, width=0.5, well=0.5):
     return outer
 
 
+def stretch_body(unit):
+    # the generator leaves 1.9 um of bare poly between its body marker and each contact row, which the extraction
+    # would not count, so the marker is stretched to the contact rows and the netlist carries the drawn length
+    device = unit.references[0].cell
+    contacts = [polygon.bounding_box() for polygon in device.polygons if (polygon.layer, polygon.datatype) == (66, 44)]
+    markers = [polygon for polygon in device.polygons if (polygon.layer, polygon.datatype) == (66, 13)]
+    (x0, _), (x1, _) = markers[0].bounding_box()
+    lower = max(y1 for (_, _), (_, y1) in contacts if y1 < 0)
+    upper = min(y0 for (_, y0), (_, _) in contacts if y0 > 0)
+    device.remove(*markers)
+    device.add(gdstk.rectangle((x0, lower), (x1, upper), layer=66, datatype=13))
+    return unit
+
+
 def draw(library):
     cell = library.new_cell("gw_clamp")
 
     # both diodes in one row, four fingers each
-    row = mos(cell, 0, 0, "nfet", 7.0, 0.18, ["middle"] * 4 + ["pin"] * 4,
-              ["middle", "vss", "middle", "vss", "middle", "pin", "middle", "pin", "middle"])
+    # every middle column lies between an upper and a lower finger, so the stack's current passes in the diffusion
+    # and the middle node's metal carries only the mismatch between fingers
+    gates = ["middle", "pin", "pin", "middle"] * 2
+    row = mos(cell, 0, 0, "nfet", 7.0, 0.18, gates, ["vss", "middle", "pin", "middle"] * 2 + ["vss"],
+              heads=["bottom" if net == "middle" else "top" for net in gates])
     columns = {net: [x for x, name, _ in row["columns"] if name == net] for net in ("middle", "vss", "pin")}
-    heads = {net: [x for x, name, _, _ in row["gates"] if name == net] for net in ("middle", "pin")}
-    head_y = (row["gates"][0][3][1] + row["gates"][0][3][3]) / 2
+    heads = {net: [(x, box) for x, name, _, box in row["gates"] if name == net] for net in ("middle", "pin")}
+    top_y = (heads["pin"][0][1][1] + heads["pin"][0][1][3]) / 2
+    bottom_y = (heads["middle"][0][1][1] + heads["middle"][0][1][3]) / 2
 
     # reverse diode from the kit's generator
     diode = generated(library, "sky130_fd_pr__diode_pw2nd_05v5", w=2.5, l=4)
@@ -44,15 +62,12 @@ def draw(library):
     cell.add(gdstk.Reference(diode, (diode_x, diode_y)))
 
     # gate bars
-    for net in ("middle", "pin"):
-        wire(cell, "met1", [(heads[net][0], head_y), (heads[net][-1], head_y)])
-    for x in columns["middle"][:2] + columns["pin"]:
-        wire(cell, "met1", [(x, 6.5), (x, head_y)], 0.29)
-
-    # middle node under the row
+    wire(cell, "met1", [(heads["pin"][0][0], top_y), (heads["pin"][-1][0], top_y)])
+    for x in columns["pin"]:
+        wire(cell, "met1", [(x, 6.5), (x, top_y)], 0.29)
+    rect(cell, "met1", heads["middle"][0][0] - 0.145, bottom_y + 0.145, heads["middle"][-1][0] + 0.145, bottom_y - 0.455)
     for x in columns["middle"]:
-        wire(cell, "met1", [(x, 0.5), (x, -0.45)], 0.29)
-    wire(cell, "met1", [(columns["middle"][0], -0.45), (columns["middle"][-1], -0.45)], 0.5)
+        wire(cell, "met1", [(x, 0.5), (x, bottom_y)], 0.29)
 
     # guard and collector rings
     inner = (-1.0, -1.3, 14.8, 9.9)
@@ -68,27 +83,29 @@ def draw(library):
                 (6.5, guard[3], 9.0, guard[3] + 1.5), (0.4, guard[1], 2.9, guard[1] - 1.5)]:
         rect(cell, "met1", *box)
 
-    # diode anode to the guard ring
+    # diode anode to the guard ring, and down to the vss plate
     rect(cell, "li", 7.0, inner[1] - 0.05, 9.0, diode_y + 0.05)
+    via(cell, 8.0, -0.6, "li", "met2", columns=4, rows=3)
 
     # series resistor from the diode cathode up to the pin plate
-    series = generated(library, "sky130_fd_pr__res_generic_po", w=3, l=6, guard=0)
-    cell.add(gdstk.Reference(series, (10.8, -0.95)))
-    rect(cell, "met1", 8.0, 0.9, 13.78, 2.4)
+    series = stretch_body(generated(library, "sky130_fd_pr__res_generic_po", w=3, l=2.2, guard=0))
+    cell.add(gdstk.Reference(series, (10.8, 2.85)))
+    rect(cell, "met1", 8.0, 2.9, 13.78, 4.9)
     via(cell, 12.3, 8.28, "met1", "met2", columns=8, rows=5)
 
     # vss from the sources down to its pad
     for x in columns["vss"]:
         via(cell, x, 3.5, "met1", "met2", rows=19)
-        wire(cell, "met2", [(x, 6.5), (x, -2.0)], 0.5)
+        rect(cell, "met2", x - 0.3, 6.54, x + 0.3, -1.0)
+    rect(cell, "met2", columns["vss"][0] - 0.3, -2.25, 9.0, -0.25)
     vss_pad = rect(cell, "met2", 0.4, edge[1], 2.9, inner[1])
     via(cell, 1.65, -2.45, "met1", "met2", columns=6, rows=5)
 
-    # pin plate from the drains and the series resistor up to its pad
+    # pin from the drains and the series resistor up to its pad
     for x in columns["pin"]:
         via(cell, x, 3.5, "met1", "met2", rows=19)
-    rect(cell, "met2", 2.55, 0.2, diode_x + 3.0, 7.7)
-    rect(cell, "met2", 8.5, 7.2, 13.9, 9.35)
+        rect(cell, "met2", x - 0.3, 0.46, x + 0.3, 7.0)
+    rect(cell, "met2", columns["vss"][0] - 0.3, 6.7, 13.9, 9.35)
     pin_pad = rect(cell, "met2", 5.0, 7.7, 7.5, edge[3])
 
     label(cell, "met2", "pin", (pin_pad[0] + pin_pad[2]) / 2, pin_pad[3] - 1.0)

@@ -44,23 +44,25 @@ def bridge(cell, row, gate, column):
 
 def draw(library):
     cell = library.new_cell("gw_comp")
-    width, height = 36.0, 30.2
+    width, height = 49.6, 30.2
+    # the right-hand parts sit this far right of where a twelve-finger tail put them
+    shift = 13.6
     ground, supply = 0.3, 29.7
     origin = 7.355
 
     # supply rails over their taps
     tap(cell, (0.2, ground - 0.15, width - 0.2, ground + 0.15), "p")
     rect(cell, "met2", 0.0, ground - 0.3, width, ground + 0.3)
-    tap(cell, (3.7, supply - 0.15, 33.3, supply + 0.15), "n")
+    tap(cell, (3.7, supply - 0.15, 33.3 + shift, supply + 0.15), "n")
     rect(cell, "met2", 0.0, supply - 0.3, width, supply + 0.3)
     label(cell, "met2", "vss", 0.3, ground)
     label(cell, "met2", "vdd", 0.3, supply)
 
-    # diode loads above the cross-coupled pair, each ABBA in one diffusion with separate vss dummies
-    # two fingers a device, since narrower fingers fall in another model bin and shift the width ratio that sets the hysteresis
+    # diode loads above the cross-coupled pair, each pair in one diffusion with separate vss dummies
+    # one full-width finger a device, since narrower fingers fall in another model bin and shift the width ratio that sets the hysteresis
     # the load row sits 0.84 um left of the cross row, so that every column of both rows has a vertical of its own
-    cross = mos(cell, origin, 1.2, "nfet", 1.15, 3, ["a", "b", "b", "a"], ["b", "vss", "a", "vss", "b"], heads="top")
-    loads = mos(cell, origin - 0.84, 4.5, "nfet", 1.0, 3, ["a", "b", "b", "a"], ["a", "vss", "b", "vss", "a"], heads="top")
+    cross = mos(cell, origin, 1.2, "nfet", 1.15, 3, ["a", "b"], ["b", "vss", "a"], heads="top")
+    loads = mos(cell, origin - 0.84, 4.5, "nfet", 1.0, 3, ["a", "b"], ["a", "vss", "b"], heads="top")
     dummies = []
     for y, w in ((1.2, 1.15), (4.5, 1.0)):
         for x in (origin - 4.76, cross["box"][2] + 0.27):
@@ -74,7 +76,7 @@ def draw(library):
         for x, _, box in dummy["columns"]:
             line(cell, x, ground, middle(box))
             via(cell, x, ground, "li", "met2")
-    for gate, column in ((0, 0), (1, 2), (2, 2), (3, 4)):
+    for gate, column in ((0, 0), (1, 2)):
         bridge(cell, loads, gate, column)
 
     # a and b tracks between the rows, vss straight down to the rail
@@ -94,6 +96,11 @@ def draw(library):
         ends[net].append(x)
     b_side = 25.8
     ends["b"].append(b_side)
+
+    # node a rises to the second stage's gate right of the input pair
+    a_side = 20.1
+    ends["a"].append(a_side)
+    drop(cell, a_side, tracks["a"])
     for net, xs in ends.items():
         track(cell, tracks[net], min(xs), max(xs))
 
@@ -138,8 +145,8 @@ def draw(library):
         line(cell, centre, y, middle(centre_box))
 
     # tail and output cascodes
-    cascode = mos(cell, centre - 2.865, 16.6, "pfet", 5, 1, ["vbc"] * 6, ["tail", "tailx"] * 3 + ["tail"], heads="bottom")
-    output = mos(cell, cascode["box"][0] + 7 * 1.36, 16.6, "pfet", 5, 1, ["vbc"], ["loadx", "out"], heads="bottom")
+    cascode = mos(cell, centre - 2.865, 16.6, "pfet", 5, 1, ["vbc"] * 9, ["tail", "tailx"] * 5, heads="bottom")
+    output = mos(cell, cascode["box"][0] + 10 * 1.36, 16.6, "pfet", 5, 1, ["vbc"], ["loadx", "out"], heads="bottom")
     bias_y = middle(cascode["gates"][0][3])
     for x, _, _, _ in cascode["gates"] + output["gates"]:
         drop(cell, x, bias_y)
@@ -153,8 +160,8 @@ def draw(library):
 
     # vbp mirrors, one finger size side by side
     # the single hold finger leaves the row ending on its drain, so the dummy beside it is a diffusion of its own
-    contacts = ["vdd", "vdd"] + ["tailx", "vdd"] * 3 + ["loadx", "vdd"] * 2 + ["tailx", "vdd"] * 3 + ["hold"]
-    mirror = mos(cell, cascode["box"][0] - 3.4, 23.3, "pfet", 5, 1, ["vdd"] + ["vbp"] * 17, contacts, heads="top")
+    contacts = ["vdd", "vdd"] + ["tailx", "vdd"] * 4 + ["loadx", "vdd"] * 4 + ["tailx", "vdd"] * 5 + ["hold"]
+    mirror = mos(cell, cascode["box"][0] - 3.4, 23.3, "pfet", 5, 1, ["vdd"] + ["vbp"] * 27, contacts, heads="top")
     spare = mos(cell, mirror["box"][2] + 0.27, 23.3, "pfet", 5, 1, ["vdd"], ["vdd", "vdd"], heads="top")
     rect(cell, "psdm", mirror["box"][2], 23.17, spare["box"][0], 28.43)
     bridge(cell, mirror, 0, 0)
@@ -182,36 +189,36 @@ def draw(library):
         track(cell, channel[net], min(xs), max(xs))
 
     # enable inverter, one device above the other
-    inverter_p = mos(cell, 32.0, 16.6, "pfet", 0.42, 0.5, ["en"], ["enb", "vdd"], heads="bottom")
-    inverter_n = mos(cell, 32.0, 8.0, "nfet", 0.42, 0.5, ["en"], ["enb", "vss"], heads="top")
+    inverter_p = mos(cell, 32.0 + shift, 16.6, "pfet", 0.42, 0.5, ["en"], ["enb", "vdd"], heads="bottom")
+    inverter_n = mos(cell, 32.0 + shift, 8.0, "nfet", 0.42, 0.5, ["en"], ["enb", "vss"], heads="top")
     line(cell, inverter_p["columns"][1][0], middle(inverter_p["columns"][1][2]), supply)
     via(cell, inverter_p["columns"][1][0], supply, "li", "met2")
     enb_x, en_x = inverter_p["columns"][0][0], inverter_p["gates"][0][0]
     line(cell, enb_x, middle(inverter_p["columns"][0][2]), middle(inverter_n["columns"][0][2]))
     line(cell, en_x, middle(inverter_p["gates"][0][3]), middle(inverter_n["gates"][0][3]))
-    rect(cell, "nwell", mirror["box"][0] - 0.4, 15.5, 33.6, height)
+    rect(cell, "nwell", mirror["box"][0] - 0.4, 15.5, 33.6 + shift, height)
 
     # second stage, start-up hold, and the disable and hold pull-downs
     # each placed so that its gate sits on the vertical that brings the gate net
-    gain = mos(cell, loads["columns"][4][0] - 0.825, 8.0, "nfet", 1.5, 1, ["a", "a"], ["vss", "out", "vss"], heads="bottom")
+    gain = mos(cell, a_side - 0.825, 8.0, "nfet", 0.75, 1, ["a", "a"], ["vss", "out", "vss"], heads="bottom")
     sense = mos(cell, b_side - 1.435, 8.0, "nfet", 2, 0.5, ["b", "b"], ["vss", "hold", "vss"], heads="bottom")
     pulldowns = mos(cell, mirror["columns"][-1][0] - 1.57, 8.0, "nfet", 0.42, 0.15, ["enb", "hold"], ["vss", "out", "vss"],
                     heads="top", spacing=0.8)
     rect(cell, "nsdm", *grown(union([sense["box"], pulldowns["box"]]), 0.13, 0.13))
-    for row, x, y in ((gain, loads["columns"][4][0], head_y), (sense, b_side, tracks["b"])):
+    for row, x, y in ((gain, a_side, tracks["a"]), (sense, b_side, tracks["b"])):
         head = middle(row["gates"][0][3])
         wire(cell, "met1", [(row["gates"][0][0], head), (row["gates"][1][0], head)], 0.29)
         line(cell, x, y, head)
     drop(cell, b_side, tracks["b"])
 
     # local vss over its tap, fed from the rail beside the load rows
-    tap(cell, (19.2, 6.85, 33.3, 7.15), "p")
-    track(cell, 7.0, 19.42, 33.005)
+    tap(cell, (19.2, 6.85, 33.3 + shift, 7.15), "p")
+    track(cell, 7.0, 19.42, 33.005 + shift)
     for x, net, box in gain["columns"] + sense["columns"] + pulldowns["columns"] + inverter_n["columns"]:
         if net == "vss":
             line(cell, x, middle(box), 7.0)
             via(cell, x, 7.0, "li", "met2")
-    for x in (sense["columns"][2][0], 30.0, inverter_n["columns"][1][0]):
+    for x in (sense["columns"][2][0], 30.0 + shift, inverter_n["columns"][1][0]):
         line(cell, x, ground, 7.0)
         via(cell, x, ground, "li", "met2")
         drop(cell, x, 7.0)

@@ -99,6 +99,66 @@ def test_delay_is_straight_in_log_slope():
     assert unit.delay("rising", 1e6) == pytest.approx(0.5e-6)
 
 
+# capacitance added at PIN
+
+@pytest.mark.parametrize("direction", model.DIRECTIONS)
+def test_added_capacitance_lengthens_the_edge_by_rext_times_it(direction):
+    base = model.crossing(parameters(), 220, 50, 940e3, direction)
+    loaded = model.crossing(parameters(), 220, 50, 940e3, direction, 0.7e-12)
+    assert loaded.ground_edge - base.ground_edge == pytest.approx(940e3 * 0.7e-12, rel=0.01)
+    assert loaded.lag - base.lag == pytest.approx(940e3 * 0.7e-12)
+    assert loaded.response == pytest.approx(base.response, abs=5e-9)
+
+
+def test_negative_added_capacitance_fails():
+    with pytest.raises(ModelError):
+        model.crossing(parameters(), 220, 50, 940e3, "rising", -0.1e-12)
+
+
+def test_allowance_brings_the_edge_to_the_limit():
+    values = parameters()
+    edges = [model.crossing(values, 220, 50, 940e3, direction) for direction in model.DIRECTIONS]
+    allowance = model.capacitance_allowance(values, edges, 940e3, 10e-3, 2.5e-6)
+    slope = model.line_slope(220, 50)
+    expected = (2.5e-6 - 10e-3 / slope - 0.01 / slope - 0.5e-6) / 940e3 - 1.2e-12
+    assert allowance == pytest.approx(expected, rel=0.01)
+    for direction in model.DIRECTIONS:
+        edge = model.crossing(values, 220, 50, 940e3, direction, allowance).ground_edge
+        assert edge + 10e-3 / slope == pytest.approx(2.5e-6, rel=0.005)
+
+
+def test_allowance_falls_as_the_midpoint_grows():
+    values = parameters()
+    edges = [model.crossing(values, 220, 50, 940e3, direction) for direction in model.DIRECTIONS]
+    allowances = [model.capacitance_allowance(values, edges, 940e3, midpoint, 2.5e-6) for midpoint in (0.0, 5e-3, 10e-3)]
+    assert allowances[0] > allowances[1] > allowances[2]
+    step = 5e-3 / model.line_slope(220, 50) / 940e3
+    assert allowances[0] - allowances[1] == pytest.approx(step)
+    assert model.capacitance_allowance(values, edges, 940e3, -10e-3, 2.5e-6) == pytest.approx(allowances[2])
+
+
+def test_allowance_is_the_same_from_loaded_crossings():
+    values = parameters()
+    base = [model.crossing(values, 220, 50, 940e3, direction) for direction in model.DIRECTIONS]
+    loaded = [model.crossing(values, 220, 50, 940e3, direction, 1e-12) for direction in model.DIRECTIONS]
+    assert model.capacitance_allowance(values, loaded, 940e3, 10e-3, 2.5e-6) == pytest.approx(
+        model.capacitance_allowance(values, base, 940e3, 10e-3, 2.5e-6), abs=0.01e-12)
+
+
+@pytest.mark.parametrize("falling, rising", [(1.8e-6, 1.9e-6), (1.9e-6, 1.8e-6)])
+def test_allowance_takes_the_later_edge(falling, rising):
+    values = parameters()
+    slope = model.line_slope(220, 50)
+    edges = [model.Crossing("falling", slope, 1.128e-6, falling, 0.0, 2e-6),
+             model.Crossing("rising", slope, 1.128e-6, rising, 0.0, 2e-6)]
+    assert model.capacitance_allowance(values, edges, 940e3, 0.0, 2.5e-6) == pytest.approx(0.6e-6 / 940e3)
+
+
+def test_allowance_needs_a_crossing():
+    with pytest.raises(ModelError):
+        model.capacitance_allowance(parameters(), [], 940e3, 10e-3, 2.5e-6)
+
+
 # width error
 
 @pytest.mark.parametrize("model_width, error", [(3.3e-6, 10.0), (2.7e-6, 10.0), (3.0e-6, 0.0)])
@@ -145,6 +205,28 @@ def test_divider_noise_is_thermal_when_simulated_silent():
 
 
 # bench output
+
+@pytest.mark.parametrize("falling, rising", [(1.8e-6, 1.9e-6), (1.9e-6, 1.8e-6)])
+def test_worst_edge_takes_either_crossing(falling, rising):
+    edges = [model.Crossing("falling", 1e5, 1e-6, falling, 0.0, 2e-6), model.Crossing("rising", 1e5, 1e-6, rising, 0.0, 2e-6)]
+    assert characterize.worst_edge(edges) == pytest.approx(1.9e-6)
+
+
+def test_report_prints_each_edge_and_the_midpoint_used():
+    figures = dict(characterize.report(parameters(), {"falling": 2.9e-6, "rising": 2.9e-6}, midpoint=7e-3))
+    for name in ("edge_falling_us", "edge_rising_us", "lag_falling_us", "lag_rising_us", "edge_error_0p5pf_us",
+                 "edge_error_0p7pf_us", "edge_error_1p0pf_us", "capacitance_allowance_pf"):
+        assert math.isfinite(figures[name])
+    assert figures["midpoint_mv"] == pytest.approx(7.0)
+    assert figures["lag_rising_us"] == pytest.approx(940e3 * 1.2e-12 * 1e6)
+    assert figures["edge_error_us"] == pytest.approx(max(figures["edge_falling_us"], figures["edge_rising_us"]))
+    assert figures["edge_error_1p0pf_us"] - figures["edge_error_us"] == pytest.approx(0.94, rel=0.01)
+
+
+def test_bench_refuses_a_midpoint_that_is_not_a_number():
+    with pytest.raises(SystemExit):
+        characterize.main(["--midpoint-mv", "nan"])
+
 
 def test_printed_reads_one_value():
     assert characterize.printed("x = 1\nreference_v = 2.0e-01\n", "reference_v") == pytest.approx(0.2)

@@ -1,0 +1,38 @@
+gelid-window, two line cycles at 253 V rms 50 Hz through 940 kOhm with line noise
+.include ../cells/gelid_window.sp
+.include pad.sp
+
+.param vdd=1.8
+* 230 V rms 10% high gives 381 uA peak into the pin
+.param vpeak={253*sqrt(2)} frequency=50 rext=940k
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+ibias ibias 0 100n
+ven en 0 pwl(0 0 1u 0 1.01u {vdd})
+
+* line from its positive peak, noise, resistor and pad
+* 2 mV rms gaussian steps every 0.5 us make white noise of 1 MHz bandwidth
+vmains mains 0 sin(0 {vpeak} {frequency} 0 0 90)
+vnoise line mains dc 0 trrandom(2 0.5u 0 2m 0)
+rext line pin {rext}
+xpad pin vdd 0 pad
+
+xdut vdd 0 pin ibias en out gelid_window
+
+* output load
+xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
+cload out 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save mains pin out vdd vdd#branch v.xpad.vesd#branch
+* a 0.25 us step limit keeps any gap between two output pulses visible, since ngspice can step across an output edge
+tran 10n 40m 0 0.25u
+wrdata line.txt v(mains) v(pin) v(out) v(vdd) i(vdd) i(v.xpad.vesd)
+.endc
+.end
