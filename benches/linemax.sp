@@ -1,4 +1,4 @@
-gelid-window, two line cycles at 253 V rms 50 Hz through 940 kOhm with line noise
+gelid-window, one line cycle at 253 V rms 50 Hz through 940 kOhm with line noise
 .include ../cells/gelid_window.sp
 .include pad.sp
 
@@ -32,7 +32,7 @@ set wr_vecnames
 set numdgt=15
 save mains pin out vdd vdd#branch v.xpad.vesd#branch
 * a 0.25 us step limit keeps any gap between two output pulses visible, since ngspice can step across an output edge
-tran 10n 40m 0 0.25u
+tran 10n 20m 0 0.25u
 wrdata line.txt v(mains) v(pin) v(out) v(vdd) i(vdd) i(v.xpad.vesd)
 .endc
 .end

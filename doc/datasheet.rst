@@ -4,11 +4,11 @@ gelid-window datasheet
 Function
 --------
 
-gelid-window detects the zero crossings of the mains line for a sky130A SoC. The line reaches PIN through an external resistor Rext, and a clamp inside the IP holds PIN between about -0.7 V and +1.7 V for most of the cycle. Near each crossing PIN follows the line with a lag of Rext times the pin capacitance. The lower comparator trips at ground and the upper one at REF = VDD/9, and each has about 19 mV of hysteresis. OUT is the AND of the two decisions and EN, so it is a pulse while PIN lies between ground and REF. The ground edge of the pulse (the falling edge at a falling line, the rising edge at a rising line) marks the crossing.
+gelid-window detects the zero crossings of the mains line for a sky130A SoC. The line reaches PIN through an external resistor Rext, and a clamp inside the IP holds PIN between about -0.7 V and +1.7 V for most of the cycle. Near each crossing PIN follows the line with a lag of Rext times the pin capacitance. The lower comparator trips at ground and the upper one at REF = VDD/9, and each has about 18 mV of hysteresis. OUT is the AND of the two decisions and EN, so it is a pulse while PIN lies between ground and REF. The ground edge of the pulse (the falling edge at a falling line, the rising edge at a rising line) marks the crossing.
 
 .. image:: crossing.png
 
-The figure shows PIN, the comparator outputs lo and hi, and OUT at a falling and a rising crossing at 220 V rms, 50 Hz through 940 kOhm, at tt (``make plots``, crossing220 bench, extracted blocks).
+The figure shows PIN, the comparator outputs lo and hi, and OUT at a falling and a rising crossing at 220 V rms, 50 Hz through 940 kOhm, at tt (``make plots``, crossing220 bench, flat extraction of the core).
 
 Pins
 ----
@@ -30,7 +30,7 @@ Pins
      - ground and substrate
    * - PIN
      - analog input
-     - -1.0 V to VDD + 0.3 V
+     - -1.0 V to VDD + 0.3 V, at most 400 uA
      - line through Rext
    * - IBIAS
      - analog
@@ -50,12 +50,16 @@ Application circuit
 
 Rext connects the line to the PIN pad. It sets both the peak current into the clamp and the lag of the crossing edge. The specified cases are 470 kOhm at 110 V rms and 940 kOhm at 220 V rms, which both give 331 uA at the line peak. Rext must be rated for the full line voltage and its surge. The pad's own ESD diodes and about 1 pF of bond pad were part of every bench of the whole circuit (pad model 1 pF, pw2nd and pd2nw diodes of 50 um2).
 
-Most of the negative clamp current flows in the pad's ESD diode to VSS, not in the IP. At the -331 uA peak that diode takes about 260 uA and the IP's clamp about 70 uA, as the design review records under R15. The IP's clamp sits inside a grounded p+ ring and an n-well collector ring, but the pad's diode lies outside them. The integrator must ring the pad's ESD diode in the same way or place it away from the core.
+The largest pin current is 400 uA peak, which covers a 230 V line 10% high through 940 kOhm (381 uA). Rext must keep the line's peak current at or below it. At 400 uA the clamp alone holds PIN at 1.83 V and -0.88 V at slow_cold (clamp bench of signoff/gw_clamp.toml, extracted clamp). A 253 V line through 940 kOhm keeps PIN at most 0.20 V above VDD and at -0.82 V at worst, with no current into VDD, at every corner (linemax bench, rows pin_high_max, pin_low_max and pin_to_vdd_max, flat extraction of the core).
+
+Package, bond wire and board add capacitance at PIN beyond the 1 pF pad of the benches, and each pF delays the ground edge by about 0.94 us through 940 kOhm. The IP allows 0.7 pF beyond the pad, 1.7 pF in all outside the IP, with its 3 sigma midpoint counted (section Capacitance at PIN).
+
+Most of the negative clamp current flows in the pad's ESD diode to VSS, not in the IP. At the -331 uA peak of the specified cases that diode takes about 260 uA and the IP's clamp about 70 uA, as the design review records under R15. The IP's clamp sits inside a grounded p+ ring and an n-well collector ring, but the pad's diode lies outside them. The integrator must ring the pad's ESD diode in the same way or place it away from the core.
 
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Minimum and maximum are taken over those three corners. Rows marked extracted come from ``signoff run signoff/gelid_window.toml``, which simulates the extracted blocks wired by the top cell's schematic. Rows marked model come from the model bench of that run.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Minimum and maximum are taken over those three corners. Rows marked extracted come from ``signoff run signoff/gelid_window.toml``, which simulates the flat extraction of the assembled core. Rows marked model come from the model bench of that run, which characterises the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -69,102 +73,137 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - Source and run
    * - Supply current
      - 220 V, 940 kOhm, IBIAS included
-     - 0.99
-     - 1.04
-     - 1.15
+     - 1.36
+     - 1.41
+     - 1.52
      - uA
      - extracted, line220
    * - Ground edge after the true crossing
      - 220 V, 50 Hz, 940 kOhm
-     - 1.77
-     - 1.80, 1.89
-     - 1.90
+     - 1.61
+     - 1.65, 1.69
+     - 1.70
      - us
      - extracted, crossing220
    * - Ground edge after the true crossing
      - 220 V, 50 Hz, 940 kOhm
-     - 1.76
-     - 1.80, 1.88
-     - 1.88
+     - 1.58
+     - 1.60, 1.65
+     - 1.65
+     - us
+     - model, model bench
+   * - Ground edge, 0.7 pF at PIN beyond the pad
+     - 220 V, 50 Hz, 940 kOhm
+     - 2.21
+     - 2.30, 2.30
+     - 2.35
+     - us
+     - extracted, crossing220 at cboard = 0.7 pF
+   * - Ground edge, 1.0 pF at PIN beyond the pad
+     - 220 V, 50 Hz, 940 kOhm
+     - 2.41
+     - 2.55, 2.55
+     - 2.61
+     - us
+     - extracted, crossing220 at cboard = 1.0 pF
+   * - Capacitance allowed at PIN beyond the pad
+     - ground edge within 2.5 us with the 3 sigma midpoint counted
+     - 0.77
+     - 0.77
+     - 0.80
+     - pF
+     - model, model bench
+   * - Lower comparator delay
+     - line slope of 97.7 mV/us, from the trip point
+     - 0.37
+     - 0.38, 0.45
+     - 0.47
      - us
      - model, model bench
    * - Pulse width
      - 110 V, 60 Hz, 470 kOhm
-     - 2.91
-     - 3.29, 3.35
+     - 2.95
+     - 3.25, 3.41
      - 3.71
      - us
-     - extracted, crossing110 in the model bench
+     - extracted, crossing110
    * - Pulse width
      - 110 V, 60 Hz, 470 kOhm
-     - 2.93
-     - 3.24, 3.35
-     - 3.68
+     - 2.98
+     - 3.28, 3.41
+     - 3.71
      - us
      - model, model bench
    * - Model width error
      - 110 V, 60 Hz, 470 kOhm
-     - 0.88
-     - 1.57
-     - 1.57
+     - 0.80
+     - 0.80
+     - 1.02
      - %
-     - model against extracted, model bench
+     - model against extracted blocks, model bench
    * - Lower trip point
      - PIN rising
-     - 8.76
-     - 9.75
-     - 9.82
+     - 8.10
+     - 9.25
+     - 9.28
      - mV
-     - extracted, model bench
+     - extracted blocks, model bench
    * - Lower trip point
      - PIN falling
-     - -9.60
-     - -9.43
-     - -8.34
+     - -9.08
+     - -8.94
+     - -7.68
      - mV
-     - extracted, model bench
+     - extracted blocks, model bench
    * - Hysteresis, lower comparator
      - trip points at a 0.5 mV/us ramp
-     - 17.1
-     - 19.2
-     - 19.4
+     - 15.8
+     - 18.2
+     - 18.4
      - mV
-     - extracted, model bench
+     - extracted blocks, model bench
    * - Hysteresis, upper comparator
      - trip points at a 0.5 mV/us ramp
-     - 17.9
-     - 19.7
-     - 19.8
+     - 16.9
+     - 18.9
+     - 18.9
      - mV
-     - extracted, model bench
+     - extracted blocks, model bench
    * - Hysteresis midpoint, 3 sigma of 30 mismatch samples
      - lower comparator
-     - -10.5
+     - -10.0
      -
-     - 9.2
+     - 12.0
      - mV
-     - extracted, hysteresis
+     - extracted comparator, hysteresis
    * - REF
      - EN high
      - 0.180
      - 0.200
      - 0.220
      - V
-     - extracted, model bench
+     - extracted blocks, model bench
    * - PIN capacitance with the pad
      - PIN at 0 V
-     - 1.165
-     - 1.183
-     - 1.198
+     - 1.195
+     - 1.195
+     - 1.223
      - pF
-     - extracted, model bench
+     - extracted, pincap
    * - PIN at the line peaks
-     - 220 V or 110 V
+     - 220 V, 940 kOhm
      - -0.81
      - -0.72, VDD - 0.09
      - VDD + 0.18
      - V
-     - extracted, line220 and line110
+     - extracted, line220
+   * - PIN at the line peaks
+     - largest pin current, 253 V, 940 kOhm
+     - -0.82
+     - -0.73, VDD - 0.06
+     - VDD + 0.20
+     - V
+     - extracted, linemax
    * - Valid OUT after EN rises
      -
      -
@@ -173,7 +212,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - us
      - extracted, enable
 
-The edge error carries two figures at tt, the falling crossing first. Over the whole line range the model gives the curves below, at tt, with the transistor points of the two specified cases. The pulse width depends on the line slope 2 pi f Vpeak alone, so it falls below 2 us where a 470 kOhm line runs above about 170 V rms. A line of that voltage takes 940 kOhm.
+The edge error carries two figures at tt, the falling crossing first. Over the whole line range the model gives the curves below, at tt, with the transistor points of the two specified cases. The pulse width depends on the line slope 2 pi f Vpeak alone. The curves stop where the peak pin current reaches the largest pin current of 400 uA.
 
 .. image:: model.png
 
@@ -190,35 +229,44 @@ The ground edge follows the true crossing by the sum of the terms below, taken f
      - Rising line, tt
      - Origin
    * - RC lag, Rext times the pin capacitance
-     - 1.112 us
+     - 1.111 us
      - 1.116 us
      - AC run at PIN
    * - Trip point over slope (half hysteresis and offset)
-     - 0.097 us
-     - 0.100 us
+     - 0.092 us
+     - 0.095 us
      - slow ramp on the lower comparator
    * - Comparator delay at that slope
-     - 0.562 us
-     - 0.698 us
+     - 0.378 us
+     - 0.453 us
      - ramps of 30, 70 and 160 mV/us
    * - AND gate, from lo at VDD/2 to OUT at VDD/2
-     - 0.005 us
-     - -0.021 us
+     - 0.001 us
+     - -0.009 us
      - the same ramps
    * - Sum of the terms
-     - 1.776 us
-     - 1.893 us
+     - 1.582 us
+     - 1.655 us
      -
    * - Model, pin equation integrated
-     - 1.795 us
-     - 1.882 us
+     - 1.605 us
+     - 1.650 us
      - model bench
    * - Transistors
-     - 1.80 us
-     - 1.89 us
-     - crossing220, extracted blocks
+     - 1.65 us
+     - 1.69 us
+     - crossing220, flat extraction of the core
 
-The lag of about 1.1 us is most of the budget, and the limit is 2.5 us. The model integrates C dV/dt = (Vline - V)/Rext - I(V) with the pin's capacitance and current as functions of V, which is why its figure differs a little from the plain sum. At slow_cold the model gives 1.81 and 1.88 us and at fast_hot 1.76 and 1.84 us.
+The lag of about 1.1 us is most of the budget, and the limit is 2.5 us. The model integrates C dV/dt = (Vline - V)/Rext - I(V) with the pin's capacitance and current as functions of V, which is why its figure differs a little from the plain sum. At slow_cold the model gives 1.62 and 1.64 us and at fast_hot 1.58 and 1.62 us. The model bench prints each term and each direction's lag and edge.
+
+Capacitance at PIN
+------------------
+
+Capacitance at PIN beyond the pad adds Rext times itself to the lag. The model gives the ground edge at 220 V against that capacitance at each corner, and the allowance is the capacitance at which the later edge plus the time that the 3 sigma midpoint takes at the 97.7 mV/us line slope reaches 2.5 us. The midpoint counted is 12.0 mV, the largest 3 sigma figure of the hysteresis bench (tt, extracted comparator), which takes 0.123 us. The model allows 0.77 pF at tt, 0.79 pF at slow_cold and 0.80 pF at fast_hot.
+
+.. image:: added_capacitance.png
+
+The model's edge runs 50 to 70 ns ahead of the flat extracted core with 0.7 pF added, so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. The row edge_error_board holds the ground edge with 0.7 pF to 2.37 us, which is 2.5 us less the midpoint's time, at every corner on the flat extraction of the core, where it reaches 2.35 us at slow_cold. With 1.0 pF the edge reaches 2.61 us at slow_cold, and the stretch row at 1.0 pF is not met.
 
 Noise
 -----
@@ -235,31 +283,31 @@ The model estimates the rms noise at each comparator's decision from three terms
      - Margin, 220 V
    * - tt
      - 1.23 mV
-     - 7.8
-     - 0.93 mV
-     - 10.4
+     - 7.4
+     - 0.92 mV
+     - 9.9
    * - slow_cold
      - 1.22 mV
-     - 7.9
-     - 0.92 mV
-     - 10.6
+     - 7.5
+     - 0.91 mV
+     - 10.1
    * - fast_hot
-     - 1.24 mV
-     - 6.9
-     - 0.94 mV
-     - 9.1
+     - 1.23 mV
+     - 6.4
+     - 0.92 mV
+     - 8.5
 
-The largest chance of a second pulse at a crossing is 3e-24, at 110 V at fast_hot. The figures come from the model bench of ``signoff run signoff/gelid_window.toml``.
+The largest chance of a second pulse at a crossing is 2e-21, at 110 V at fast_hot. The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The figures come from the model bench of ``signoff run signoff/gelid_window.toml``.
 
 Note that ngspice turns the body of sky130_fd_pr__res_xhigh_po into a behavioural source, which makes no noise. The .noise run at REF gives 3 to 5 uV rms, where the divider's 0.89 MOhm and 1.1 pF give about 60 uV, so the model adds the divider's thermal noise itself.
 
 Special conditions
 ------------------
 
-Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak. The clamp's p+ ring and n-well collector ring are what limits them. The injection bench feeds a share of the clamp's negative current into the comparators' n-type junctions, split by drawn area. It gives one pulse per half cycle up to a share of 0.1 at tt, slow_cold and fast_hot, and fails at 0.2 and 0.3, which were run at tt only. These are the injection runs of the design review, made through ``signoff sim`` on the extracted blocks.
+Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak, and no simulation bounds the share of them that reaches the IP's junctions. The clamp's p+ ring and n-well collector ring, and an n-well plate tied to VSS between the clamp and the row of gw_bias and gw_and, are what limit them. The injection bench feeds a share of the negative line current into the n-type junctions at a positive potential of every block, split by drawn area, and prints the pulse count and the supply current. One pulse per half cycle holds up to a share of 0.22 at tt, slow_cold and fast_hot and fails from 0.25. The supply current reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, because most of that area is VDD well whose share is drawn from VDD. The tolerated share is the lower of the two limits, 2.68e-2. These are the injection runs of the design review (``make injection``, flat extraction of the core).
 
-With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 65 mV (``make powerup``, extracted blocks, tt). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
+With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 65 mV (``make powerup``, extracted blocks with the first comparator, tt, not rerun with the present one). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
 
-OUT is valid for a crossing that comes at least 20 us after EN rises. At slow_cold with the extracted blocks, 15 us of lead gives a pulse that starts 0.25 us late, 12 us gives none, and no lead gives a false pulse (``make startup``).
+OUT is valid for a crossing that comes at least 20 us after EN rises. At slow_cold with the extracted blocks of the first comparator, 15 us of lead gave a pulse that started 0.25 us late, 12 us gave none, and no lead gave a false pulse (``make startup``, not rerun with the present comparator). The row enable_started holds the pulse with 20 us of lead at every corner on the present core.
 
 ngspice ignores the temperature coefficients of res_xhigh_po, so the divider's current stays flat over temperature in simulation. REF is a ratio of equal units and does not depend on it, but the divider's supply current at -40 C and 85 C and its thermal noise there are untested.

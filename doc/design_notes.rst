@@ -91,3 +91,28 @@ With 0.7 pF at PIN beyond the pad, the first comparator gave a ground edge of 2.
 Twice the tail current in both comparators brought the edge to 2.32 us at slow_cold, but the supply current at tt came to 1.61 uA against the 1.5 uA stretch limit. Loads and cross-coupled devices of a quarter of the area (0.5 by 1.5 um) brought it to 2.23 us, but the 3 sigma midpoint grew to 17.4 mV against 15 mV and single samples kept as little as 1.9 mV of hysteresis. Half-width fingers at the old length moved the devices into another model bin, and the hysteresis of single samples fell to 1.6 mV. A second stage of one 1 by 0.5 um device gave 2.53 us, since node a then had to rise further before out fell.
 
 The comparator now has one finger of 1 by 3 um for each load and 1.15 by 3 um for each cross-coupled device, eighteen tail fingers for 0.45 uA, a second-stage device of half the former width, and a 0.2 uA second-stage load. The upper comparator shares the drawn cell and so the faster sizes. On the schematic the edge with 0.7 pF is 2.23 us at slow_cold, and 2.31 us on the extracted blocks (``signoff sim signoff/gelid_window.toml crossing220 --corner slow_cold --at cboard=0.7p`` before the whole circuit moved to the flat core). The extracted 3 sigma midpoint is 12.0 mV at tt, and single samples keep 8.8 mV of hysteresis at least.
+
+Clamp current crossing in metal
+-------------------------------
+
+With all lower fingers of the clamp on one side of its row and all upper fingers on the other, the stack's current crossed between them in metal. Three quarters of the peak ran in a 0.5 um met1 bar and half of it in 0.29 um stubs, and all current into the diode branch crossed a met2 overlap of 0.3 by 0.5 um. The fingers now alternate, so that each middle column lies between an upper and a lower finger and the current crosses in the diffusion. The pin and vss strips are 0.6 um wide, and the pin plate overlaps its pad by 2.5 by 1.65 um.
+
+Series resistor longer than its netlist
+---------------------------------------
+
+The kit's generator leaves 1.9 um of bare poly between the body marker of res_generic_po and each contact row, and the extraction counts only the marked length. The clamp's 6 um resistor therefore drew about 157 ohm against 96 ohm in both netlists. It is now generated at 2.2 um with the marker stretched to the contact rows, so that drawing, extraction and schematic all carry 6 um. The clamp bench gives the same figures on the schematic and the extraction within 0.1 mV (``signoff sim signoff/gw_clamp.toml clamp``, each corner).
+
+Injection limited by supply current
+-----------------------------------
+
+With the share split over every block, the supply current reaches 4 uA from a share of 2.68e-2 at fast_hot, while one pulse per half cycle holds to 0.22. VDD wells make 86% of the drawn junction area, and the current they collect is drawn from VDD. The tolerated share is therefore set by the supply row, and the datasheet gives that figure. The faster comparator, whose larger tail current holds its nodes harder, raised the one-pulse limit from between 0.178 and 0.198 to between 0.22 and 0.25.
+
+Schematic fault invisible on the flat core
+------------------------------------------
+
+The fault that swaps the upper comparator's inputs patched only the top's schematic. Once the whole circuit simulated the flat extraction of the core, the slip no longer reached any simulation, and the fault's runs could not even probe lo and hi, since a core that no longer matches its schematic keeps only the names labelled in its top cell. The patch now swaps the inputs in the top's layout as well, with PIN brought to the upper comparator's inp on met2 below REF's feed, so the faulty core stays DRC clean and LVS matched and the rows edge_error and function fail as before.
+
+Line bench stopped on the flat core
+-----------------------------------
+
+The first run of line110 on the flat extraction of the core stopped at slow_cold at 29.1655 ms, a rising crossing that falls on a step of the noise source, with timestep too small. Gear integration and a 1 TOhm shunt on every node stopped at the same instant. A 0.2 us step limit in place of 0.25 us ran through, as did a noise source delayed by 0.25 us and a gmin of 1e-10 S, and all three gave one pulse a half cycle with PIN between -0.813 and VDD + 0.183 V. Runs with 50 and 100 Newton iterations a step had not finished after 16 minutes and were stopped. The bench now uses the 0.2 us limit, which only resolves the waveform more finely, while the delayed noise would have moved the failing instant without a reason and the larger gmin leaks 0.1 nA from PIN into the pin-to-VDD figure.

@@ -303,7 +303,7 @@ The drawn core and the model were reviewed for the margin that a deployed IP nee
      - serious
      - The datasheet said one pulse holds up to a share of 0.1, while the supply current reached 4 uA from a share of about 3.6e-2. The split covered the comparators alone, though gw_bias lies nearest the clamp with nodes of 25 nA.
      - The injection bench splits the share over the n-type junctions at a positive potential of every block by drawn area and prints the supply current. An n-well plate tied to VSS, tapped round its edge and across its middle, lies between the clamp and the row of gw_bias and gw_and. The datasheet gives the tolerated share as the lower of the one-pulse and 4 uA limits and says that no simulation bounds the real share.
-     - rows injection_one_pulse and injection_supply at a share of 2.5e-2; ``make injection``
+     - ``make injection`` at tt, slow_cold and fast_hot
    * - R19
      - Only one row saw the top-level wiring
      - minor
@@ -334,3 +334,28 @@ The drawn core and the model were reviewed for the margin that a deployed IP nee
      - The divider fault was caught by reference_ratio, and the model bench met a slipped REF with an error from its own check rather than a moved figure.
      - Own rows model_edge_error, model_noise_margin_110 and model_noise_margin_220 at every corner. The fault cross_width_slipped draws and netlists the cross-coupled devices 1.05 um wide instead of 1.15 um. The model bench completes and prints a noise margin of 2.79 at 110 V at tt, against 7.39 without the fault, with a lower hysteresis of 6.95 mV.
      - fault cross_width_slipped on row model_noise_margin_110
+
+Runs for the drawn core's review
+--------------------------------
+
+Each run below went through ``signoff sim`` on the flat extraction of the assembled core, one corner a call.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Run
+     - Conditions
+     - Result
+   * - crossing220 with added capacitance
+     - 0.7 and 1.0 pF at PIN beyond the pad, slow_cold, ``--at cboard=0.7p,1.0p``
+     - With 0.7 pF the ground edge comes 2.30 and 2.35 us after the true crossing, within the 2.37 us of the row edge_error_board. With 1.0 pF it comes 2.59 and 2.61 us after it, so the stretch row is not met. The first comparator gave 2.46 and 2.55 us with 0.7 pF on the extracted blocks.
+   * - injection, supply limit
+     - one 220 V cycle with shares of 2e-2 and 3e-2, at tt, slow_cold and fast_hot
+     - The supply current grows by about 94 uA for each unit of share. It reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, by straight interpolation between the two runs. VDD wells make 86% of the drawn junction area and draw their share from VDD.
+   * - injection, one-pulse limit
+     - shares of 0.178, 0.198, 0.22, 0.25, 0.27, 0.3, 0.45, 0.7 and 1.0, at tt, slow_cold and fast_hot
+     - One pulse in each half cycle up to 0.22 at all three corners, and OUT high at a window's edge from 0.25. The tolerated share is therefore the supply limit, 2.68e-2 at fast_hot.
+   * - injection with the collector
+     - the bracket points before and after the VSS-tied n-well between the clamp and the bias row, with the first comparator
+     - The same figures to the printed digits. The bench feeds a share of the line current to junctions at a positive potential, split by area with no term for distance, so it shows that the collector disturbs nothing but not how much it collects.
