@@ -309,7 +309,7 @@ The drawn core and the model were reviewed for the margin that a deployed IP nee
      - minor
      - The rows of the whole circuit simulated extracted leaves wired by the top's schematic, and the flat extraction adds about 12 fF on PIN and moves the edge 33 to 52 ns later.
      - The configuration of the whole circuit lists the core among its cells, so every whole-circuit bench simulates the flat extraction of the assembled core. The model bench keeps its list of leaves, and the hysteresis bench keeps the drawn comparator's extraction. signoff/core.toml keeps the core's DRC and LVS, which the whole circuit's configuration does not run for its kind, and its edge row.
-     - every row of signoff/gelid_window.toml in CI
+     - every row of signoff/gelid_window.toml in CI; .ci/run on a clean clone with an empty HOME took 21 min 18 s on 8 cores, with line220 the longest bench at each corner (13.6 min at tt, 13.8 min at slow_cold and 13.3 min at fast_hot, all runs sharing the cores)
    * - R20
      - The clamp's current path narrowed to 0.5 um, and its series resistor was longer than its netlist
      - minor
