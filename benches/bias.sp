@@ -38,7 +38,7 @@ xtailc6 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 xtailc7 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc8 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc9 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* the tail is held where it has the least headroom, the upper comparator's tail at slow_cold (0.58 V below vdd in the pincap run)
+* the tail is held where it has the least headroom, the upper comparator's tail at slow_cold (0.57 V below vdd in the pincap run)
 vtail tail 0 {vdd - 0.55}
 
 .control

@@ -6,7 +6,7 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascoded tail
-* eighteen fingers of the bias master's 5 um unit for 0.45 uA, the most that the 1.5 uA budget leaves with the faster second stage
+* eighteen fingers of the bias master's 5 um unit for about 0.43 uA, which with the 0.2 uA second stage keeps the supply at 1.41 uA at tt within the 1.5 uA budget
 * every mirror is written finger by finger as drawn, because a 5 um finger and one wide device fall in different model bins
 xtail1 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail2 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -49,17 +49,17 @@ xinn4 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 
 * diode loads
 * one 3 um2 finger each, since their gates and the cross pair's make most of the 0.1 pF that the first stage regenerates across
-* half the area of two fingers took 0.1 us off the ground edge and adds about 1 mV to the 3 sigma midpoint
+* half the area of two fingers took 0.05 to 0.15 us off the schematic's ground edge with 0.7 pF at slow_cold and adds about 1 mV to the 3 sigma midpoint
 xloada a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadb b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pair
-* 15% wider than the diodes for about 20 mV of hysteresis at 27 C
+* 15% wider than the diodes for about 18 mV of hysteresis at 27 C
 xcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
 xcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
 
 * second stage
-* half the former width, so that node a falls less far to release out and carries less of out's swing as Miller charge
+* two 0.75 um fingers, narrow so that node a falls less far to release out and carries less of out's swing as Miller charge
 xgain1 out a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xgain2 out a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
 * 0.2 uA load in eight master fingers for a faster rising out, its cascode one finger to keep the output node light

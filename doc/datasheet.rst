@@ -246,7 +246,7 @@ The ground edge follows the true crossing by the sum of the terms below, taken f
      - the same ramps
    * - Sum of the terms
      - 1.582 us
-     - 1.655 us
+     - 1.656 us
      -
    * - Model, pin equation integrated
      - 1.605 us
@@ -266,7 +266,7 @@ Capacitance at PIN beyond the pad adds Rext times itself to the lag. The model g
 
 .. image:: added_capacitance.png
 
-The model's edge runs 50 to 70 ns ahead of the flat extracted core with 0.7 pF added, so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. The row edge_error_board holds the ground edge with 0.7 pF to 2.37 us, which is 2.5 us less the midpoint's time, at every corner on the flat extraction of the core, where it reaches 2.35 us at slow_cold. With 1.0 pF the edge reaches 2.61 us at slow_cold, and the stretch row at 1.0 pF is not met.
+The model's edge runs 30 to 70 ns ahead of the flat extracted core with 0.7 pF added (model bench against crossing220), so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. The row edge_error_board holds the ground edge with 0.7 pF to 2.37 us, which is 2.5 us less the midpoint's time, at every corner on the flat extraction of the core, where it reaches 2.35 us at slow_cold. With 1.0 pF the edge reaches 2.61 us at slow_cold, and the stretch row at 1.0 pF is not met.
 
 Noise
 -----

@@ -88,9 +88,9 @@ Faster ground comparator
 
 With 0.7 pF at PIN beyond the pad, the first comparator gave a ground edge of 2.43 us at slow_cold on the schematic and 2.55 us on the extracted blocks. Its first stage regenerates with a net positive feedback of 15% of gm across about 0.1 pF of long load gates, and that sets most of its delay. Four attempts preceded the present sizes. Each was run as crossing220 with 0.7 pF added at tt, slow_cold and fast_hot on the schematic, and the hysteresis bench with 30 mismatch samples at tt.
 
-Twice the tail current in both comparators brought the edge to 2.32 us at slow_cold, but the supply current at tt came to 1.61 uA against the 1.5 uA stretch limit. Loads and cross-coupled devices of a quarter of the area (0.5 by 1.5 um) brought it to 2.23 us, but the 3 sigma midpoint grew to 17.4 mV against 15 mV and single samples kept as little as 1.9 mV of hysteresis. Half-width fingers at the old length moved the devices into another model bin, and the hysteresis of single samples fell to 1.6 mV. A second stage of one 1 by 0.5 um device gave 2.53 us, since node a then had to rise further before out fell.
+Twice the tail current in both comparators brought the edge to 2.32 us at slow_cold, but the supply current at tt came to 1.61 uA against the 1.5 uA stretch limit. Loads and cross-coupled devices of a quarter of the area (0.5 by 1.5 um) brought it to 2.23 us, but the 3 sigma midpoint grew to 17.4 mV against 15 mV and single samples kept as little as 1.9 mV of hysteresis. Half-width fingers at the old length moved the devices into another model bin, and the hysteresis of single samples fell to 1.6 mV. A second stage of one 1 by 0.5 um device gave 2.53 us at slow_cold.
 
-The comparator now has one finger of 1 by 3 um for each load and 1.15 by 3 um for each cross-coupled device, eighteen tail fingers for 0.45 uA, a second-stage device of half the former width, and a 0.2 uA second-stage load. The upper comparator shares the drawn cell and so the faster sizes. On the schematic the edge with 0.7 pF is 2.23 us at slow_cold, and 2.31 us on the extracted blocks (``signoff sim signoff/gelid_window.toml crossing220 --corner slow_cold --at cboard=0.7p`` before the whole circuit moved to the flat core). The extracted 3 sigma midpoint is 12.0 mV at tt, and single samples keep 8.8 mV of hysteresis at least.
+The comparator now has one finger of 1 by 3 um for each load and 1.15 by 3 um for each cross-coupled device, eighteen tail fingers for 0.45 uA, a second-stage device of half the former width, and a 0.2 uA second-stage load. The upper comparator shares the drawn cell and so the faster sizes. With 0.7 pF the edge is 2.23 us at slow_cold on the schematic and 2.31 us on the extracted blocks, both from crossing220 through ``signoff sim`` at slow_cold with cboard = 0.7 pF, before the whole circuit moved to the flat core. The hysteresis bench on the extracted comparator gives a 3 sigma midpoint of 12.0 mV at tt, and its 30 samples there keep 8.8 mV of hysteresis at least.
 
 Clamp current crossing in metal
 -------------------------------
@@ -105,7 +105,7 @@ The kit's generator leaves 1.9 um of bare poly between the body marker of res_ge
 Injection limited by supply current
 -----------------------------------
 
-With the share split over every block, the supply current reaches 4 uA from a share of 2.68e-2 at fast_hot, while one pulse per half cycle holds to 0.22. VDD wells make 86% of the drawn junction area, and the current they collect is drawn from VDD. The tolerated share is therefore set by the supply row, and the datasheet gives that figure. The faster comparator, whose larger tail current holds its nodes harder, raised the one-pulse limit from between 0.178 and 0.198 to between 0.22 and 0.25.
+With the share split over every block, the supply current reaches 4 uA from a share of 2.68e-2 at fast_hot, while one pulse per half cycle holds to 0.22. VDD wells make 86% of the drawn junction area, and the current they collect is drawn from VDD. The tolerated share is therefore set by the supply row, and the datasheet gives that figure. With the present comparator the one-pulse limit lies between 0.22 and 0.25, against between 0.178 and 0.198 with the first one. Which node fails first was not probed in either.
 
 Schematic fault invisible on the flat core
 ------------------------------------------

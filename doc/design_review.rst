@@ -332,7 +332,7 @@ The drawn core and the model were reviewed for the margin that a deployed IP nee
      - No fault moved a figure of the model
      - minor
      - The divider fault was caught by reference_ratio, and the model bench met a slipped REF with an error from its own check rather than a moved figure.
-     - Own rows model_edge_error, model_noise_margin_110 and model_noise_margin_220 at every corner. The fault cross_width_slipped draws and netlists the cross-coupled devices 1.05 um wide instead of 1.15 um. The model bench completes and prints a noise margin of 2.79 at 110 V at tt, against 7.39 without the fault, with a lower hysteresis of 6.95 mV.
+     - Own rows model_edge_error, model_noise_margin_110 and model_noise_margin_220 at every corner. The fault cross_width_slipped draws and netlists the cross-coupled devices 1.05 um wide instead of 1.15 um. In a patched copy the model bench completes and prints a noise margin of 2.79 at 110 V at tt, against 7.39 without the fault, with a lower hysteresis of 6.95 mV (``signoff sim`` of the model bench at tt). CI's fault run catches it on that row.
      - fault cross_width_slipped on row model_noise_margin_110
 
 Runs for the drawn core's review

@@ -45,7 +45,7 @@ def bridge(cell, row, gate, column):
 def draw(library):
     cell = library.new_cell("gw_comp")
     width, height = 49.6, 30.2
-    # the right-hand parts sit this far right of where a twelve-finger tail put them
+    # the right-hand parts move right to make room for the eighteen-finger tail row
     shift = 13.6
     ground, supply = 0.3, 29.7
     origin = 7.355
