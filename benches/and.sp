@@ -11,7 +11,7 @@ ven en 0 pwl(0 0 8u 0 8.01u {vdd})
 vlo lo 0 pulse(0 {vdd} 4u 100n 100n 3.9u 8u)
 vhi hi 0 pulse(0 {vdd} 2u 100n 100n 1.9u 4u)
 
-xdut vdd 0 en lo hi out gw_and
+xdut vdd 0 en lo hi out pol gw_and
 
 * output load
 xload out 0 0 vdd vdd loadout sky130_fd_sc_hd__inv_1

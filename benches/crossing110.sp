@@ -3,6 +3,8 @@ gelid-window, one falling and one rising crossing at 110 V rms 60 Hz through 470
 .include pad.sp
 
 .param vdd=1.8
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 .param vpeak={110*sqrt(2)} frequency=60 rext=470k
 * each run puts its crossing 100 us after the start, and the second run shifts the line by half a period
 .param phase=177.84
@@ -18,11 +20,17 @@ vmains mains 0 sin(0 {vpeak} {frequency} 0 0 {phase})
 rext mains pin {rext}
 xpad pin vdd 0 pad
 
-xdut vdd 0 pin ibias en out gelid_window
+* hysteresis code, set before enable rises
+vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
+vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
+
+xdut vdd 0 pin ibias en hys0 hys1 out pol gelid_window
 
 * output load
 xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
 cload out 0 10f
+xloadpol pol 0 0 vload vload loadpol sky130_fd_sc_hd__inv_1
+cloadpol pol 0 10f
 
 .control
 set num_threads=1

@@ -5,6 +5,8 @@ gelid-window, hysteresis of the lower comparator
 .include pad.sp
 
 .param vdd=1.8
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -17,8 +19,12 @@ rext ramp pin 940k
 xpad pin vdd 0 pad
 
 xbias vdd 0 ibias en vbp vbc gw_bias
-xlower vdd 0 en vbp vbc pin 0 lo gw_comp
-xand vdd 0 en lo vdd out gw_and
+* hysteresis code, set before enable rises
+vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
+vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
+
+xlower vdd 0 en hys0 hys1 vbp vbc pin 0 lo gw_comp
+xand vdd 0 en lo vdd out pol gw_and
 cload out 0 10f
 
 .control

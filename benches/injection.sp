@@ -3,6 +3,8 @@ gelid-window, substrate injection collected by the n-type junctions of every blo
 .include pad.sp
 
 .param vdd=1.8
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 .param vpeak={220*sqrt(2)} frequency=50 rext=940k
 .param fraction=1e-4
 
@@ -17,7 +19,11 @@ vmains mains 0 sin(0 {vpeak} {frequency} 0 0 90)
 rext mains pin {rext}
 xpad pin vdd 0 pad
 
-xdut vdd 0 pin ibias en out gelid_window
+* hysteresis code, set before enable rises
+vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
+vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
+
+xdut vdd 0 pin ibias en hys0 hys1 out pol gelid_window
 
 * drawn areas in um2 of the n-type junctions at a positive potential, a set for each block
 * wells are the n-well area of each node and drains the nfet diffusion on each node, from Magic's extraction of each drawn block
@@ -67,6 +73,8 @@ band_out out 0 i={share*and_out*v(electrons)}
 * output load
 xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
 cload out 0 10f
+xloadpol pol 0 0 vload vload loadpol sky130_fd_sc_hd__inv_1
+cloadpol pol 0 10f
 
 .control
 set num_threads=1

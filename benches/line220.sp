@@ -3,6 +3,8 @@ gelid-window, two line cycles at 220 V rms 50 Hz through 940 kOhm with line nois
 .include pad.sp
 
 .param vdd=1.8
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 .param vpeak={220*sqrt(2)} frequency=50 rext=940k
 
 * supplies and bias
@@ -18,11 +20,17 @@ vnoise line mains dc 0 trrandom(2 0.5u 0 2m 0)
 rext line pin {rext}
 xpad pin vdd 0 pad
 
-xdut vdd 0 pin ibias en out gelid_window
+* hysteresis code, set before enable rises
+vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
+vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
+
+xdut vdd 0 pin ibias en hys0 hys1 out pol gelid_window
 
 * output load
 xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
 cload out 0 10f
+xloadpol pol 0 0 vload vload loadpol sky130_fd_sc_hd__inv_1
+cloadpol pol 0 10f
 
 .control
 set num_threads=1

@@ -3,6 +3,8 @@ gelid-window, pin capacitance with the pad at 0 V
 .include pad.sp
 
 .param vdd=1.8
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 .param frequency=100k
 
 * supplies and bias
@@ -14,8 +16,13 @@ ven en 0 {vdd}
 vpin pin 0 dc 0 ac 1
 xpad pin vdd 0 pad
 
-xdut vdd 0 pin ibias en out gelid_window
+* hysteresis code
+vhys0 hys0 0 {vdd*bit0}
+vhys1 hys1 0 {vdd*bit1}
+
+xdut vdd 0 pin ibias en hys0 hys1 out pol gelid_window
 cload out 0 10f
+cloadpol pol 0 10f
 
 .control
 set num_threads=1

@@ -4,12 +4,12 @@
 .include gw_comp.sp
 .include gw_and.sp
 
-.subckt gelid_window vdd vss pin ibias en out
+.subckt gelid_window vdd vss pin ibias en hys0 hys1 out pol
 xclamp pin vss gw_clamp
 xbias vdd vss ibias en vbp vbc gw_bias
 xref vdd vss en ref gw_ref
-xlower vdd vss en vbp vbc pin vss lo gw_comp
-xupper vdd vss en vbp vbc ref pin hi gw_comp
-xand vdd vss en lo hi out gw_and
+xlower vdd vss en hys0 hys1 vbp vbc pin vss lo gw_comp
+xupper vdd vss en hys0 hys1 vbp vbc ref pin hi gw_comp
+xand vdd vss en lo hi out pol gw_and
 
 .ends gelid_window

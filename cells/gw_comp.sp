@@ -1,4 +1,4 @@
-.subckt gw_comp vdd vss en vbp vbc inp inn out
+.subckt gw_comp vdd vss en hys0 hys1 vbp vbc inp inn out
 
 * enable inverter
 * longer than minimum to cut its leakage
@@ -57,6 +57,29 @@ xloadb b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.
 * 15% wider than the diodes for about 18 mV of hysteresis at 27 C
 xcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
 xcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
+
+* hysteresis code inverters
+xcode0p hys0b hys0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcode0n hys0b hys0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcode1p hys1b hys1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcode1n hys1b hys1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switched diode fingers, on while hys0 is low, for about half the hysteresis
+* each gate is switched rather than its source, so that an idle finger loads a and b with its drain alone
+xlowa a lowgatea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowpassa lowgatea hys0b a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowoffa lowgatea hys0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowb b lowgateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowpassb lowgateb hys0b b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowoffb lowgateb hys0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switched cross-coupled fingers, on while hys1 is high, for about three times the hysteresis
+xhigha a highgatea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhighpassa highgatea hys1 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhighoffa highgatea hys1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhighb b highgateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhighpassb highgateb hys1 a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhighoffb highgateb hys1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage
 * two 0.75 um fingers, narrow so that node a falls less far to release out and carries less of out's swing as Miller charge

@@ -2,6 +2,9 @@ gelid-window model, lower comparator trip points, delays and noise
 .include header.spice
 .include cells.spice
 
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
+
 * the input holds below the trip, ramps up, holds above and ramps back
 .param centre=0 below=25m above=25m slope=500 hold=20u
 
@@ -16,8 +19,12 @@ vdrive drive 0 dc {centre} ac 1 pwl(0 {centre-below} {hold} {centre-below} {hold
 rdrive drive pin 1k
 
 xbias vdd 0 ibias en vbp vbc gw_bias
-xlower vdd 0 en vbp vbc pin 0 lo gw_comp
-xand vdd 0 en lo vdd out gw_and
+* hysteresis code, set before enable rises
+vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
+vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
+
+xlower vdd 0 en hys0 hys1 vbp vbc pin 0 lo gw_comp
+xand vdd 0 en lo vdd out pol gw_and
 
 * output load
 vload vload 0 {vdd}

@@ -4,6 +4,9 @@ gelid-window model, pin current and capacitance with the pad
 .include top.spice
 .include pad.sp
 
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
+
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias ibias 0 100n
@@ -13,8 +16,13 @@ ven en 0 {vdd}
 vpin pin 0 dc 0 ac 1
 xpad pin vdd 0 pad
 
-xdut vdd 0 pin ibias en out gelid_window
+* hysteresis code
+vhys0 hys0 0 {vdd*bit0}
+vhys1 hys1 0 {vdd*bit1}
+
+xdut vdd 0 pin ibias en hys0 hys1 out pol gelid_window
 cload out 0 10f
+cloadpol pol 0 10f
 
 .control
 set num_threads=1

@@ -2,6 +2,9 @@ gelid-window model, upper comparator trip points, delays and noise
 .include header.spice
 .include cells.spice
 
+* hysteresis code, 1 for the specified hysteresis
+.param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
+
 * the input holds below the trip, ramps up, holds above and ramps back
 .param centre={vdd/9} below=25m above=25m slope=500 hold=20u
 
@@ -17,8 +20,12 @@ rdrive drive pin 1k
 
 xbias vdd 0 ibias en vbp vbc gw_bias
 xref vdd 0 en ref gw_ref
-xupper vdd 0 en vbp vbc ref pin hi gw_comp
-xand vdd 0 en vdd hi out gw_and
+* hysteresis code, set before enable rises
+vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
+vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
+
+xupper vdd 0 en hys0 hys1 vbp vbc ref pin hi gw_comp
+xand vdd 0 en vdd hi out pol gw_and
 
 * small-signal probe of the divider's impedance
 iprobe 0 ref dc 0 ac 0
