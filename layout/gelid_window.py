@@ -11,7 +11,7 @@ from primitives import CUTS, LABELS, LAYERS, cuts, grown, label, rect, ring, sna
 STRAP = 1.25
 FEED = 2.0
 LEFT = 3.0
-CHANNEL = 13.6
+CHANNEL = 17.7
 COMPARATOR_GAP = 1.0
 ROW_GAP = 1.5
 GROUND_BAR = 2.0
@@ -20,7 +20,8 @@ COLLECTOR_TAP = 0.5
 
 # channel column offsets
 # the vss trunk runs between hi and lo to keep them from coupling, so lo passes under it on met2 into gw_and
-COLUMNS = {"hi": 1.4, "vss": 3.2, "lo": 5.0, "out": 5.8, "en": 7.1, "ibias": 8.4, "vbp": 9.4, "vbc": 10.2, "vdd": 11.8}
+COLUMNS = {"hi": 1.4, "vss": 3.2, "lo": 5.0, "out": 5.8, "en": 7.1, "ibias": 8.4, "vbp": 9.4, "vbc": 10.2, "vdd": 11.8,
+           "hys0": 13.6, "hys1": 14.9, "pol": 16.2}
 HOP = 0.6
 
 SIGNAL = 0.4
@@ -180,6 +181,13 @@ def draw_top(library, cells):
         path(top, "met2", [(x, y), (column[net], y)], STUB)
         via(top, column[net], y, "met2", "met3")
 
+    # hysteresis code to both comparators
+    for block in (lower, upper):
+        for net in ("hys0", "hys1"):
+            x, y = block.port(net)
+            path(top, "met2", [(x, y), (column[net], y)], STUB)
+            via(top, column[net], y, "met2", "met3")
+
     # bias lines over the comparators
     for block in (lower, upper):
         for net in ("vbp", "vbc"):
@@ -229,7 +237,9 @@ def draw_top(library, cells):
     via(top, *enable, "met2", "met3")
     path(top, "met3", [(column["out"], 0.5), (column["out"], out[1])], SIGNAL)
     path(top, "met3", [(column["ibias"], 0.5), (column["ibias"], bias.port("ibias")[1])], SIGNAL)
-    for net in ("out", "ibias", "en"):
+    for net in ("hys0", "hys1"):
+        path(top, "met3", [(column[net], 0.5), (column[net], max(lower.port(net)[1], upper.port(net)[1]))], SIGNAL)
+    for net in ("out", "ibias", "en", "hys0", "hys1"):
         rect(top, "met3", column[net] - 0.5, 0, column[net] + 0.5, 1.0)
         label(top, "met3", net, column[net], 0.5)
 

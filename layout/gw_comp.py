@@ -55,7 +55,6 @@ def draw(library):
     rect(cell, "met2", 0.0, ground - 0.3, width, ground + 0.3)
     tap(cell, (3.7, supply - 0.15, 33.3 + shift, supply + 0.15), "n")
     rect(cell, "met2", 0.0, supply - 0.3, width, supply + 0.3)
-    label(cell, "met2", "vss", 0.3, ground)
     label(cell, "met2", "vdd", 0.3, supply)
 
     # diode loads above the cross-coupled pair, each pair in one diffusion with separate vss dummies
@@ -96,6 +95,8 @@ def draw(library):
         ends[net].append(x)
     b_side = 25.8
     ends["b"].append(b_side)
+    code_b = 39.38
+    ends["b"].append(code_b)
 
     # node a rises to the second stage's gate right of the input pair
     a_side = 20.1
@@ -239,7 +240,122 @@ def draw(library):
         track(cell, upper[net], min(xs), max(xs))
     pad(cell, "out", width - 0.3, upper["out"])
     pad(cell, "en", width - 0.3, upper["en"])
+
+    # hysteresis code inverters beside the enable inverter
+    code_n = mos(cell, 32.0, 8.0, "nfet", 0.42, 0.5, ["hys0", "hys1"], ["hys0b", "vss", "hys1b"], heads="both")
+    code_p = mos(cell, 32.0, 16.6, "pfet", 0.42, 0.5, ["hys0", "hys1"], ["hys0b", "vdd", "hys1b"], heads="bottom")
+    tops = {net: head for _, net, side, head in code_n["gates"] if side == "top"}
+    bottoms = {net: (x, head) for x, net, side, head in code_n["gates"] if side == "bottom"}
+    for x, net, _, head in code_p["gates"]:
+        line(cell, x, middle(tops[net]), middle(head))
+    for (x, net, low), (_, _, high) in zip(code_n["columns"], code_p["columns"]):
+        if net == "vss":
+            line(cell, x, middle(low), 7.0)
+            via(cell, x, 7.0, "li", "met2")
+            line(cell, x, middle(high), 18.4)
+            drop(cell, x, 18.4)
+        else:
+            line(cell, x, middle(low), middle(high))
+    supply_x = inverter_p["columns"][1][0]
+    drop(cell, supply_x, 18.4)
+    track(cell, 18.4, code_p["columns"][1][0], supply_x)
+
+    # code inputs from the right edge
+    inputs = {"hys0": 14.2, "hys1": 15.0}
+    for net, y in inputs.items():
+        x = bottoms[net][0]
+        drop(cell, x, y)
+        track(cell, y, x, width - 0.15)
+        pad(cell, net, width - 0.3, y)
+
+    code(cell, width, tracks, code_b, code_n, bottoms)
     return cell
+
+
+def code(cell, width, tracks, code_b, inverters, bottoms):
+    # switched fingers below the loads, with their own vss rail at the bottom edge
+    ground, rail = 0.3, -10.0
+    tap(cell, (0.2, rail - 0.15, width - 0.2, rail + 0.15), "p")
+    rect(cell, "met2", 0.0, rail - 0.3, width, rail + 0.3)
+    label(cell, "met2", "vss", 0.3, rail)
+    for x in (1.0, width - 1.0):
+        line(cell, x, rail, ground)
+        via(cell, x, rail, "li", "met2")
+        via(cell, x, ground, "li", "met2")
+
+    # diode fingers of hys0 low, each long and narrow for a small share of the load
+    diode = mos(cell, 6.515, -1.6, "nfet", 0.42, 16, ["lowgatea", "lowgateb"], ["a", "vss", "b"], heads="bottom")
+    ends = [mos(cell, 3.595, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom"),
+            mos(cell, diode["box"][2] + 0.27, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom")]
+    rect(cell, "nsdm", *grown(union([diode["box"]] + [end["box"] for end in ends]), 0.13, 0.13))
+    for index, end in enumerate(ends):
+        bridge(cell, end, 0, 0 if index == 0 else 1)
+        for x, _, box in end["columns"]:
+            line(cell, x, middle(box), ground)
+            via(cell, x, ground, "li", "met2")
+
+    # cross-coupled fingers of hys1 high, in one row with vss dummies
+    cross = mos(cell, 12.0, -6.6, "nfet", 0.42, 2, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="top")
+    ends = [mos(cell, 12.0 - 0.27 - 2.65, -6.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="top"),
+            mos(cell, cross["box"][2] + 0.27, -6.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="top")]
+    rect(cell, "nsdm", *grown(union([cross["box"]] + [end["box"] for end in ends]), 0.13, 0.13))
+    for index, end in enumerate(ends):
+        bridge(cell, end, 0, 0 if index == 0 else 1)
+        for x, _, box in end["columns"]:
+            line(cell, x, middle(box), rail)
+            via(cell, x, rail, "li", "met2")
+
+    # gate switches, a pass device to the finger's gate net and a pull-down for each finger
+    switches = mos(cell, 21.0, -6.6, "nfet", 0.42, 0.15,
+                   ["hys0b", "hys0", "hys0", "hys0b", "hys1", "hys1b", "hys1b", "hys1"],
+                   ["a", "lowgatea", "vss", "lowgateb", "b", "highgatea", "vss", "highgateb", "a"],
+                   heads="bottom", spacing=0.8)
+
+    # channel between the rows
+    channel = {"lowgatea": -2.6, "lowgateb": -3.1, "a": -3.6, "b": -4.1, "highgatea": -4.6, "highgateb": -5.1}
+    ends = {net: [] for net in channel}
+    a_column, diode_vss, b_column = diode["columns"]
+    line(cell, a_column[0], channel["a"], tracks["a"])
+    line(cell, b_column[0], channel["b"], tracks["b"])
+    drop(cell, b_column[0], tracks["b"])
+    line(cell, diode_vss[0], middle(diode_vss[2]), ground)
+    via(cell, diode_vss[0], ground, "li", "met2")
+    for x, net in ((a_column[0], "a"), (b_column[0], "b")):
+        drop(cell, x, channel[net])
+        ends[net].append(x)
+    for x, net, _, head in diode["gates"] + cross["gates"]:
+        line(cell, x, middle(head), channel[net])
+        drop(cell, x, channel[net])
+        ends[net].append(x)
+    for x, net, box in cross["columns"] + switches["columns"]:
+        if net == "vss":
+            line(cell, x, middle(box), rail)
+            via(cell, x, rail, "li", "met2")
+        else:
+            line(cell, x, middle(box), channel[net])
+            drop(cell, x, channel[net])
+            ends[net].append(x)
+    for net, xs in ends.items():
+        track(cell, channel[net], min(xs), max(xs))
+
+    # code lines down from the inverters under the switches
+    controls = {"hys0": -7.6, "hys0b": -8.1, "hys1": -8.6, "hys1b": -9.1}
+    ends = {net: [] for net in controls}
+    for net in ("hys0", "hys1"):
+        x, head = bottoms[net]
+        line(cell, x, middle(head), controls[net])
+        ends[net].append(x)
+    for x, net, box in inverters["columns"]:
+        if net in controls:
+            line(cell, x, middle(box), controls[net])
+            ends[net].append(x)
+    for x, net, _, head in switches["gates"]:
+        line(cell, x, middle(head), controls[net])
+        ends[net].append(x)
+    for net, xs in ends.items():
+        for x in xs:
+            drop(cell, x, controls[net])
+        track(cell, controls[net], min(xs), max(xs))
 
 
 if __name__ == "__main__":
