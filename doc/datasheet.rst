@@ -297,7 +297,9 @@ The model estimates the rms noise at each comparator's decision from three terms
      - 0.92 mV
      - 8.5
 
-The largest chance of a second pulse at a crossing is 2e-21, at 110 V at fast_hot. The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The figures come from the model bench of ``signoff run signoff/gelid_window.toml``.
+The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The figures of the table come from the model bench of ``signoff run signoff/gelid_window.toml``. The largest chance of a second pulse at a crossing is 6e-12, at 110 V at fast_hot, from the model bench on the schematic (``signoff sim signoff/gelid_window.toml model --schematic`` at each corner), because the drawn comparator does not yet carry HYS[1:0] and cannot be extracted.
+
+The model bench gives the same noise figures for each hysteresis code, with the code in their names (code2_noise_margin_110), both at the specification's 2 mV rms and at the line noise that the code is rated for. It also gives each code's trip points, hysteresis and midpoint for both comparators and the model's ground edge at 220 V. Each code takes its trip points and delays from its own ramps, because at the 220 V slope the lower comparator's delay is 76 ns longer at code 0 than at code 1, and up to 68 ns longer at code 2 (model bench at tt on the schematic). The ratings in gelid/model.py are provisional until the noisy-crossing bench sets them.
 
 Note that ngspice turns the body of sky130_fd_pr__res_xhigh_po into a behavioural source, which makes no noise. The .noise run at REF gives 3 to 5 uV rms, where the divider's 0.89 MOhm and 1.1 pF give about 60 uV, so the model adds the divider's thermal noise itself.
 

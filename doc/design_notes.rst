@@ -116,3 +116,13 @@ Line bench stopped on the flat core
 -----------------------------------
 
 The first run of line110 on the flat extraction of the core stopped at slow_cold at 29.1655 ms, a rising crossing that falls on a step of the noise source, with timestep too small. Gear integration and a 1 TOhm shunt on every node stopped at the same instant. A 0.2 us step limit in place of 0.25 us ran through, as did a noise source delayed by 0.25 us and a gmin of 1e-10 S, and all three gave one pulse a half cycle with PIN between -0.813 and VDD + 0.183 V. Runs with 50 and 100 Newton iterations a step had not finished after 16 minutes and were stopped. The bench now uses the 0.2 us limit, which only resolves the waveform more finely, while the delayed noise would have moved the failing instant without a reason and the larger gmin leaks 0.1 nA from PIN into the pin-to-VDD figure.
+
+Second-pulse chance from the wrong Gaussian
+-------------------------------------------
+
+The model integrated Rice's rate of the noise reaching the margin as 2 exp(-m^2), where m is the margin in rms units, in place of exp(-m^2/2). That is the rate of noise with half the variance, and it put the chance eleven orders too low at code 1, 1.7e-26 against 4.2e-15 at 110 V at tt on the schematic. A Monte Carlo run of one-pole noise against a receding level, not kept, gave 1.57 and 0.51 expected crossings at margins of 1 and 2 against 1.57 and 0.56 from the corrected integral, and 0.09 against 0.13 at a margin of 3 from some 20 events. A test now holds the figure to a numerical integral of the rate.
+
+Comparator noise taken at code 0
+--------------------------------
+
+The sources of the hysteresis code in the model's comparator decks had no dc value, so op and .noise took their value at time 0, which is code 0, while the transients ran code 1. The input noise used for code 1 was therefore that of code 0, 182 uV against 173 uV for the upper comparator at tt on the schematic. The sources now carry the code as their dc value too.

@@ -21,6 +21,9 @@ SLOPES = {"slope30": 30e3, "slope70": 70e3, "slope160": 160e3}
 # ignore output edges while the enable settles
 SETTLE = 15e-6
 
+# share of the trip ramp's span at either end in which a trip is taken as the ramp stopping short of it
+RAMP_END = 0.1
+
 # each comparator's output edge for a pin moving in each direction
 OUTPUT_EDGE = {
     "lower": {"rising": "rising", "falling": "falling"},
@@ -86,6 +89,15 @@ def trip_points(waveforms, comparator):
         trip[direction] = float(np.interp(edges[0], time, pin))
     if trip["rising"] <= trip["falling"]:
         raise ModelError(f"{comparator} comparator: the trip points show no hysteresis")
+
+    # ramp ends
+    ramp = pin[time >= SETTLE]
+    low, high = float(np.min(ramp)), float(np.max(ramp))
+    room = RAMP_END * (high - low)
+    for direction, value in trip.items():
+        if not low + room < value < high - room:
+            raise ModelError(f"{comparator} comparator: the {direction} trip at {value * 1e3:.2f} mV lies within "
+                             f"{RAMP_END:.0%} of an end of the ramp from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
     return trip
 
 
@@ -107,23 +119,28 @@ def delays(waveforms, comparator, trip):
     return comparator_delay, gate_delay
 
 
-def comparator_parameters(folder, comparator, log):
+def comparator_parameters(folder, comparator, log, code):
     columns = ("time", "v(pin)", OUTPUT_NODE[comparator], "v(out)", "v(vdd)")
-    trip = trip_points(measure.read_waveforms(folder / f"{comparator}_trips.txt", columns), comparator)
+    stem = folder / f"{comparator}_code{code}"
+    try:
+        trip = trip_points(measure.read_waveforms(f"{stem}_trips.txt", columns), comparator)
 
-    slopes = {direction: [] for direction in model.DIRECTIONS}
-    comparator_delays = {direction: [] for direction in model.DIRECTIONS}
-    gate_delays = {direction: [] for direction in model.DIRECTIONS}
-    for name, slope in SLOPES.items():
-        comparator_delay, gate_delay = delays(measure.read_waveforms(folder / f"{comparator}_{name}.txt", columns), comparator, trip)
-        for direction in model.DIRECTIONS:
-            slopes[direction].append(slope)
-            comparator_delays[direction].append(comparator_delay[direction])
-            gate_delays[direction].append(gate_delay[direction])
+        slopes = {direction: [] for direction in model.DIRECTIONS}
+        comparator_delays = {direction: [] for direction in model.DIRECTIONS}
+        gate_delays = {direction: [] for direction in model.DIRECTIONS}
+        for name, slope in SLOPES.items():
+            comparator_delay, gate_delay = delays(measure.read_waveforms(f"{stem}_{name}.txt", columns), comparator, trip)
+            for direction in model.DIRECTIONS:
+                slopes[direction].append(slope)
+                comparator_delays[direction].append(comparator_delay[direction])
+                gate_delays[direction].append(gate_delay[direction])
+        noise = printed(log, f"input_noise_code{code}")
+    except (ModelError, MeasurementError) as error:
+        raise ModelError(f"hysteresis code {code}: {error}") from error
 
     # the gate sees sharp edges from the comparator, so its delay is one figure a direction
     gate = {direction: float(np.mean(gate_delays[direction])) for direction in model.DIRECTIONS}
-    return model.Comparator(trip, slopes, comparator_delays, gate, printed(log, "inoise_total"))
+    return model.Comparator(trip, slopes, comparator_delays, gate, noise)
 
 
 def assemble(deck, folder, top):
@@ -150,6 +167,11 @@ def simulate(folder, deck):
     errors = [line for line in text.splitlines() if re.match(r"\s*error", line, flags=re.IGNORECASE)]
     if errors:
         raise ModelError(f"ngspice {deck}: {errors[0].strip()}")
+
+    # an aborted analysis inside a control loop leaves the exit code at 0
+    aborted = [line for line in text.splitlines() if re.search(r"simulation\(s\) aborted", line, flags=re.IGNORECASE)]
+    if aborted:
+        raise ModelError(f"ngspice {deck}: {aborted[0].strip()}")
     return text
 
 
@@ -173,10 +195,14 @@ def characterize(folder, temperature, vdd):
     for deck in ("pin.sp", "lower.sp", "upper.sp"):
         shutil.copy(DECKS / deck, folder / deck)
         simulate(folder, deck)
-    return read_parameters(folder, temperature, vdd)
+    return read_codes(folder, temperature, vdd)
 
 
 def read_parameters(folder, temperature, vdd):
+    return read_codes(folder, temperature, vdd)[model.SPECIFIED_CODE]
+
+
+def read_codes(folder, temperature, vdd):
     logs = {}
     for name in ("pin", "lower", "upper"):
         try:
@@ -191,13 +217,17 @@ def read_parameters(folder, temperature, vdd):
     voltages, currents = current_table(folder / "current.txt")
     pin = model.Pin(voltages, currents, *capacitance_table(logs["pin"]))
 
-    # comparators
-    lower = comparator_parameters(folder, "lower", logs["lower"])
-    upper = comparator_parameters(folder, "upper", logs["upper"])
-
-    return model.Parameters(temperature, reference, printed(logs["upper"], "reference_resistance"),
-                            printed(logs["upper"], "reference_capacitance"), printed(logs["upper"], "reference_noise_v"),
-                            pin, lower, upper)
+    # comparators at each code
+    reference_resistance = printed(logs["upper"], "reference_resistance")
+    reference_capacitance = printed(logs["upper"], "reference_capacitance")
+    reference_noise = printed(logs["upper"], "reference_noise_v")
+    codes = {}
+    for code in model.HYSTERESIS_CODES:
+        lower = comparator_parameters(folder, "lower", logs["lower"], code)
+        upper = comparator_parameters(folder, "upper", logs["upper"], code)
+        codes[code] = model.Parameters(temperature, reference, reference_resistance, reference_capacitance,
+                                       reference_noise, pin, lower, upper)
+    return codes
 
 
 def worst_width_error(model_widths, transistor_widths):
@@ -207,6 +237,14 @@ def worst_width_error(model_widths, transistor_widths):
 
 def worst_edge(edges):
     return max(abs(edge.ground_edge) for edge in edges)
+
+
+def lowest_noise_margin(parameters, rext, line_noise=model.LINE_NOISE):
+    return min(model.noise_margin(parameters, rext, name, line_noise) for name in ("lower", "upper"))
+
+
+def highest_second_pulse_chance(parameters, case, line_noise=model.LINE_NOISE):
+    return max(model.second_pulse_chance(parameters, *case, name, line_noise) for name in ("lower", "upper"))
 
 
 def report(parameters, transistor, midpoint=MIDPOINT):
@@ -258,30 +296,61 @@ def report(parameters, transistor, midpoint=MIDPOINT):
         rext = case[2]
         for name in ("lower", "upper"):
             figures.append((f"noise_{name}_{label}_uv", model.decision_noise(parameters, rext, name) * 1e6))
-        figures.append((f"noise_margin_{label}", min(model.noise_margin(parameters, rext, name)
-                                                      for name in ("lower", "upper"))))
-        figures.append((f"second_pulse_chance_{label}", max(model.second_pulse_chance(parameters, *case, name)
-                                                             for name in ("lower", "upper"))))
+        figures.append((f"noise_margin_{label}", lowest_noise_margin(parameters, rext)))
+        figures.append((f"second_pulse_chance_{label}", highest_second_pulse_chance(parameters, case)))
     return figures
+
+
+def code_report(code, parameters):
+    prefix = f"code{code}_"
+    rated = model.RATED_LINE_NOISE[code]
+    figures = []
+
+    # trip points
+    for name in ("lower", "upper"):
+        comparator = getattr(parameters, name)
+        figures.append((f"{name}_trip_rising_mv", comparator.trip["rising"] * 1e3))
+        figures.append((f"{name}_trip_falling_mv", comparator.trip["falling"] * 1e3))
+        figures.append((f"{name}_hysteresis_mv", comparator.hysteresis * 1e3))
+        figures.append((f"{name}_midpoint_mv", comparator.midpoint * 1e3))
+        figures.append((f"{name}_input_noise_uv", comparator.noise * 1e6))
+
+    # noise at the specification's line noise and at the code's rating
+    figures.append(("rated_noise_mv", rated * 1e3))
+    for label, case in (("110", CASE_110), ("220", CASE_220)):
+        figures.append((f"noise_margin_{label}", lowest_noise_margin(parameters, case[2])))
+        figures.append((f"second_pulse_chance_{label}", highest_second_pulse_chance(parameters, case)))
+        figures.append((f"rated_noise_margin_{label}", lowest_noise_margin(parameters, case[2], rated)))
+        figures.append((f"rated_second_pulse_chance_{label}", highest_second_pulse_chance(parameters, case, rated)))
+
+    # ground edge at 220 V
+    edges = [model.crossing(parameters, *CASE_220, direction) for direction in model.DIRECTIONS]
+    for edge in edges:
+        figures.append((f"edge_{edge.direction}_us", edge.ground_edge * 1e6))
+        figures.append((f"lower_delay_{edge.direction}_220_us", parameters.lower.delay(edge.direction, edge.slope) * 1e6))
+    figures.append(("edge_error_us", worst_edge(edges) * 1e6))
+    return [(prefix + name, value) for name, value in figures]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gelid.characterize")
     parser.add_argument("--midpoint-mv", type=float, default=MIDPOINT * 1e3, metavar="MV",
                         help="3 sigma midpoint of the lower comparator's hysteresis, counted against the capacitance "
-                             f"allowance at PIN (default {MIDPOINT * 1e3:g}, the hysteresis run at slow_cold)")
+                             f"allowance at PIN (default {MIDPOINT * 1e3:g}, the hysteresis run at tt)")
     arguments = parser.parse_args(argv)
     if not math.isfinite(arguments.midpoint_mv):
         parser.error(f"--midpoint-mv {arguments.midpoint_mv} is not finite")
 
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        parameters = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        codes = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
 
         # the whole circuit on transistors, one crossing each way
         assemble(ROOT / "benches" / "crossing110.sp", folder, (folder / "top.spice").read_text(encoding="utf-8"))
         simulate(folder, "crossing110.sp")
-        figures = report(parameters, transistor_widths(folder), arguments.midpoint_mv * 1e-3)
+        figures = report(codes[model.SPECIFIED_CODE], transistor_widths(folder), arguments.midpoint_mv * 1e-3)
+        for code, parameters in codes.items():
+            figures += code_report(code, parameters)
     except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,14 @@ CELSIUS = 273.15
 LINE_NOISE = 2e-3
 LINE_BANDWIDTH = 1e6
 
+# hysteresis codes HYS[1:0], and the one that the specification's rows hold
+HYSTERESIS_CODES = (0, 1, 2, 3)
+SPECIFIED_CODE = 1
+
+# rms line noise in LINE_BANDWIDTH that each code is rated for
+# provisional values, which no run has set yet, until the noisy-crossing bench rates each code
+RATED_LINE_NOISE = {0: 2e-3, 1: 5e-3, 2: 50e-3, 3: 100e-3}
+
 DIRECTIONS = ("falling", "rising")
 
 
@@ -190,12 +198,14 @@ def noise_rate(corner, bandwidth):
     return corner * math.sqrt((ratio - math.atan(ratio)) / math.atan(ratio))
 
 
-def decision_noise(parameters, rext, comparator):
+def decision_noise(parameters, rext, comparator, line_noise=LINE_NOISE):
+    if not line_noise >= 0:
+        raise ModelError(f"line noise {line_noise} V is not zero or positive")
     temperature = parameters.temperature + CELSIUS
     capacitance = parameters.pin.capacitance(0.0)
     corner = 1 / (2 * math.pi * rc_lag(rext, capacitance))
 
-    line = filtered_noise(LINE_NOISE**2 / LINE_BANDWIDTH, corner, LINE_BANDWIDTH)
+    line = filtered_noise(line_noise**2 / LINE_BANDWIDTH, corner, LINE_BANDWIDTH)
     resistor = math.sqrt(BOLTZMANN * temperature / capacitance)
     terms = [line, resistor, getattr(parameters, comparator).noise]
 
@@ -208,13 +218,16 @@ def decision_noise(parameters, rext, comparator):
     return math.sqrt(sum(term**2 for term in terms))
 
 
-def noise_margin(parameters, rext, comparator):
-    return getattr(parameters, comparator).hysteresis / 2 / decision_noise(parameters, rext, comparator)
+def noise_margin(parameters, rext, comparator, line_noise=LINE_NOISE):
+    return getattr(parameters, comparator).hysteresis / 2 / decision_noise(parameters, rext, comparator, line_noise)
 
 
-def second_pulse_chance(parameters, rms, frequency, rext, comparator):
-    # Rice's rate of the noise undoing a decision, integrated while the pin moves away from the trip point
-    sigma = decision_noise(parameters, rext, comparator)
+def second_pulse_chance(parameters, rms, frequency, rext, comparator, line_noise=LINE_NOISE):
+    # Rice's rate of the noise reaching half the hysteresis past the pin, integrated while the pin moves away
+    # the integral counts the expected undoings, which bound the chance from above, so it is capped at 1
+    sigma = decision_noise(parameters, rext, comparator, line_noise)
     corner = 1 / (2 * math.pi * rc_lag(rext, parameters.pin.capacitance(0.0)))
-    margin = noise_margin(parameters, rext, comparator)
-    return noise_rate(corner, LINE_BANDWIDTH) * math.sqrt(math.pi) * sigma / line_slope(rms, frequency) * math.erfc(margin)
+    margin = noise_margin(parameters, rext, comparator, line_noise)
+    expected = (noise_rate(corner, LINE_BANDWIDTH) * sigma / line_slope(rms, frequency)
+                * math.sqrt(math.pi / 2) * math.erfc(margin / math.sqrt(2)))
+    return min(expected, 1.0)

@@ -1,9 +1,11 @@
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from gelid import characterize, model
+from gelid import characterize, measure, model
 from gelid.measure import MeasurementError
 from gelid.model import ModelError
 
@@ -270,3 +272,273 @@ def test_trip_points_read_a_triangle():
     trip = characterize.trip_points(waveforms, "lower")
     assert trip["rising"] == pytest.approx(0.0, abs=1e-4)
     assert trip["falling"] == pytest.approx(-0.01, abs=1e-4)
+
+
+# hysteresis codes
+
+def test_every_code_has_a_rated_line_noise():
+    assert set(model.RATED_LINE_NOISE) == set(model.HYSTERESIS_CODES)
+    assert model.SPECIFIED_CODE in model.HYSTERESIS_CODES
+    assert all(noise > 0 for noise in model.RATED_LINE_NOISE.values())
+
+
+def test_line_noise_adds_its_filtered_power():
+    values = parameters()
+    corner = 1 / (2 * math.pi * 470e3 * 1.2e-12)
+    added = model.decision_noise(values, 470e3, "lower", 0.1)**2 - model.decision_noise(values, 470e3, "lower", 0.0)**2
+    assert added == pytest.approx(0.1**2 * corner * math.atan(1e6 / corner) / 1e6, rel=1e-6)
+
+
+def test_negative_line_noise_fails():
+    with pytest.raises(ModelError):
+        model.decision_noise(parameters(), 470e3, "lower", -1e-3)
+
+
+def test_noise_rate_is_rices_rate_of_the_filtered_spectrum():
+    corner, bandwidth = 1e5, 1e6
+    frequencies = np.linspace(0.0, bandwidth, 200001)
+    spectrum = 1 / (1 + (frequencies / corner)**2)
+    rate = math.sqrt(np.trapezoid(frequencies**2 * spectrum, frequencies) / np.trapezoid(spectrum, frequencies))
+    assert model.noise_rate(corner, bandwidth) == pytest.approx(rate, rel=1e-4)
+
+
+@pytest.mark.parametrize("rms, frequency, rext, half", [(110, 60, 470e3, 2e-3), (220, 50, 940e3, 1.5e-3)])
+def test_second_pulse_chance_integrates_rices_rate(rms, frequency, rext, half):
+    values = parameters()
+    values.lower = comparator(half, -half)
+    sigma = model.decision_noise(values, rext, "lower")
+    rate = model.noise_rate(1 / (2 * math.pi * rext * 1.2e-12), 1e6)
+    slope = model.line_slope(rms, frequency)
+    times = np.linspace(0.0, 20 * sigma / slope, 200001)
+    expected = np.trapezoid(rate * np.exp(-(half + slope * times)**2 / (2 * sigma**2)), times)
+    assert 1e-6 < expected < 0.1
+    assert model.second_pulse_chance(values, rms, frequency, rext, "lower") == pytest.approx(expected, rel=1e-4)
+
+
+def test_second_pulse_chance_is_capped_at_one():
+    values = parameters()
+    values.lower = comparator(0.1e-3, -0.1e-3)
+    assert model.second_pulse_chance(values, 110, 60, 470e3, "lower", 0.5) == 1.0
+
+
+def test_second_pulse_chance_grows_with_line_noise():
+    values = parameters()
+    chances = [model.second_pulse_chance(values, 110, 60, 470e3, "lower", noise) for noise in (2e-3, 5e-3, 20e-3)]
+    assert chances[0] < chances[1] < chances[2]
+
+
+@pytest.mark.parametrize("lower, upper", [(5e-3, 20e-3), (20e-3, 5e-3)])
+def test_lowest_noise_margin_takes_either_comparator(lower, upper):
+    values = parameters()
+    values.lower = comparator(lower, -lower)
+    values.upper = comparator(0.2 + upper, 0.2 - upper)
+    narrow, wide = ("lower", "upper") if lower < upper else ("upper", "lower")
+    lowest = characterize.lowest_noise_margin(values, 470e3, 5e-3)
+    assert lowest == pytest.approx(model.noise_margin(values, 470e3, narrow, 5e-3))
+    assert lowest < model.noise_margin(values, 470e3, wide, 5e-3)
+
+
+@pytest.mark.parametrize("lower, upper", [(2e-3, 8e-3), (8e-3, 2e-3)])
+def test_highest_second_pulse_chance_takes_either_comparator(lower, upper):
+    values = parameters()
+    values.lower = comparator(lower, -lower)
+    values.upper = comparator(0.2 + upper, 0.2 - upper)
+    narrow, wide = ("lower", "upper") if lower < upper else ("upper", "lower")
+    highest = characterize.highest_second_pulse_chance(values, characterize.CASE_110, 2e-3)
+    assert highest == pytest.approx(model.second_pulse_chance(values, *characterize.CASE_110, narrow, 2e-3))
+    assert highest > model.second_pulse_chance(values, *characterize.CASE_110, wide, 2e-3)
+
+
+def code_parameters():
+    values = parameters()
+    values.lower = comparator(0.03, -0.01, delay=0.4e-6)
+    values.upper = comparator(0.26, 0.16, delay=0.4e-6)
+    return values
+
+
+def test_code_report_gives_each_comparators_hysteresis_and_midpoint():
+    figures = dict(characterize.code_report(2, code_parameters()))
+    assert figures["code2_lower_trip_rising_mv"] == pytest.approx(30.0)
+    assert figures["code2_lower_trip_falling_mv"] == pytest.approx(-10.0)
+    assert figures["code2_lower_hysteresis_mv"] == pytest.approx(40.0)
+    assert figures["code2_lower_midpoint_mv"] == pytest.approx(10.0)
+    assert figures["code2_upper_hysteresis_mv"] == pytest.approx(100.0)
+    assert figures["code2_upper_midpoint_mv"] == pytest.approx(210.0)
+    assert all(name.startswith("code2_") for name in figures)
+
+
+def test_code_report_takes_the_codes_rated_noise():
+    values = code_parameters()
+    figures = dict(characterize.code_report(3, values))
+    rated = model.RATED_LINE_NOISE[3]
+    assert figures["code3_rated_noise_mv"] == pytest.approx(rated * 1e3)
+    for label, (rms, frequency, rext) in (("110", characterize.CASE_110), ("220", characterize.CASE_220)):
+        corner = 1 / (2 * math.pi * rext * 1.2e-12)
+        sigma = math.sqrt(rated**2 * corner * math.atan(1e6 / corner) / 1e6
+                          + model.BOLTZMANN * (27.0 + model.CELSIUS) / 1.2e-12)
+        assert figures[f"code3_rated_noise_margin_{label}"] == pytest.approx(0.02 / sigma, rel=1e-6)
+        assert figures[f"code3_noise_margin_{label}"] == pytest.approx(
+            characterize.lowest_noise_margin(values, rext, model.LINE_NOISE))
+        assert figures[f"code3_rated_second_pulse_chance_{label}"] > figures[f"code3_second_pulse_chance_{label}"]
+
+
+def test_code_report_gives_each_ground_edge():
+    figures = dict(characterize.code_report(0, code_parameters()))
+    slope = model.line_slope(220, 50)
+    lag = 940e3 * 1.2e-12
+    assert figures["code0_edge_rising_us"] == pytest.approx((lag + 0.03 / slope + 0.4e-6) * 1e6, rel=0.01)
+    assert figures["code0_edge_falling_us"] == pytest.approx((lag + 0.01 / slope + 0.4e-6) * 1e6, rel=0.01)
+    assert figures["code0_edge_error_us"] == pytest.approx(figures["code0_edge_rising_us"])
+    assert figures["code0_lower_delay_rising_220_us"] == pytest.approx(0.4)
+
+
+def test_specified_code_figures_match_the_unnumbered_ones():
+    values = code_parameters()
+    unnumbered = dict(characterize.report(values, {"falling": 2.9e-6, "rising": 2.9e-6}))
+    numbered = dict(characterize.code_report(model.SPECIFIED_CODE, values))
+    prefix = f"code{model.SPECIFIED_CODE}_"
+    shared = [name for name in unnumbered if prefix + name in numbered]
+    assert {"noise_margin_110", "noise_margin_220", "second_pulse_chance_110", "second_pulse_chance_220",
+            "edge_error_us", "lower_hysteresis_mv", "upper_hysteresis_mv"} <= set(shared)
+    for name in shared:
+        assert numbered[prefix + name] == pytest.approx(unnumbered[name])
+
+
+def test_trip_points_fail_when_a_trip_lies_at_the_end_of_the_ramp():
+    time = np.linspace(0, 240e-6, 24001)
+    pin = np.interp(time, [0, 20e-6, 120e-6, 140e-6, 240e-6], [-0.025, -0.025, 0.025, 0.025, -0.025])
+    lower = np.where((time > 125e-6) & (time < 210e-6), 1.8, 0.0)
+    waveforms = {"time": time, "v(pin)": pin, "v(lo)": lower, "v(vdd)": np.full_like(time, 1.8)}
+    with pytest.raises(ModelError, match="end of the ramp"):
+        characterize.trip_points(waveforms, "lower")
+
+
+# bench output for every code
+
+VDD = 1.8
+CODE_TRIPS = {"lower": {0: (3.7e-3, -3.4e-3), 1: (9.1e-3, -8.8e-3), 2: (27.0e-3, -25.0e-3), 3: (31.0e-3, -33.0e-3)},
+              "upper": {0: (0.204, 0.196), 1: (0.209, 0.191), 2: (0.226, 0.174), 3: (0.233, 0.167)}}
+CODE_DELAYS = {0: 0.48e-6, 1: 0.36e-6, 2: 0.42e-6, 3: 0.30e-6}
+CODE_NOISE = {0: 170e-6, 1: 169e-6, 2: 164e-6, 3: 165e-6}
+
+
+def output(time, pin, trip, delay, comparator):
+    ups = measure.crossings(time, pin, trip[0], "rising") + delay
+    downs = measure.crossings(time, pin, trip[1], "falling") + delay
+    high = np.zeros_like(time, dtype=bool)
+    for up in ups:
+        down = min((value for value in downs if value > up), default=np.inf)
+        high |= (time >= up) & (time < down)
+    if comparator == "upper":
+        high = ~high
+    return np.where(high, VDD, 0.0)
+
+
+def write_run(path, comparator, time, pin, trip, delay):
+    node = characterize.OUTPUT_NODE[comparator]
+    decision = output(time, pin, trip, delay, comparator)
+    gated = output(time, pin, trip, delay + 5e-9, comparator)
+    columns = np.column_stack((time, pin, decision, gated, np.full_like(time, VDD)))
+    np.savetxt(path, columns, header=f"time v(pin) {node} v(out) v(vdd)", comments="")
+
+
+def write_bench(folder):
+    voltages = np.linspace(-1.0, 2.3, 661)
+    np.savetxt(folder / "current.txt", np.column_stack((voltages, voltages * 1e-12)), header="v-sweep pin_current",
+               comments="")
+    (folder / "pin.log").write_text("reference_v = 2.0e-01\npin_capacitance -0.2 1.2e-12\npin_capacitance 0.4 1.2e-12\n")
+    logs = {"lower": "", "upper": "reference_noise_v = 4e-06\nreference_resistance = 8.9e5\nreference_capacitance = 1.1e-12\n"}
+    for comparator, centre in (("lower", 0.0), ("upper", 0.2)):
+        for code in model.HYSTERESIS_CODES:
+            trip, delay = CODE_TRIPS[comparator][code], CODE_DELAYS[code]
+            time = np.linspace(0.0, 680e-6, 6801)
+            pin = np.interp(time, [0, 20e-6, 340e-6, 360e-6, 680e-6], centre + np.array([-0.08, -0.08, 0.08, 0.08, -0.08]))
+            write_run(folder / f"{comparator}_code{code}_trips.txt", comparator, time, pin, trip, 0.0)
+            for name, slope in characterize.SLOPES.items():
+                ramp = 1.4 / slope
+                time = np.linspace(0.0, 40e-6 + 2 * ramp, 4001)
+                pin = np.interp(time, [0, 20e-6, 20e-6 + ramp, 40e-6 + ramp, 40e-6 + 2 * ramp],
+                                centre + np.array([-0.6, -0.6, 0.8, 0.8, -0.6]))
+                write_run(folder / f"{comparator}_code{code}_{name}.txt", comparator, time, pin, trip, delay)
+            logs[comparator] += f"input_noise_code{code} = {CODE_NOISE[code]}\n"
+        (folder / f"{comparator}.log").write_text(logs[comparator])
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    write_bench(folder)
+    return folder
+
+
+@pytest.fixture
+def spoilt(bench, tmp_path):
+    folder = tmp_path / "bench"
+    shutil.copytree(bench, folder)
+    return folder
+
+
+def test_each_code_reads_its_own_runs(bench):
+    codes = characterize.read_codes(bench, 27.0, 1.8)
+    assert sorted(codes) == list(model.HYSTERESIS_CODES)
+    for code, values in codes.items():
+        for name in ("lower", "upper"):
+            rising, falling = CODE_TRIPS[name][code]
+            trip = getattr(values, name).trip
+            assert trip["rising"] == pytest.approx(rising, abs=0.05e-3)
+            assert trip["falling"] == pytest.approx(falling, abs=0.05e-3)
+            for direction in model.DIRECTIONS:
+                assert getattr(values, name).delays[direction] == pytest.approx([CODE_DELAYS[code]] * 3, abs=20e-9)
+                assert getattr(values, name).gate_delays[direction] == pytest.approx(5e-9, abs=20e-9)
+        assert values.lower.noise == pytest.approx(CODE_NOISE[code])
+        assert values.upper.noise == pytest.approx(CODE_NOISE[code])
+
+
+def test_read_parameters_gives_the_specified_code(bench):
+    values = characterize.read_parameters(bench, 27.0, 1.8)
+    assert values.lower.hysteresis == pytest.approx(sum(abs(trip) for trip in CODE_TRIPS["lower"][1]), abs=0.1e-3)
+    assert values.lower.delays["rising"][0] == pytest.approx(CODE_DELAYS[1], abs=20e-9)
+
+
+@pytest.mark.parametrize("name, code", [("lower_code2_trips.txt", 2), ("upper_code0_slope70.txt", 0),
+                                        ("lower_code3_slope160.txt", 3)])
+def test_a_missing_run_fails_and_names_its_code(spoilt, name, code):
+    (spoilt / name).unlink()
+    with pytest.raises(ModelError, match=f"hysteresis code {code}"):
+        characterize.read_codes(spoilt, 27.0, 1.8)
+
+
+def test_a_garbled_run_fails(spoilt):
+    path = spoilt / "upper_code1_trips.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="hysteresis code 1"):
+        characterize.read_codes(spoilt, 27.0, 1.8)
+
+
+@pytest.mark.parametrize("code", model.HYSTERESIS_CODES)
+def test_a_missing_noise_figure_fails(spoilt, code):
+    log = spoilt / "lower.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if not line.startswith(f"input_noise_code{code} ")))
+    with pytest.raises(ModelError, match=f"input_noise_code{code}"):
+        characterize.read_codes(spoilt, 27.0, 1.8)
+
+
+def test_a_trip_beyond_the_ramp_fails(spoilt):
+    time = np.linspace(0.0, 680e-6, 6801)
+    pin = np.interp(time, [0, 20e-6, 340e-6, 360e-6, 680e-6], [-0.08, -0.08, 0.08, 0.08, -0.08])
+    write_run(spoilt / "lower_code3_trips.txt", "lower", time, pin, (0.09, -0.03), 0.0)
+    with pytest.raises(ModelError, match="hysteresis code 3"):
+        characterize.read_codes(spoilt, 27.0, 1.8)
+
+
+def test_an_aborted_analysis_fails(tmp_path, monkeypatch):
+    def aborted(command, cwd, stdout, stderr):
+        stdout.write("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(characterize.subprocess, "run", aborted)
+    with pytest.raises(ModelError, match="aborted"):
+        characterize.simulate(tmp_path, "lower.sp")

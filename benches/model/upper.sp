@@ -2,11 +2,11 @@ gelid-window model, upper comparator trip points, delays and noise
 .include header.spice
 .include cells.spice
 
-* hysteresis code, 1 for the specified hysteresis
+* hysteresis code, stepped through 0 to 3 in the control section
 .param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 
 * the input holds below the trip, ramps up, holds above and ramps back
-.param centre={vdd/9} below=25m above=25m slope=500 hold=20u
+.param centre={vdd/9} below=80m above=80m slope=500 hold=20u
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -21,8 +21,9 @@ rdrive drive pin 1k
 xbias vdd 0 ibias en vbp vbc gw_bias
 xref vdd 0 en ref gw_ref
 * hysteresis code, set before enable rises
-vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
-vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
+* the dc value gives op and noise the code, where the pwl alone would give them code 0
+vhys0 hys0 0 dc {vdd*bit0} pwl(0 0 0.5u 0 0.51u {vdd*bit0})
+vhys1 hys1 0 dc {vdd*bit1} pwl(0 0 0.5u 0 0.51u {vdd*bit1})
 
 xupper vdd 0 en hys0 hys1 vbp vbc ref pin hi gw_comp
 xand vdd 0 en vdd hi out pol gw_and
@@ -42,34 +43,47 @@ set wr_vecnames
 set numdgt=15
 save pin hi ref out vdd
 
-* trip points from a ramp of 0.5 mV/us
-tran 10n 240u 0 0.1u
-wrdata upper_trips.txt v(pin) v(hi) v(out) v(vdd)
+* each hysteresis code in turn
+foreach code 0 1 2 3
+  alterparam hys=$code
 
-* delays from ramps of 30, 70 and 160 mV/us from 0.6 V below the trip to 0.8 V above it
-alterparam below=0.6
-alterparam above=0.8
-alterparam slope=30e3
+  * trip points from a ramp of 0.5 mV/us over 80 mV each side of the threshold
+  alterparam below=80m
+  alterparam above=80m
+  alterparam slope=500
+  reset
+  tran 10n 680u 0 0.1u
+  wrdata upper_code{$code}_trips.txt v(pin) v(hi) v(out) v(vdd)
+
+  * delays from ramps of 30, 70 and 160 mV/us from 0.6 V below the threshold to 0.8 V above it
+  alterparam below=0.6
+  alterparam above=0.8
+  alterparam slope=30e3
+  reset
+  tran 1n 140u 0 20n
+  wrdata upper_code{$code}_slope30.txt v(pin) v(hi) v(out) v(vdd)
+
+  alterparam slope=70e3
+  reset
+  tran 1n 80u 0 20n
+  wrdata upper_code{$code}_slope70.txt v(pin) v(hi) v(out) v(vdd)
+
+  alterparam slope=160e3
+  reset
+  tran 1n 60u 0 20n
+  wrdata upper_code{$code}_slope160.txt v(pin) v(hi) v(out) v(vdd)
+
+  * input noise with the input at the threshold
+  op
+  noise v(xupper.a, xupper.b) vdrive dec 20 50 1meg
+  let input_noise_code{$code} = inoise_total
+  print input_noise_code{$code}
+end
+
+* divider noise and impedance at REF, at the specified code
+alterparam hys=1
 reset
-tran 1n 140u 0 20n
-wrdata upper_slope30.txt v(pin) v(hi) v(out) v(vdd)
-
-alterparam slope=70e3
-reset
-tran 1n 80u 0 20n
-wrdata upper_slope70.txt v(pin) v(hi) v(out) v(vdd)
-
-alterparam slope=160e3
-reset
-tran 1n 60u 0 20n
-wrdata upper_slope160.txt v(pin) v(hi) v(out) v(vdd)
-
-* input noise with the input at the threshold
 op
-noise v(xupper.a, xupper.b) vdrive dec 20 50 1meg
-print inoise_total onoise_total
-
-* divider noise and impedance at REF
 noise v(ref) vdrive dec 20 50 1meg
 let reference_noise_v = onoise_total
 print reference_noise_v
