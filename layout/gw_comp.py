@@ -95,8 +95,6 @@ def draw(library):
         ends[net].append(x)
     b_side = 25.8
     ends["b"].append(b_side)
-    code_b = 39.38
-    ends["b"].append(code_b)
 
     # node a rises to the second stage's gate right of the input pair
     a_side = 20.1
@@ -242,8 +240,8 @@ def draw(library):
     pad(cell, "en", width - 0.3, upper["en"])
 
     # hysteresis code inverters beside the enable inverter
-    code_n = mos(cell, 32.0, 8.0, "nfet", 0.42, 0.5, ["hys0", "hys1"], ["hys0b", "vss", "hys1b"], heads="both")
-    code_p = mos(cell, 32.0, 16.6, "pfet", 0.42, 0.5, ["hys0", "hys1"], ["hys0b", "vdd", "hys1b"], heads="bottom")
+    code_n = mos(cell, 37.5, 8.0, "nfet", 0.42, 0.5, ["hys0", "hys1"], ["hys0b", "vss", "hys1b"], heads="both")
+    code_p = mos(cell, 37.5, 16.6, "pfet", 0.42, 0.5, ["hys0", "hys1"], ["hys0b", "vdd", "hys1b"], heads="bottom")
     tops = {net: head for _, net, side, head in code_n["gates"] if side == "top"}
     bottoms = {net: (x, head) for x, net, side, head in code_n["gates"] if side == "bottom"}
     for x, net, _, head in code_p["gates"]:
@@ -268,11 +266,11 @@ def draw(library):
         track(cell, y, x, width - 0.15)
         pad(cell, net, width - 0.3, y)
 
-    code(cell, width, tracks, code_b, code_n, bottoms)
+    code(cell, width, tracks, a_side, b_side, code_n, bottoms)
     return cell
 
 
-def code(cell, width, tracks, code_b, inverters, bottoms):
+def code(cell, width, tracks, a_side, b_side, inverters, bottoms):
     # switched fingers below the loads, with their own vss rail at the bottom edge
     ground, rail = 0.3, -10.0
     tap(cell, (0.2, rail - 0.15, width - 0.2, rail + 0.15), "p")
@@ -284,59 +282,67 @@ def code(cell, width, tracks, code_b, inverters, bottoms):
         via(cell, x, ground, "li", "met2")
 
     # diode fingers of hys0 low, each long and narrow for a small share of the load
-    diode = mos(cell, 6.515, -1.6, "nfet", 0.42, 16, ["lowgatea", "lowgateb"], ["a", "vss", "b"], heads="bottom")
-    ends = [mos(cell, 3.595, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom"),
-            mos(cell, diode["box"][2] + 0.27, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom")]
-    rect(cell, "nsdm", *grown(union([diode["box"]] + [end["box"] for end in ends]), 0.13, 0.13))
+    # each in a diffusion of its own with its drain under the riser of its node, so that a and b drop straight down apart
+    diode_a = mos(cell, a_side - 0.145 - 16.36, -1.6, "nfet", 0.42, 16, ["lowgatea"], ["vss", "a"], heads="bottom")
+    diode_b = mos(cell, b_side - 0.145, -1.6, "nfet", 0.42, 16, ["lowgateb"], ["b", "vss"], heads="bottom")
+    ends = [mos(cell, diode_a["box"][0] - 0.27 - 2.65, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom"),
+            mos(cell, diode_b["box"][2] + 0.27, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom")]
+    rect(cell, "nsdm", *grown(union([diode_a["box"], diode_b["box"]] + [end["box"] for end in ends]), 0.13, 0.13))
     for index, end in enumerate(ends):
         bridge(cell, end, 0, 0 if index == 0 else 1)
         for x, _, box in end["columns"]:
             line(cell, x, middle(box), ground)
             via(cell, x, ground, "li", "met2")
 
-    # cross-coupled fingers of hys1 high, in one row with vss dummies
-    cross = mos(cell, 12.0, -6.6, "nfet", 0.42, 2, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="top")
-    ends = [mos(cell, 12.0 - 0.27 - 2.65, -6.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="top"),
-            mos(cell, cross["box"][2] + 0.27, -6.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="top")]
+    # cross-coupled fingers of hys1 high under the diode fingers, with a on its riser and vss dummies
+    cross = mos(cell, a_side - 0.145, -3.0, "nfet", 0.42, 2, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="bottom")
+    ends = [mos(cell, cross["box"][0] - 0.27 - 2.65, -3.0, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom"),
+            mos(cell, cross["box"][2] + 0.27, -3.0, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom")]
     rect(cell, "nsdm", *grown(union([cross["box"]] + [end["box"] for end in ends]), 0.13, 0.13))
     for index, end in enumerate(ends):
         bridge(cell, end, 0, 0 if index == 0 else 1)
         for x, _, box in end["columns"]:
-            line(cell, x, middle(box), rail)
-            via(cell, x, rail, "li", "met2")
+            line(cell, x, middle(box), ground)
+            via(cell, x, ground, "li", "met2")
 
-    # gate switches, a pass device to the finger's gate net and a pull-down for each finger
-    switches = mos(cell, 21.0, -6.6, "nfet", 0.42, 0.15,
-                   ["hys0b", "hys0", "hys0", "hys0b", "hys1", "hys1b", "hys1b", "hys1"],
-                   ["a", "lowgatea", "vss", "lowgateb", "b", "highgatea", "vss", "highgateb", "a"],
+    # switches in one row, broken at vss so that a and b each land once, with a under its riser
+    switches = mos(cell, a_side - 0.145 - 2 * 0.95, -6.6, "nfet", 0.42, 0.15,
+                   ["hys0", "hys0b", "hys1", "hys1b", "hys1b", "hys1", "hys0b", "hys0"],
+                   ["vss", "lowgatea", "a", "highgateb", "vss", "highgatea", "b", "lowgateb", "vss"],
                    heads="bottom", spacing=0.8)
 
-    # channel between the rows
-    channel = {"lowgatea": -2.6, "lowgateb": -3.1, "a": -3.6, "b": -4.1, "highgatea": -4.6, "highgateb": -5.1}
+    # gate nets and b in a channel over the switches, a straight down its riser
+    channel = {"lowgatea": -4.1, "lowgateb": -4.1, "highgatea": -4.6, "highgateb": -5.1, "b": -5.6}
     ends = {net: [] for net in channel}
-    a_column, diode_vss, b_column = diode["columns"]
-    line(cell, a_column[0], channel["a"], tracks["a"])
-    line(cell, b_column[0], channel["b"], tracks["b"])
-    drop(cell, b_column[0], tracks["b"])
-    line(cell, diode_vss[0], middle(diode_vss[2]), ground)
-    via(cell, diode_vss[0], ground, "li", "met2")
-    for x, net in ((a_column[0], "a"), (b_column[0], "b")):
-        drop(cell, x, channel[net])
-        ends[net].append(x)
-    for x, net, _, head in diode["gates"] + cross["gates"]:
+    line(cell, a_side, tracks["a"], middle(switches["columns"][2][2]))
+    line(cell, b_side, tracks["b"], channel["b"])
+    drop(cell, b_side, channel["b"])
+    ends["b"].append(b_side)
+    cross_b = cross["columns"][2]
+    jog = middle(cross_b[2])
+    drop(cell, cross_b[0], jog)
+    drop(cell, b_side, jog)
+    track(cell, jog, cross_b[0], b_side)
+    for x, net, box in diode_a["columns"] + diode_b["columns"] + cross["columns"]:
+        if net == "vss":
+            line(cell, x, middle(box), ground)
+            via(cell, x, ground, "li", "met2")
+    for x, net, _, head in diode_a["gates"] + diode_b["gates"] + cross["gates"]:
         line(cell, x, middle(head), channel[net])
         drop(cell, x, channel[net])
         ends[net].append(x)
-    for x, net, box in cross["columns"] + switches["columns"]:
+    for x, net, box in switches["columns"]:
         if net == "vss":
             line(cell, x, middle(box), rail)
             via(cell, x, rail, "li", "met2")
-        else:
+        elif net != "a":
             line(cell, x, middle(box), channel[net])
             drop(cell, x, channel[net])
             ends[net].append(x)
-    for net, xs in ends.items():
-        track(cell, channel[net], min(xs), max(xs))
+    track(cell, channel["lowgatea"], min(ends["lowgatea"]), max(ends["lowgatea"]))
+    track(cell, channel["lowgateb"], min(ends["lowgateb"]), max(ends["lowgateb"]))
+    for net in ("highgatea", "highgateb", "b"):
+        track(cell, channel[net], min(ends[net]), max(ends[net]))
 
     # code lines down from the inverters under the switches
     controls = {"hys0": -7.6, "hys0b": -8.1, "hys1": -8.6, "hys1b": -9.1}
