@@ -13,6 +13,7 @@ CROSSING_COLUMNS = ("time", "v(mains)", "v(out)", "v(vdd)")
 LINE_COLUMNS = ("time", "v(mains)", "v(pin)", "v(out)", "v(vdd)", "i(vdd)", "i(v.xpad.vesd)")
 ENABLE_COLUMNS = ("time", "v(mains)", "v(en)", "v(out)", "v(vdd)")
 HYSTERESIS_COLUMNS = ("time", "v(pin)", "v(lo)", "v(vdd)")
+CODES_COLUMNS = ("time", "v(pin)", "v(out)", "v(pol)", "v(vdd)", "v(xdut.ref)")
 
 # the span around a true crossing in which OUT may be high, from the pulse width and edge error limits
 ALLOWED = {"falling": (-8e-6, 2.5e-6), "rising": (0.0, 10.5e-6)}
@@ -270,6 +271,39 @@ def measure_hysteresis(waveforms, settle=0.0):
     ]
 
 
+def measure_code(waveforms, code, settle):
+    time, pin, vdd, reference = waveforms["time"], waveforms["v(pin)"], waveforms["v(vdd)"], waveforms["v(xdut.ref)"]
+    after = time >= settle
+
+    # the lower triangle round ground, read on POL, ends with PIN jumping up to the upper triangle
+    pol_rises = logic_edges(time[after], waveforms["v(pol)"][after], vdd[after], "rising")
+    pol_falls = logic_edges(time[after], waveforms["v(pol)"][after], vdd[after], "falling")
+    if len(pol_rises) != 2 or len(pol_falls) != 1 or not pol_rises[0] < pol_falls[0] < pol_rises[1]:
+        raise MeasurementError(f"code {code}: POL gives {len(pol_rises)} rising and {len(pol_falls)} falling edges, "
+                               "not a rise and a fall on the lower triangle and a rise as PIN leaves it")
+    lower = {"rise": float(np.interp(pol_rises[0], time, pin)), "fall": float(np.interp(pol_falls[0], time, pin))}
+
+    # the upper triangle round REF, read on OUT while POL holds high, from a microsecond after PIN left the lower one
+    start = pol_rises[1] + 1e-6
+    upper_part = time >= start
+    out_falls = logic_edges(time[upper_part], waveforms["v(out)"][upper_part], vdd[upper_part], "falling")
+    out_rises = logic_edges(time[upper_part], waveforms["v(out)"][upper_part], vdd[upper_part], "rising")
+    if not level_at(time, waveforms["v(out)"], vdd, start) or len(out_falls) != 1 or len(out_rises) != 1 \
+            or not out_falls[0] < out_rises[0]:
+        raise MeasurementError(f"code {code}: OUT gives {len(out_falls)} falling and {len(out_rises)} rising edges "
+                               "on the upper triangle, not one fall and then one rise from high")
+    upper = {"rise": float(np.interp(out_falls[0], time, pin) - np.interp(out_falls[0], time, reference)),
+             "fall": float(np.interp(out_rises[0], time, pin) - np.interp(out_rises[0], time, reference))}
+
+    figures = []
+    for name, trips in (("lower", lower), ("upper", upper)):
+        figures.append((f"code{code}_{name}_trip_rise_mv", trips["rise"] * 1e3))
+        figures.append((f"code{code}_{name}_trip_fall_mv", trips["fall"] * 1e3))
+        figures.append((f"code{code}_{name}_hysteresis_mv", (trips["rise"] - trips["fall"]) * 1e3))
+        figures.append((f"code{code}_{name}_midpoint_mv", (trips["rise"] + trips["fall"]) / 2 * 1e3))
+    return figures
+
+
 def format_figure(name, value):
     value = float(value)
     if value == 0:
@@ -280,13 +314,13 @@ def format_figure(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gelid.measure")
     modes = parser.add_subparsers(dest="mode", required=True, metavar="MODE")
-    for mode in ("crossing", "line", "hysteresis", "enable"):
+    for mode in ("crossing", "line", "hysteresis", "enable", "codes"):
         command = modes.add_parser(mode)
-        if mode in ("crossing", "enable"):
+        if mode in ("crossing", "enable", "codes"):
             command.add_argument("files", nargs="+", metavar="file", help="one run each, measured in this order")
         else:
             command.add_argument("file")
-        if mode == "hysteresis":
+        if mode in ("hysteresis", "codes"):
             command.add_argument("--settle", type=float, default=0.0, metavar="SECONDS",
                                  help="ignore output edges before this time")
     arguments = parser.parse_args(argv)
@@ -299,6 +333,9 @@ def main(argv=None):
         elif arguments.mode == "enable":
             for file in arguments.files:
                 figures += measure_enable(read_waveforms(file, ENABLE_COLUMNS))
+        elif arguments.mode == "codes":
+            for code, file in enumerate(arguments.files):
+                figures += measure_code(read_waveforms(file, CODES_COLUMNS), code, arguments.settle)
         elif arguments.mode == "line":
             file = arguments.file
             figures = measure_line(read_waveforms(file, LINE_COLUMNS))

@@ -5,7 +5,7 @@ import gw_bias
 import gw_clamp
 import gw_comp
 import gw_ref
-from primitives import CUTS, LABELS, LAYERS, cuts, grown, label, rect, ring, snap, tap, via, wire, write
+from primitives import CUTS, LABELS, LAYERS, ROOT, cuts, grown, label, rect, ring, snap, tap, via, wire, write
 
 # top floorplan, left to right
 STRAP = 1.25
@@ -255,9 +255,9 @@ def draw_top(library, cells):
     clamp_ground = clamp.pad("vss")
     rect(top, "met2", clamp_ground[0], 0, trunk + TRUNK / 2, GROUND_BAR)
     rect(top, "met2", clamp_ground[0], GROUND_BAR / 2, clamp_ground[2], (clamp_ground[1] + clamp_ground[3]) / 2)
-    label(top, "met2", "vss", clamp.port("vss")[0], GROUND_BAR / 2)
     lift = ceiling + 0.3
     rect(top, "met3", trunk - TRUNK / 2, 0, trunk + TRUNK / 2, lift + 0.2)
+    label(top, "met3", "vss", trunk, 0.5)
     array(top, (trunk - TRUNK / 2, 0, trunk + TRUNK / 2, GROUND_BAR))
 
     # vss branches
@@ -291,12 +291,66 @@ def draw_top(library, cells):
     return top
 
 
+# lef pins, each with its direction and use
+PINS = {"pin": ("INPUT", "ANALOG"), "ibias": ("INOUT", "ANALOG"), "en": ("INPUT", "SIGNAL"),
+        "hys0": ("INPUT", "SIGNAL"), "hys1": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"),
+        "pol": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+
+
+def lef(top, path):
+    # every port as a pin on the met3 shape under its label, and all other metal as obstruction
+    (x0, y0), (x1, y1) = top.bounding_box()
+    polygons = top.get_polygons()
+    layer = LAYERS["met3"]
+    met3 = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == layer]
+    merged = gdstk.boolean(met3, [], "or")
+    pins = {}
+    for text in top.labels:
+        if (text.layer, text.texttype) != LABELS["met3"] or text.text not in PINS:
+            continue
+        shapes = [polygon for polygon in merged if polygon.contain(text.origin)]
+        if len(shapes) != 1:
+            raise ValueError(f"the {text.text} label lies on {len(shapes)} met3 shapes, not one")
+        pins[text.text] = shapes[0]
+    missing = sorted(set(PINS) - set(pins))
+    if missing:
+        raise ValueError(f"no met3 pin for {', '.join(missing)}")
+
+    def points(polygon):
+        return " ".join(f"{x - x0:.3f} {y - y0:.3f}" for x, y in polygon.points)
+
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "MACRO gelid_window",
+             "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN gelid_window 0 0 ;",
+             f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;"]
+    for name, shape in pins.items():
+        direction, use = PINS[name]
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  "      LAYER met3 ;", f"        POLYGON {points(shape)} ;", "    END", f"  END {name}"]
+
+    # obstruction: the whole core below met3, the rest of met3, and met4 where it is drawn
+    lines.append("  OBS")
+    for name in ("li", "met1", "met2"):
+        lines += [f"    LAYER {LEF_LAYERS[name]} ;", f"      RECT 0 0 {x1 - x0:.3f} {y1 - y0:.3f} ;"]
+    others = gdstk.boolean(merged, list(pins.values()), "not")
+    lines.append("    LAYER met3 ;")
+    lines += [f"      POLYGON {points(polygon)} ;" for polygon in others]
+    met4 = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == LAYERS["met4"]]
+    if met4:
+        lines.append("    LAYER met4 ;")
+        lines += [f"      POLYGON {points(polygon)} ;" for polygon in gdstk.boolean(met4, [], "or")]
+    lines += ["  END", "END gelid_window", "", "END LIBRARY", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
 def main():
     library = gdstk.Library("gelid_window", unit=1e-6, precision=1e-9)
     cells = [block.draw(library) for block in (gw_clamp, gw_bias, gw_ref, gw_comp, gw_and)]
     cells.append(draw_top(library, cells))
     for cell in cells:
         write(cell)
+    lef(cells[-1], ROOT / "build" / "lef" / "gelid_window.lef")
 
 
 if __name__ == "__main__":

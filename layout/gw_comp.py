@@ -158,12 +158,12 @@ def draw(library):
     line(cell, centre, middle(centre_box), middle(cascode["columns"][2][2]))
 
     # vbp mirrors, one finger size side by side
+    # the nineteenth tail finger takes the place of the row's first dummy
     # the single hold finger leaves the row ending on its drain, so the dummy beside it is a diffusion of its own
-    contacts = ["vdd", "vdd"] + ["tailx", "vdd"] * 4 + ["loadx", "vdd"] * 4 + ["tailx", "vdd"] * 5 + ["hold"]
-    mirror = mos(cell, cascode["box"][0] - 3.4, 23.3, "pfet", 5, 1, ["vdd"] + ["vbp"] * 27, contacts, heads="top")
+    contacts = ["tailx", "vdd"] + ["tailx", "vdd"] * 4 + ["loadx", "vdd"] * 4 + ["tailx", "vdd"] * 5 + ["hold"]
+    mirror = mos(cell, cascode["box"][0] - 3.4, 23.3, "pfet", 5, 1, ["vbp"] * 28, contacts, heads="top")
     spare = mos(cell, mirror["box"][2] + 0.27, 23.3, "pfet", 5, 1, ["vdd"], ["vdd", "vdd"], heads="top")
     rect(cell, "psdm", mirror["box"][2], 23.17, spare["box"][0], 28.43)
-    bridge(cell, mirror, 0, 0)
     bridge(cell, spare, 0, 0)
     mirror_y = middle(mirror["gates"][0][3])
     heads = [x for x, net, _, _ in mirror["gates"] if net == "vbp"]
@@ -200,13 +200,13 @@ def draw(library):
     # second stage, start-up hold, and the disable and hold pull-downs
     # each placed so that its gate sits on the vertical that brings the gate net
     gain = mos(cell, a_side - 0.825, 8.0, "nfet", 0.75, 1, ["a", "a"], ["vss", "out", "vss"], heads="bottom")
-    sense = mos(cell, b_side - 1.435, 8.0, "nfet", 2, 0.5, ["b", "b"], ["vss", "hold", "vss"], heads="bottom")
+    sense = mos(cell, b_side - 0.575, 8.0, "nfet", 2, 0.5, ["b"], ["vss", "hold"], heads="bottom")
     pulldowns = mos(cell, mirror["columns"][-1][0] - 1.57, 8.0, "nfet", 0.42, 0.15, ["enb", "hold"], ["vss", "out", "vss"],
                     heads="top", spacing=0.8)
     rect(cell, "nsdm", *grown(union([sense["box"], pulldowns["box"]]), 0.13, 0.13))
     for row, x, y in ((gain, a_side, tracks["a"]), (sense, b_side, tracks["b"])):
         head = middle(row["gates"][0][3])
-        wire(cell, "met1", [(row["gates"][0][0], head), (row["gates"][1][0], head)], 0.29)
+        wire(cell, "met1", [(row["gates"][0][0], head), (row["gates"][-1][0], head)], 0.29)
         line(cell, x, y, head)
     drop(cell, b_side, tracks["b"])
 
@@ -217,7 +217,7 @@ def draw(library):
         if net == "vss":
             line(cell, x, middle(box), 7.0)
             via(cell, x, 7.0, "li", "met2")
-    for x in (sense["columns"][2][0], 30.0 + shift, inverter_n["columns"][1][0]):
+    for x in (b_side + 0.43, 30.0 + shift, inverter_n["columns"][1][0]):
         line(cell, x, ground, 7.0)
         via(cell, x, ground, "li", "met2")
         drop(cell, x, 7.0)
@@ -276,34 +276,20 @@ def code(cell, width, tracks, a_side, b_side, inverters, bottoms):
     tap(cell, (0.2, rail - 0.15, width - 0.2, rail + 0.15), "p")
     rect(cell, "met2", 0.0, rail - 0.3, width, rail + 0.3)
     label(cell, "met2", "vss", 0.3, rail)
-    for x in (1.0, width - 1.0):
+    for x in (0.35, width - 1.0):
         line(cell, x, rail, ground)
         via(cell, x, rail, "li", "met2")
         via(cell, x, ground, "li", "met2")
 
     # diode fingers of hys0 low, each long and narrow for a small share of the load
     # each in a diffusion of its own with its drain under the riser of its node, so that a and b drop straight down apart
+    # the code rows carry no dummies, since each pair is drawn as a mirror image about the comparator's middle
     diode_a = mos(cell, a_side - 0.145 - 16.36, -1.6, "nfet", 0.42, 16, ["lowgatea"], ["vss", "a"], heads="bottom")
     diode_b = mos(cell, b_side - 0.145, -1.6, "nfet", 0.42, 16, ["lowgateb"], ["b", "vss"], heads="bottom")
-    ends = [mos(cell, diode_a["box"][0] - 0.27 - 2.65, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom"),
-            mos(cell, diode_b["box"][2] + 0.27, -1.6, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom")]
-    rect(cell, "nsdm", *grown(union([diode_a["box"], diode_b["box"]] + [end["box"] for end in ends]), 0.13, 0.13))
-    for index, end in enumerate(ends):
-        bridge(cell, end, 0, 0 if index == 0 else 1)
-        for x, _, box in end["columns"]:
-            line(cell, x, middle(box), ground)
-            via(cell, x, ground, "li", "met2")
+    rect(cell, "nsdm", *grown(union([diode_a["box"], diode_b["box"]]), 0.13, 0.13))
 
-    # cross-coupled fingers of hys1 high under the diode fingers, with a on its riser and vss dummies
+    # cross-coupled fingers of hys1 high under the diode fingers, with a on its riser
     cross = mos(cell, a_side - 0.145, -3.0, "nfet", 0.42, 2, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="bottom")
-    ends = [mos(cell, cross["box"][0] - 0.27 - 2.65, -3.0, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom"),
-            mos(cell, cross["box"][2] + 0.27, -3.0, "nfet", 0.42, 2, ["vss"], ["vss", "vss"], heads="bottom")]
-    rect(cell, "nsdm", *grown(union([cross["box"]] + [end["box"] for end in ends]), 0.13, 0.13))
-    for index, end in enumerate(ends):
-        bridge(cell, end, 0, 0 if index == 0 else 1)
-        for x, _, box in end["columns"]:
-            line(cell, x, middle(box), ground)
-            via(cell, x, ground, "li", "met2")
 
     # switches in one row, broken at vss so that a and b each land once, with a under its riser
     switches = mos(cell, a_side - 0.145 - 2 * 0.95, -6.6, "nfet", 0.42, 0.15,
