@@ -1,4 +1,4 @@
-gelid-window, output gate through all eight input states
+gelid-window, output gates through all eight input states
 .include ../cells/gw_and.sp
 
 .param vdd=1.8
@@ -13,17 +13,21 @@ vhi hi 0 pulse(0 {vdd} 2u 100n 100n 1.9u 4u)
 
 xdut vdd 0 en lo hi out pol gw_and
 
-* output load
+* output loads
 xload out 0 0 vdd vdd loadout sky130_fd_sc_hd__inv_1
 cload out 0 10f
+xloadpol pol 0 0 vdd vdd loadpol sky130_fd_sc_hd__inv_1
+cloadpol pol 0 10f
 
 .control
 set num_threads=1
-save out vdd
+save out pol vdd
 tran 1n 16u 0 10n
 
-* sample each state near its end; only en, lo and hi all high may give a high output
+* sample each state near its end
+* only en, lo and hi all high may give a high out, and only en and lo both high a high pol
 let errors = 0
+let pol_errors = 0
 let state = 0
 while state < 8
   let moment = (state + 0.9)*2e-6
@@ -31,8 +35,12 @@ while state < 8
   let high = sample gt 0.5*v(vdd)[0]
   let wanted = state eq 7
   let errors = errors + abs(high - wanted)
+  meas tran pol_sample find v(pol) at=$&moment
+  let pol_high = pol_sample gt 0.5*v(vdd)[0]
+  let pol_wanted = state ge 6
+  let pol_errors = pol_errors + abs(pol_high - pol_wanted)
   let state = state + 1
 end
-print errors
+print errors pol_errors
 .endc
 .end
