@@ -37,18 +37,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save mains out vdd
+save mains out pol vdd
 
 * falling crossing
 * a 50 ns step limit resolves the output edges, which ngspice otherwise steps across
 * with 20 ns or less, crossing110 stalled at slow_cold on the clamp diode's inner node
 tran 1n 200u 0 50n
-wrdata falling.txt v(mains) v(out) v(vdd)
+wrdata falling.txt v(mains) v(out) v(pol) v(vdd)
 
 * rising crossing
 alterparam phase=357.84
 reset
 tran 1n 200u 0 50n
-wrdata rising.txt v(mains) v(out) v(vdd)
+wrdata rising.txt v(mains) v(out) v(pol) v(vdd)
 .endc
 .end

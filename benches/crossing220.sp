@@ -40,18 +40,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save mains pin xdut.lo xdut.hi out vdd
+save mains pin xdut.lo xdut.hi out pol vdd
 
 * falling crossing
 * a 50 ns step limit resolves the output edges, which ngspice otherwise steps across
 * with 20 ns or less, crossing110 stalled at slow_cold on the clamp diode's inner node
 tran 1n 200u 0 50n
-wrdata falling.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(vdd)
+wrdata falling.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(pol) v(vdd)
 
 * rising crossing
 alterparam phase=358.2
 reset
 tran 1n 200u 0 50n
-wrdata rising.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(vdd)
+wrdata rising.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(pol) v(vdd)
 .endc
 .end

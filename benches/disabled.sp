@@ -32,15 +32,16 @@ cloadpol pol 0 10f
 
 .control
 set num_threads=1
-save pin out vdd#branch xdut.ref xdut.xlower.tail xdut.xupper.tail
+save pin out pol vdd#branch xdut.ref xdut.xlower.tail xdut.xupper.tail
 * a 0.25 us step limit keeps a short output glitch visible
 tran 10n 20m 0 0.25u
 
-* supply current and output
+* supply current and outputs
 meas tran supply_current avg i(vdd) from=0 to=20m
 let idd_disabled_ua = -supply_current*1e6
 let out_max_v = vecmax(v(out))
-print idd_disabled_ua out_max_v
+let pol_max_v = vecmax(v(pol))
+print idd_disabled_ua out_max_v pol_max_v
 
 * gate to well of the four input devices
 let lower_inp_gate_well_v = vecmax(abs(v(pin) - v(xdut.xlower.tail)))

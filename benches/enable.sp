@@ -38,32 +38,32 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save mains en out vdd
+save mains en out pol vdd
 
 * enable 50, 20 and 5 us before the crossing
 * the 20 us run starts its edge 10 ns early, so that EN crosses VDD/2 just before the start-up time
 tran 1n 130u 0 50n
-wrdata lead50.txt v(mains) v(en) v(out) v(vdd)
+wrdata lead50.txt v(mains) v(en) v(out) v(pol) v(vdd)
 alterparam rise=79.99u
 reset
 tran 1n 130u 0 50n
-wrdata lead20.txt v(mains) v(en) v(out) v(vdd)
+wrdata lead20.txt v(mains) v(en) v(out) v(pol) v(vdd)
 alterparam rise=95u
 reset
 tran 1n 130u 0 50n
-wrdata lead5.txt v(mains) v(en) v(out) v(vdd)
+wrdata lead5.txt v(mains) v(en) v(out) v(pol) v(vdd)
 
 * enable inside the pulse, 0.5 us after the crossing
 alterparam rise=100.5u
 reset
 tran 1n 130u 0 50n
-wrdata inside.txt v(mains) v(en) v(out) v(vdd)
+wrdata inside.txt v(mains) v(en) v(out) v(pol) v(vdd)
 
 * enable falling inside the pulse
 alterparam rise=1u
 alterparam fall=100.5u
 reset
 tran 1n 130u 0 50n
-wrdata falling.txt v(mains) v(en) v(out) v(vdd)
+wrdata falling.txt v(mains) v(en) v(out) v(pol) v(vdd)
 .endc
 .end

@@ -37,10 +37,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save mains pin out vdd vdd#branch v.xpad.vesd#branch
+save mains pin out pol vdd vdd#branch v.xpad.vesd#branch
 * a 0.2 us step limit keeps any gap between two output pulses visible, since ngspice can step across an output edge
 * with 0.25 us, ngspice stopped on the flat core at slow_cold at a rising crossing with timestep too small
 tran 10n 33.333m 0 0.2u
-wrdata line.txt v(mains) v(pin) v(out) v(vdd) i(vdd) i(v.xpad.vesd)
+wrdata line.txt v(mains) v(pin) v(out) v(pol) v(vdd) i(vdd) i(v.xpad.vesd)
 .endc
 .end

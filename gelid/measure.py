@@ -13,12 +13,19 @@ CROSSING_COLUMNS = ("time", "v(mains)", "v(out)", "v(vdd)")
 LINE_COLUMNS = ("time", "v(mains)", "v(pin)", "v(out)", "v(vdd)", "i(vdd)", "i(v.xpad.vesd)")
 ENABLE_COLUMNS = ("time", "v(mains)", "v(en)", "v(out)", "v(vdd)")
 HYSTERESIS_COLUMNS = ("time", "v(pin)", "v(lo)", "v(vdd)")
+POL_COLUMNS = ("v(pol)",)
 
 # the span around a true crossing in which OUT may be high, from the pulse width and edge error limits
 ALLOWED = {"falling": (-8e-6, 2.5e-6), "rising": (0.0, 10.5e-6)}
 
 # OUT is valid for a crossing that comes at least this long after EN rises
 STARTUP = 20e-6
+
+# POL's ground edge lies within the edge error limit after the crossing, where a falling line's span ends
+POL_EDGE = ALLOWED["falling"][1]
+
+# POL follows EN low within a few ns through its nand2 and inverter
+POL_ENABLE_DELAY = 50e-9
 
 
 def is_number(token):
@@ -249,6 +256,67 @@ def measure_enable(waveforms):
     return figures
 
 
+def pol_edges(time, pol, vdd, window, direction):
+    # POL starts low with EN, and where the line starts positive it first rises as the lower comparator starts
+    # that rise only brings POL to its level before the crossing, so the count begins once POL shows that level
+    edges = inside(logic_edges(time, pol, vdd, "both"), window)
+    if level_at(time, pol, vdd, window[0]) != (direction == "falling"):
+        edges = edges[1:]
+    return len(edges)
+
+
+def enabled_before(time, enable, vdd, moment):
+    rises = logic_edges(time, enable, vdd, "rising")
+    return level_at(time, enable, vdd, time[0]) or bool(len(rises) and rises[0] <= moment)
+
+
+def measure_crossing_pol(waveforms):
+    time, pol, vdd = waveforms["time"], waveforms["v(pol)"], waveforms["v(vdd)"]
+    rising_edges = logic_edges(time, pol, vdd, "rising")
+    falling_edges = logic_edges(time, pol, vdd, "falling")
+    crossing_times, directions = true_crossings(waveforms)
+
+    figures = []
+    for crossing_time, direction, window in zip(crossing_times, directions, crossing_windows(crossing_times)):
+        edge_time = ground_edge(crossing_time, direction, rising_edges, falling_edges, window)
+        figures.append(("pol_edges", pol_edges(time, pol, vdd, window, direction)))
+        figures.append(("pol_edge_error_us", edge_error(edge_time, crossing_time) * 1e6))
+    return figures
+
+
+def measure_line_pol(waveforms):
+    time, pol, vdd = waveforms["time"], waveforms["v(pol)"], waveforms["v(vdd)"]
+    crossing_times, directions = true_crossings(waveforms)
+    windows = crossing_windows(crossing_times)
+    return [("pol_edges", pol_edges(time, pol, vdd, window, direction)) for window, direction in zip(windows, directions)]
+
+
+def measure_enable_pol(waveforms):
+    time, pol, vdd, enable = waveforms["time"], waveforms["v(pol)"], waveforms["v(vdd)"], waveforms["v(en)"]
+    crossing_times, directions = true_crossings(waveforms)
+    if len(crossing_times) != 1:
+        raise MeasurementError(f"v(mains) crosses zero {len(crossing_times)} times, not once")
+    crossing_time, direction = crossing_times[0], directions[0]
+
+    # a high span is false if EN is low during it, or if it reaches the wrong side of the crossing
+    enabled = [(start, end + POL_ENABLE_DELAY) for start, end in high_spans(time, enable, vdd)]
+    spans = high_spans(time, pol, vdd)
+    if direction == "falling":
+        sided = [(start, end) for start, end in spans if end <= crossing_time + POL_EDGE]
+    else:
+        sided = [(start, end) for start, end in spans if start >= crossing_time]
+    correct = [(start, end) for start, end in sided if any(start >= on and end <= off for on, off in enabled)]
+
+    # every span but one correct span is false
+    figures = [("pol_false_edges", len(spans) - min(len(correct), 1))]
+
+    # a run whose EN rose early enough must show POL's ground edge
+    if enabled_before(time, enable, vdd, crossing_time - STARTUP):
+        ground_edges = logic_edges(time, pol, vdd, direction)
+        figures.append(("pol_started_edges", len(inside(ground_edges, (crossing_time, crossing_time + POL_EDGE)))))
+    return figures
+
+
 def measure_hysteresis(waveforms, settle=0.0):
     time, pin, vdd = waveforms["time"], waveforms["v(pin)"], waveforms["v(vdd)"]
     rising_edges = logic_edges(time, waveforms["v(lo)"], vdd, "rising")
@@ -295,13 +363,16 @@ def main(argv=None):
     try:
         if arguments.mode == "crossing":
             for file in arguments.files:
-                figures += measure_crossing(read_waveforms(file, CROSSING_COLUMNS))
+                waveforms = read_waveforms(file, CROSSING_COLUMNS + POL_COLUMNS)
+                figures += measure_crossing(waveforms) + measure_crossing_pol(waveforms)
         elif arguments.mode == "enable":
             for file in arguments.files:
-                figures += measure_enable(read_waveforms(file, ENABLE_COLUMNS))
+                waveforms = read_waveforms(file, ENABLE_COLUMNS + POL_COLUMNS)
+                figures += measure_enable(waveforms) + measure_enable_pol(waveforms)
         elif arguments.mode == "line":
             file = arguments.file
-            figures = measure_line(read_waveforms(file, LINE_COLUMNS))
+            waveforms = read_waveforms(file, LINE_COLUMNS + POL_COLUMNS)
+            figures = measure_line(waveforms) + measure_line_pol(waveforms)
         else:
             file = arguments.file
             figures = measure_hysteresis(read_waveforms(file, HYSTERESIS_COLUMNS), arguments.settle)

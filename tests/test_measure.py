@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gelid.measure import (CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS,
+from gelid.measure import (CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS, POL_COLUMNS,
                            MeasurementError, crossings, format_figure, measure_crossing,
-                           measure_enable, measure_hysteresis, measure_line, read_waveforms)
+                           measure_crossing_pol, measure_enable, measure_enable_pol, measure_hysteresis,
+                           measure_line, measure_line_pol, read_waveforms)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -21,10 +22,21 @@ MODES = {
     "enable": (ENABLE_COLUMNS, measure_enable),
 }
 
+POL_MODES = {
+    "crossing": (CROSSING_COLUMNS + POL_COLUMNS, measure_crossing_pol),
+    "line": (LINE_COLUMNS + POL_COLUMNS, measure_line_pol),
+    "enable": (ENABLE_COLUMNS + POL_COLUMNS, measure_enable_pol),
+}
+
 
 def measure(mode, name, **options):
     columns, function = MODES[mode]
     return function(read_waveforms(CASES / name, columns), **options)
+
+
+def measure_pol(mode, name):
+    columns, function = POL_MODES[mode]
+    return function(read_waveforms(CASES / name, columns))
 
 
 def run_measure(*arguments):
@@ -85,6 +97,8 @@ def test_crossing_pair_through_the_command_line():
     assert_figures(parse_figures(result.stdout), [
         ("pulses", 1), ("edge_error_us", 1.5), ("width_us", 5.5),
         ("pulses", 1), ("edge_error_us", 0.8), ("width_us", 3.0),
+        ("pol_edges", 1), ("pol_edge_error_us", 1.5),
+        ("pol_edges", 1), ("pol_edge_error_us", 0.8),
     ])
 
 
@@ -184,6 +198,101 @@ def test_hysteresis_settle_option_through_the_command_line():
         "trip_rise_mv = 12", "trip_fall_mv = -8", "midpoint_mv = 2", "hysteresis_mv = 20",
         "output_edges = 2",
     ]
+
+
+# pol
+
+@pytest.mark.parametrize("name, expected", [
+    ("crossing_pair.txt", [1, 1.5, 1, 0.8]),
+    ("crossing_no_pulse.txt", [1, 1.0, 0, math.nan]),
+    ("pol_crossing_startup.txt", [1, 1.6]),
+    ("pol_crossing_startup_glitch.txt", [3, 1.6]),
+    ("pol_crossing_glitch.txt", [3, 1.6]),
+    ("pol_crossing_swapped.txt", [0, math.nan, 0, math.nan]),
+    ("pol_crossing_nearest_first.txt", [3, 0.8, 3, 0.4]),
+    ("pol_crossing_nearest_last.txt", [3, 0.6, 3, 0.9]),
+], ids=["pair", "no edge at the second", "start-up rise at 25 us", "start-up glitch", "glitch at 30 us",
+        "polarity swapped", "nearest edge first", "nearest edge last"])
+def test_pol_crossing(name, expected):
+    names = ["pol_edges", "pol_edge_error_us"] * (len(expected) // 2)
+    assert_figures(measure_pol("crossing", name), list(zip(names, expected)))
+
+
+@pytest.mark.parametrize("name, counts", [
+    ("pol_line_chatter.txt", [1, 3]),
+    ("pol_line_stuck.txt", [0, 0]),
+], ids=["chatter at the second crossing", "stuck high after start-up"])
+def test_pol_line_edges(name, counts):
+    assert_figures(measure_pol("line", name), [("pol_edges", count) for count in counts])
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("pol_enable_correct.txt", [0, 1]),
+    ("pol_enable_high_while_disabled.txt", [1, 1]),
+    ("pol_enable_late_edge.txt", [1, 0]),
+    ("pol_enable_two_spans.txt", [1, 1]),
+    ("pol_enable_cut_short.txt", [0, 1]),
+    ("pol_enable_ignores_en.txt", [1, 1]),
+    ("pol_enable_rising.txt", [0, 1]),
+    ("pol_enable_rising_early.txt", [1, 0]),
+    ("pol_enable_late.txt", [0]),
+    ("pol_enable_stays_low.txt", [0]),
+], ids=["correct", "high before en", "edge 3 us late", "two spans", "cut short by en", "stays high after en falls",
+        "rising", "rising 1 us early", "enabled 5 us before", "enabled after the crossing"])
+def test_pol_enable(name, expected):
+    names = ["pol_false_edges", "pol_started_edges"][:len(expected)]
+    assert_figures(measure_pol("enable", name), list(zip(names, expected)))
+
+
+def test_pol_enable_refuses_two_crossings():
+    waveforms = read_waveforms(CASES / "pol_crossing_nearest_first.txt", CROSSING_COLUMNS + POL_COLUMNS)
+    with pytest.raises(MeasurementError, match="2 times"):
+        measure_enable_pol(waveforms | {"v(en)": np.zeros(len(waveforms["time"]))})
+
+
+def test_pol_figures_follow_each_run_through_the_command_line():
+    result = run_measure("enable", CASES / "pol_enable_correct.txt", CASES / "pol_enable_late.txt")
+
+    assert result.returncode == 0, result.stderr
+    assert_figures(parse_figures(result.stdout), [
+        ("false_pulses", 0), ("correct_pulses", 0), ("started_pulses", 0),
+        ("pol_false_edges", 0), ("pol_started_edges", 1),
+        ("false_pulses", 0), ("correct_pulses", 0), ("pol_false_edges", 0),
+    ])
+
+
+def test_pol_line_through_the_command_line():
+    result = run_measure("line", CASES / "pol_line_chatter.txt")
+
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert [name for name, _ in figures][-3:] == ["pin_to_vdd_peak_na", "pol_edges", "pol_edges"]
+    assert_figures(figures[-2:], [("pol_edges", 1), ("pol_edges", 3)])
+
+
+POL_BAD_INPUTS = [
+    ("crossing", "crossing_nearest_first.txt", r"no column v\(pol\)"),
+    ("line", "line_extremes_first.txt", r"no column v\(pol\)"),
+    ("enable", "enable_correct.txt", r"no column v\(pol\)"),
+    ("crossing", "pol_garbled.txt", "line 3"),
+    ("crossing", "absent_pol.txt", "no such file"),
+]
+
+
+@pytest.mark.parametrize("mode, name, reason", POL_BAD_INPUTS)
+def test_pol_bad_input_raises(mode, name, reason):
+    with pytest.raises(MeasurementError, match=f"(?i){reason}"):
+        measure_pol(mode, name)
+
+
+@pytest.mark.parametrize("mode, name, reason", POL_BAD_INPUTS)
+def test_pol_bad_input_fails_the_command(mode, name, reason):
+    result = run_measure(mode, CASES / name)
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert re.search(f"(?i){reason}", result.stderr)
 
 
 # bad input
