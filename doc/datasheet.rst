@@ -39,11 +39,15 @@ Pins
    * - EN
      - digital input
      - VSS or VDD
-     - high enables the IP, low holds OUT low and stops every branch but IBIAS
+     - high enables the IP, low holds OUT and POL low and stops every branch but IBIAS
    * - OUT
      - digital output
      - VSS to VDD
      - high while PIN lies between ground and REF
+   * - POL
+     - digital output
+     - VSS to VDD
+     - high while PIN lies above ground, with the lower comparator's hysteresis, and low while EN is low
 
 Application circuit
 -------------------

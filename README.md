@@ -24,8 +24,9 @@ gelid-window is a microwatt mains zero-crossing detector IP for a smart-home rad
 | VSS | ground | 0 V | ground and substrate |
 | PIN | analog input | -1.0 V to VDD + 0.3 V | line through Rext, with the pad |
 | IBIAS | analog | 0.69 to 0.99 V below VDD over the corners (bias bench) | 100 nA reference current sunk from this pin |
-| EN | digital input | VSS or VDD | high enables; low holds OUT low and stops every branch but IBIAS |
+| EN | digital input | VSS or VDD | high enables; low holds OUT and POL low and stops every branch but IBIAS |
 | OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a crossing that comes at least 20 us after EN rises |
+| POL | digital output | VSS to VDD | high while PIN lies above ground, with the lower comparator's hysteresis, and low while EN is low |
 
 The enable bench gives the normal pulse with EN rising 20 us before the crossing at every corner, which the row enable_started holds. At slow_cold with the extracted blocks of the first comparator, 15 us of lead gave a pulse that started 0.25 us late and 12 us gave none, and no lead gave a false pulse (`make startup`, not rerun with the present comparator).
 
@@ -60,6 +61,8 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Model ground edge, 220 V | at most 2.5 us | 1.65 us | 1.65 us at tt | model |
 | Model noise margin, 110 V and 220 V | at least 5 | 7.4, 9.9 | 6.4 at 110 V at fast_hot | model, estimate from .noise |
 
+The POL rows of signoff/gelid_window.toml have run only once, on the schematic at tt through `signoff sim`, because the core's layout does not route POL to a pin yet. POL's figures are therefore not in the table above.
+
 Each drawn block also has a configuration of its own, which checks it in KLayout's and Magic's design rules, matches it against its schematic, and holds one row on the block alone, extracted.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
@@ -71,6 +74,7 @@ Each drawn block also has a configuration of its own, which checks it in KLayout
 | signoff/gw_ref.toml | REF settling after EN | at most 10 us | 5.8 us | 7.3 us | 4.6 us |
 | signoff/gw_bias.toml | comparator tail current, at its least headroom | 360 to 540 nA | 427.0 nA | 422.1 nA | 424.5 nA |
 | signoff/gw_and.toml | output errors over all input states | none | 0 | 0 | 0 |
+| signoff/gw_and.toml | POL errors over all input states | none | 0 | 0 | 0 |
 | signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.69 us | 1.70 us | 1.66 us |
 
 The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. The figures below come from the model bench of `signoff run signoff/gelid_window.toml` at each corner.
