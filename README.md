@@ -61,7 +61,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Model ground edge, 220 V | at most 2.5 us | 1.65 us | 1.65 us at tt | model |
 | Model noise margin, 110 V and 220 V | at least 5 | 7.4, 9.9 | 6.4 at 110 V at fast_hot | model, estimate from .noise |
 
-The POL rows of signoff/gelid_window.toml have run only once, on the schematic at tt through `signoff sim`, because the core's layout does not route POL to a pin yet. POL's figures are therefore not in the table above.
+The POL rows of signoff/gelid_window.toml have run only on the schematic at tt through `signoff sim`, because the core's layout does not route POL to a pin yet, and the row pol_one_edge_110 has not run to the end. POL's figures are therefore not in the table above.
 
 Each drawn block also has a configuration of its own, which checks it in KLayout's and Magic's design rules, matches it against its schematic, and holds one row on the block alone, extracted.
 
