@@ -225,6 +225,13 @@ def draw_top(library, cells):
     path(top, "met2", [out, (column["out"], out[1])], STUB)
     via(top, column["out"], out[1], "met2", "met3")
 
+    # pol crosses to its column on met4, since a stub on met2 would cross out's pad and one on met3 the columns
+    polarity = (logic.port("pol")[0], logic.pad("pol")[1] + 0.35)
+    via(top, *polarity, "met2", "met4")
+    path(top, "met4", [polarity, (column["pol"], polarity[1])], SIGNAL)
+    via(top, column["pol"], polarity[1], "met3", "met4")
+    path(top, "met3", [(column["pol"], 0.5), (column["pol"], polarity[1])], SIGNAL)
+
     # channel columns
     hi_y, lo_y = turns["hi"][1], turns["lo"][1]
     path(top, "met3", [(column["hi"], upper.port("out")[1]), (column["hi"], hi_y), turns["hi"]], SIGNAL)
@@ -239,7 +246,7 @@ def draw_top(library, cells):
     path(top, "met3", [(column["ibias"], 0.5), (column["ibias"], bias.port("ibias")[1])], SIGNAL)
     for net in ("hys0", "hys1"):
         path(top, "met3", [(column[net], 0.5), (column[net], max(lower.port(net)[1], upper.port(net)[1]))], SIGNAL)
-    for net in ("out", "ibias", "en", "hys0", "hys1"):
+    for net in ("out", "pol", "ibias", "en", "hys0", "hys1"):
         rect(top, "met3", column[net] - 0.5, 0, column[net] + 0.5, 1.0)
         label(top, "met3", net, column[net], 0.5)
 
