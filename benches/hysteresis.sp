@@ -18,12 +18,12 @@ vramp ramp 0 pwl(0 -50m 20u -50m 120u 50m 220u -50m)
 rext ramp pin 940k
 xpad pin vdd 0 pad
 
-xbias vdd 0 ibias en vbp vbc gw_bias
+xbias vdd 0 ibias en vbc gw_bias
 * hysteresis code, set before enable rises
 vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
 vhys1 hys1 0 pwl(0 0 0.5u 0 0.51u {vdd*bit1})
 
-xlower vdd 0 en hys0 hys1 vbp vbc pin 0 lo gw_comp
+xlower vdd 0 en hys0 hys1 ibias vbc pin 0 lo gw_comp
 xand vdd 0 en lo vdd out pol gw_and
 cload out 0 10f
 

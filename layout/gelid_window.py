@@ -195,13 +195,13 @@ def draw_top(library, cells):
             hop(top, (column[net], y), channel, (x, y))
             via(top, x, y, "met2", "met3")
 
-    # gw_bias ports
+    # gw_bias ports, with the master's node feeding both the ibias and the vbp column
+    x, y = bias.port("ibias")
+    via(top, x, y, "met2", "met3", columns=2)
+    path(top, "met3", [(x, y), (channel, y)], SIGNAL)
+    via(top, channel, y, "met2", "met3", columns=2)
+    path(top, "met2", [(channel, y), (column["vbp"], y)], STUB)
     for net in ("ibias", "vbp"):
-        x, y = bias.port(net)
-        via(top, x, y, "met2", "met3", columns=2)
-        path(top, "met3", [(x, y), (channel, y)], SIGNAL)
-        via(top, channel, y, "met2", "met3", columns=2)
-        path(top, "met2", [(channel, y), (column[net], y)], STUB)
         via(top, column[net], y, "met2", "met3")
     for net in ("en", "vbc"):
         x, y = bias.port(net)
@@ -237,8 +237,8 @@ def draw_top(library, cells):
     path(top, "met3", [(column["hi"], upper.port("out")[1]), (column["hi"], hi_y), turns["hi"]], SIGNAL)
     path(top, "met3", [(column["lo"], lower.port("out")[1]), (column["lo"], lo_y)], SIGNAL)
     hop(top, (column["lo"], lo_y), channel, turns["lo"])
-    for net in ("vbp", "vbc"):
-        path(top, "met3", [(column[net], bias.port(net)[1]), (column[net], upper.port(net)[1])], SIGNAL)
+    for net, port in (("vbp", "ibias"), ("vbc", "vbc")):
+        path(top, "met3", [(column[net], bias.port(port)[1]), (column[net], upper.port(net)[1])], SIGNAL)
     enable = reference.port("en")
     path(top, "met3", [(column["en"], 0.5), (column["en"], enable[1]), enable], SIGNAL)
     via(top, *enable, "met2", "met3")

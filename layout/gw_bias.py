@@ -16,24 +16,20 @@ def rail(cell, box, kind):
 def draw(library):
     cell = library.new_cell("gw_bias")
 
-    # mirror row: dummy, four master fingers, copy, dummy
-    # the right dummy shares the copy's drain, so it is tied to nbias and stays off with its gate on its source
-    mirror = mos(cell, 0, 10.0, "pfet", 5.0, 1.0, ["vdd", "ibias", "ibias", "ibias", "ibias", "vbp", "nbias"],
-                 ["vdd", "vdd", "ibias", "vdd", "ibias", "vdd", "nbias", "nbias"], heads="bottom")
+    # mirror row: dummy, four master fingers, two copy fingers
+    mirror = mos(cell, 0, 10.0, "pfet", 5.0, 1.0, ["vdd", "ibias", "ibias", "ibias", "ibias", "ibias", "ibias"],
+                 ["vdd", "vdd", "ibias", "vdd", "ibias", "vdd", "nbias", "vdd"], heads="bottom")
 
-    # switches, inverter and cascode diode beside it
-    switches = mos(cell, 11.0, 10.0, "pfet", 0.42, 0.15, ["enb", "en", "en"], ["ibias", "vbp", "vdd", "vbc"],
-                   heads="bottom", spacing=0.8)
-    inverter_p = mos(cell, 15.0, 10.0, "pfet", 0.42, 0.5, ["en"], ["enb", "vdd"], heads="bottom", spacing=0.8)
-    cascode = mos(cell, 17.6, 10.0, "pfet_hvt", 1.0, 4.0, ["vbc"], ["vbc", "vdd"], heads="bottom")
+    # vbc pull-up and the two cascode diode fingers beside it
+    switches = mos(cell, 11.0, 10.0, "pfet", 0.42, 0.15, ["en"], ["vdd", "vbc"], heads="bottom", spacing=0.8)
+    cascode = mos(cell, 12.9, 10.0, "pfet_hvt", 1.0, 4.0, ["vbc", "vbc"], ["vbc", "vdd", "vbc"], heads="bottom")
 
-    # sinks side by side with a dummy at each end, each dummy tied to the net of the contact it shares
-    sinks = mos(cell, 0, 0, "nfet", 2.0, 4.0, ["nbias", "nbias", "nbias", "vbc"], ["nbias", "nbias", "vss", "vbc", "vbc"])
-    pass_n = mos(cell, 18.5, 1.58, "nfet", 0.42, 0.15, ["en"], ["ibias", "vbp"], spacing=0.8)
-    inverter_n = mos(cell, 20.5, 1.58, "nfet", 0.42, 0.5, ["en"], ["enb", "vss"], spacing=0.8)
+    # sinks side by side with a dummy at each end, each dummy tied to the net of the contact it shares, and their switch
+    sinks = mos(cell, 0, 0, "nfet", 2.0, 4.0, ["nbias", "nbias", "nbias", "vbc"], ["nbias", "nbias", "sinks", "vbc", "vbc"])
+    switch_n = mos(cell, 18.5, 1.58, "nfet", 0.42, 0.15, ["en"], ["sinks", "vss"], spacing=0.8)
 
-    p_rows = [mirror, switches, inverter_p, cascode]
-    n_rows = [sinks, pass_n, inverter_n]
+    p_rows = [mirror, switches, cascode]
+    n_rows = [sinks, switch_n]
     p_head = (mirror["gates"][0][3][1] + mirror["gates"][0][3][3]) / 2
     n_head = (sinks["gates"][0][3][1] + sinks["gates"][0][3][3]) / 2
 
@@ -52,8 +48,7 @@ def draw(library):
 
     # gate bars, each joined to the columns of its own net beside it
     bars = [(mirror, p_head, "vdd", [0, 1], [0]), (mirror, p_head, "ibias", [2, 4], [1, 2, 3, 4]),
-            (mirror, p_head, "nbias", [6, 7], [6]), (switches, p_head, "en", [], [1, 2]),
-            (cascode, p_head, "vbc", [0], [0]), (sinks, n_head, "nbias", [0, 1], [0, 1, 2]),
+            (cascode, p_head, "vbc", [0, 2], [0, 1]), (sinks, n_head, "nbias", [0, 1], [0, 1, 2]),
             (sinks, n_head, "vbc", [3, 4], [3])]
     for row, y, net, columns, gates in bars:
         xs = [row["columns"][index][0] for index in columns] + [row["gates"][index][0] for index in gates]
@@ -64,12 +59,22 @@ def draw(library):
         wire(cell, "met1", [(min(xs), y), (max(xs), y)])
 
     # channel tracks, every drop clear of the others in x
-    tracks = {"vbc": 3.3, "en": 4.3, "enb": 5.3, "vbp": 6.3, "ibias": 7.3, "nbias": 8.3}
-    drops = [(mirror["gates"][2][0], p_head, "ibias"), (mirror["gates"][5][0], p_head, "vbp"), (mirror["gates"][6][0], p_head, "nbias"),
+    tracks = {"vbc": 3.3, "en": 4.3, "ibias": 7.3, "nbias": 8.3}
+    # the copy fingers flank the nbias drain, so each gate drops to the ibias track on its own
+    drops = [(mirror["gates"][2][0], p_head, "ibias"), (mirror["columns"][6][0], 12.5, "nbias"),
+             (mirror["gates"][5][0], p_head, "ibias"), (mirror["gates"][6][0], p_head, "ibias"),
              (cascode["columns"][0][0], p_head, "vbc"), (1.0, n_head, "nbias"), (16.6, n_head, "vbc")]
-    for row in [switches, inverter_p, pass_n, inverter_n]:
+
+    # the sinks' common source runs under the row to its switch, clear of the gate bars above
+    common = -0.3
+    ends = [sinks["columns"][2][0], switch_n["columns"][0][0]]
+    for x, (_, _, box) in zip(ends, [sinks["columns"][2], switch_n["columns"][0]]):
+        wire(cell, "met1", [(x, box[1] + 0.2), (x, common)], 0.29)
+        via(cell, x, common, "met1", "met2")
+    wire(cell, "met2", [(min(ends), common), (max(ends), common)], 0.2)
+    for row in [switches, switch_n]:
         y = p_head if row in p_rows else n_head
-        drops += [(x, (box[1] + box[3]) / 2, net) for x, net, box in row["columns"] if net in tracks]
+        drops += [(x, (box[1] + box[3]) / 2, net) for x, net, box in row["columns"] if net in tracks and net != "sinks"]
         drops += [(x, y, net) for x, net, _, _ in row["gates"]]
     reach = {net: [] for net in tracks}
     for x, y, net in drops:
@@ -78,7 +83,7 @@ def draw(library):
         reach[net].append(x)
 
     # ports on the cell's sides
-    sides = {"ibias": -0.9, "vbp": -0.9, "en": 23.15, "vbc": 23.15}
+    sides = {"ibias": -0.9, "en": 23.15, "vbc": 23.15}
     for net, x in sides.items():
         reach[net].append(x)
         rect(cell, "met2", x - 0.3, tracks[net] - 0.3, x + 0.3, tracks[net] + 0.3)

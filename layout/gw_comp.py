@@ -158,12 +158,12 @@ def draw(library):
     line(cell, centre, middle(centre_box), middle(cascode["columns"][2][2]))
 
     # vbp mirrors, one finger size side by side
-    # the nineteenth tail finger takes the place of the row's first dummy
     # the single hold finger leaves the row ending on its drain, so the dummy beside it is a diffusion of its own
-    contacts = ["tailx", "vdd"] + ["tailx", "vdd"] * 4 + ["loadx", "vdd"] * 4 + ["tailx", "vdd"] * 5 + ["hold"]
-    mirror = mos(cell, cascode["box"][0] - 3.4, 23.3, "pfet", 5, 1, ["vbp"] * 28, contacts, heads="top")
+    contacts = ["vdd", "vdd"] + ["tailx", "vdd"] * 4 + ["loadx", "vdd"] * 4 + ["tailx", "vdd"] * 5 + ["hold"]
+    mirror = mos(cell, cascode["box"][0] - 3.4, 23.3, "pfet", 5, 1, ["vdd"] + ["vbp"] * 27, contacts, heads="top")
     spare = mos(cell, mirror["box"][2] + 0.27, 23.3, "pfet", 5, 1, ["vdd"], ["vdd", "vdd"], heads="top")
     rect(cell, "psdm", mirror["box"][2], 23.17, spare["box"][0], 28.43)
+    bridge(cell, mirror, 0, 0)
     bridge(cell, spare, 0, 0)
     mirror_y = middle(mirror["gates"][0][3])
     heads = [x for x, net, _, _ in mirror["gates"] if net == "vbp"]

@@ -18,14 +18,14 @@ vdrive drive 0 dc {centre} ac 1 pwl(0 {centre-below} {hold} {centre-below} {hold
 + {2*hold+(below+above)/slope} {centre+above} {2*hold+2*(below+above)/slope} {centre-below})
 rdrive drive pin 1k
 
-xbias vdd 0 ibias en vbp vbc gw_bias
+xbias vdd 0 ibias en vbc gw_bias
 xref vdd 0 en ref gw_ref
 * hysteresis code, set before enable rises
 * the dc value gives op and noise the code, where the pwl alone would give them code 0
 vhys0 hys0 0 dc {vdd*bit0} pwl(0 0 0.5u 0 0.51u {vdd*bit0})
 vhys1 hys1 0 dc {vdd*bit1} pwl(0 0 0.5u 0 0.51u {vdd*bit1})
 
-xupper vdd 0 en hys0 hys1 vbp vbc ref pin hi gw_comp
+xupper vdd 0 en hys0 hys1 ibias vbc ref pin hi gw_comp
 xand vdd 0 en vdd hi out pol gw_and
 
 * small-signal probe of the divider's impedance
