@@ -343,15 +343,22 @@ def measure_code(waveforms, code, settle):
     time, pin, vdd, reference = waveforms["time"], waveforms["v(pin)"], waveforms["v(vdd)"], waveforms["v(xdut.ref)"]
     after = time >= settle
 
-    # the lower triangle round ground, read on POL, ends with PIN jumping up to the upper triangle
+    # the lower triangle round ground, read on POL
     pol_rises = logic_edges(time[after], waveforms["v(pol)"][after], vdd[after], "rising")
     pol_falls = logic_edges(time[after], waveforms["v(pol)"][after], vdd[after], "falling")
-    if len(pol_rises) != 2 or len(pol_falls) != 1 or not pol_rises[0] < pol_falls[0] < pol_rises[1]:
+    if len(pol_falls) != 1 or len(pol_rises) not in (1, 2) or not pol_rises[0] < pol_falls[0]:
         raise MeasurementError(f"code {code}: POL gives {len(pol_rises)} rising and {len(pol_falls)} falling edges, "
-                               "not a rise and a fall on the lower triangle and a rise as PIN leaves it")
+                               "not a rise and then a fall on the lower triangle")
     lower = {"rise": float(np.interp(pol_rises[0], time, pin)), "fall": float(np.interp(pol_falls[0], time, pin))}
+    trips = [("lower", lower)]
 
-    # the upper triangle round REF, read on OUT while POL holds high, from a microsecond after PIN left the lower one
+    # the upper triangle round REF, where the run goes on to it, read on OUT while POL holds high
+    if np.max(pin) < float(np.mean(reference)) / 2:
+        if len(pol_rises) != 1:
+            raise MeasurementError(f"code {code}: POL rises again with PIN below the upper triangle")
+        return code_figures(code, trips)
+    if len(pol_rises) != 2:
+        raise MeasurementError(f"code {code}: POL does not rise as PIN leaves the lower triangle")
     start = pol_rises[1] + 1e-6
     upper_part = time >= start
     out_falls = logic_edges(time[upper_part], waveforms["v(out)"][upper_part], vdd[upper_part], "falling")
@@ -360,15 +367,18 @@ def measure_code(waveforms, code, settle):
             or not out_falls[0] < out_rises[0]:
         raise MeasurementError(f"code {code}: OUT gives {len(out_falls)} falling and {len(out_rises)} rising edges "
                                "on the upper triangle, not one fall and then one rise from high")
-    upper = {"rise": float(np.interp(out_falls[0], time, pin) - np.interp(out_falls[0], time, reference)),
-             "fall": float(np.interp(out_rises[0], time, pin) - np.interp(out_rises[0], time, reference))}
+    trips.append(("upper", {"rise": float(np.interp(out_falls[0], time, pin) - np.interp(out_falls[0], time, reference)),
+                            "fall": float(np.interp(out_rises[0], time, pin) - np.interp(out_rises[0], time, reference))}))
+    return code_figures(code, trips)
 
+
+def code_figures(code, trips):
     figures = []
-    for name, trips in (("lower", lower), ("upper", upper)):
-        figures.append((f"code{code}_{name}_trip_rise_mv", trips["rise"] * 1e3))
-        figures.append((f"code{code}_{name}_trip_fall_mv", trips["fall"] * 1e3))
-        figures.append((f"code{code}_{name}_hysteresis_mv", (trips["rise"] - trips["fall"]) * 1e3))
-        figures.append((f"code{code}_{name}_midpoint_mv", (trips["rise"] + trips["fall"]) / 2 * 1e3))
+    for name, points in trips:
+        figures.append((f"code{code}_{name}_trip_rise_mv", points["rise"] * 1e3))
+        figures.append((f"code{code}_{name}_trip_fall_mv", points["fall"] * 1e3))
+        figures.append((f"code{code}_{name}_hysteresis_mv", (points["rise"] - points["fall"]) * 1e3))
+        figures.append((f"code{code}_{name}_midpoint_mv", (points["rise"] + points["fall"]) / 2 * 1e3))
     return figures
 
 
