@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gelid.measure import (CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS, POL_COLUMNS,
-                           MeasurementError, crossings, format_figure, measure_crossing,
+from gelid.measure import (CODES_COLUMNS, CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS,
+                           POL_COLUMNS, MeasurementError, crossings, format_figure, measure_code, measure_crossing,
                            measure_crossing_pol, measure_enable, measure_enable_pol, measure_hysteresis,
                            measure_line, measure_line_pol, read_waveforms)
 
@@ -360,3 +360,87 @@ def test_a_bad_second_run_fails_the_command():
     result = run_measure("crossing", CASES / "crossing_pair.txt", CASES / "garbled.txt")
     assert result.returncode != 0
     assert "garbled.txt" in result.stderr
+
+
+# codes mode
+
+REFERENCE = 0.2
+
+
+def comparator(pin, rise, fall, state=False):
+    # a comparator with hysteresis, high above rise, low below fall
+    levels = []
+    for value in pin:
+        state = value >= rise if not state else value > fall
+        levels.append(state)
+    return np.array(levels)
+
+
+def code_run(path, lower=(6e-3, -4e-3), upper=(7e-3, -5e-3), both=True, chatter=False, out_low=False):
+    # a triangle round ground and one round REF through a window comparator, written as the code bench writes a run
+    span, step = 40e-3, 0.01e-6
+    corners = [(0, -span), (10e-6, -span), (50e-6, span), (90e-6, -span)]
+    if both:
+        corners += [(100e-6, REFERENCE - span), (140e-6, REFERENCE + span), (180e-6, REFERENCE - span)]
+    time = np.arange(0, corners[-1][0] + step / 2, step)
+    pin = np.interp(time, *zip(*corners))
+    pol = comparator(pin, *lower)
+    window = ~comparator(pin - REFERENCE, *upper, state=False)
+    if chatter:
+        pol |= (time > 75e-6) & (time < 75.5e-6)
+    out = pol & window
+    if out_low:
+        out &= time < 100e-6
+    vdd = np.full_like(time, 1.8)
+    columns = [time, pin, 1.8 * out, 1.8 * pol, vdd, np.full_like(time, REFERENCE)]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(CODES_COLUMNS), comments="")
+    return path
+
+
+def test_code_known_trips(tmp_path):
+    figures = dict(measure_code(read_waveforms(code_run(tmp_path / "run.txt"), CODES_COLUMNS), 2, 5e-6))
+    assert figures["code2_lower_trip_rise_mv"] == pytest.approx(6.0, abs=0.05)
+    assert figures["code2_lower_trip_fall_mv"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["code2_lower_hysteresis_mv"] == pytest.approx(10.0, abs=0.1)
+    assert figures["code2_lower_midpoint_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["code2_upper_trip_rise_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["code2_upper_trip_fall_mv"] == pytest.approx(-5.0, abs=0.05)
+    assert figures["code2_upper_hysteresis_mv"] == pytest.approx(12.0, abs=0.1)
+    assert figures["code2_upper_midpoint_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_code_offset_of_either_sign(tmp_path):
+    run = code_run(tmp_path / "run.txt", lower=(2e-3, -8e-3), upper=(3e-3, -9e-3))
+    figures = dict(measure_code(read_waveforms(run, CODES_COLUMNS), 0, 5e-6))
+    assert figures["code0_lower_midpoint_mv"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["code0_upper_midpoint_mv"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["code0_lower_hysteresis_mv"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_code_lower_triangle_alone(tmp_path):
+    figures = measure_code(read_waveforms(code_run(tmp_path / "run.txt", both=False), CODES_COLUMNS), 1, 5e-6)
+    assert [name for name, _ in figures] == ["code1_lower_trip_rise_mv", "code1_lower_trip_fall_mv",
+                                             "code1_lower_hysteresis_mv", "code1_lower_midpoint_mv"]
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"chatter": True}, "POL gives 3 rising and 2 falling"),
+    ({"chatter": True, "both": False}, "POL gives 2 rising and 2 falling"),
+    ({"out_low": True}, "OUT gives 1 falling and 0 rising"),
+])
+def test_code_refuses_a_bad_run(tmp_path, options, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure_code(read_waveforms(code_run(tmp_path / "run.txt", **options), CODES_COLUMNS), 3, 5e-6)
+
+
+def test_code_command_numbers_the_files_and_fails_on_a_missing_column(tmp_path):
+    first, second = code_run(tmp_path / "code0.txt"), code_run(tmp_path / "code1.txt", both=False)
+    result = run_measure("codes", first, second, "--settle", "5e-6")
+    assert result.returncode == 0, result.stderr
+    names = [name for name, _ in parse_figures(result.stdout)]
+    assert names[0] == "code0_lower_trip_rise_mv" and names[-1] == "code1_lower_midpoint_mv" and len(names) == 12
+
+    text = (tmp_path / "code1.txt").read_text().replace("v(xdut.ref)", "v(ref)")
+    (tmp_path / "code1.txt").write_text(text)
+    result = run_measure("codes", first, second, "--settle", "5e-6")
+    assert result.returncode != 0 and "no column v(xdut.ref)" in result.stderr
