@@ -1,4 +1,4 @@
-gelid-window, one line cycle at 253 V rms 50 Hz through 940 kOhm with line noise
+gelid-window, one line cycle at 253 V rms 50 Hz through 940 kOhm
 .include ../cells/gelid_window.sp
 .include pad.sp
 
@@ -14,11 +14,11 @@ vload vload 0 {vdd}
 ibias ibias 0 100n
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 
-* line from its positive peak, noise, resistor and pad
-* 2 mV rms gaussian steps every 0.5 us make white noise of 1 MHz bandwidth
+* line from its positive peak, resistor and pad
+* no line noise, since this bench holds the pin's extremes and its current into vdd at the peaks,
+* and the breakpoints of the noise's 0.5 us steps took most of its run time
 vmains mains 0 sin(0 {vpeak} {frequency} 0 0 90)
-vnoise line mains dc 0 trrandom(2 0.5u 0 2m 0)
-rext line pin {rext}
+rext mains pin {rext}
 xpad pin vdd 0 pad
 
 * hysteresis code, set before enable rises

@@ -126,3 +126,28 @@ Comparator noise taken at code 0
 --------------------------------
 
 The sources of the hysteresis code in the model's comparator decks had no dc value, so op and .noise took their value at time 0, which is code 0, while the transients ran code 1. The input noise used for code 1 was therefore that of code 0, 182 uV against 173 uV for the upper comparator at tt on the schematic. The sources now carry the code as their dc value too.
+
+Code fingers slowed the ground comparator
+-----------------------------------------
+
+The first drawing of the hysteresis code brought nodes ``a`` and ``b`` to the switched fingers on long tracks side by side, one of them 22 um long and the ``b`` track extended by 13.6 um. Magic's extraction of gw_comp gave 15.2 and 15.0 fF of wiring on ``a`` and ``b`` against 10.6 and 10.4 fF before, and 4.1 fF between them against 2.2 fF. A scratch deck of the extracted lower comparator, its bias and gw_and, driven at the 220 V slope with a 2 ns step limit and not kept, gave 15 ns more from the input's zero crossing to OUT's rising edge at tt and slow_cold. With the board row passing by 20 ns on a 50 ns grid, that was too much. Each node now drops straight down below its own riser to its diode finger, its cross-coupled finger and its switch, with a static gate track between the two, which leaves 12.1 and 12.7 fF on ``a`` and ``b`` and 2.3 fF between them.
+
+Start-up sense on node b
+------------------------
+
+The start-up hold sensed node ``b`` with two 2 by 0.5 um fingers, 2 um2 of gate on a regenerating node. The scratch deck above gave 20 to 26 ns less delay at tt and slow_cold with one finger, and crossing220 with 0.7 pF at slow_cold on the extracted core read 2.388 us with two fingers against 2.346 us with one (``signoff sim``, both on a 50 ns grid). One finger still pulls the hold low once ``b`` carries current, and the enable bench gives the started pulse at every corner.
+
+Pulse lost 20 us after enable
+-----------------------------
+
+With the code fingers and POL in place, the enable bench at slow_cold on the extracted core gave no pulse at all for a crossing 20 us after EN rose, where the former core had given a pulse of 0.2 us. The first stage's bias was the cause. EN low cut vbp from the bias master and pulled it to VDD, and pulled vbc to VDD too. At enable vbp settled in about 8 us through 100 nA, and only then did the 25 nA cascode branch start to bring vbc down across twenty cascode gates, which took until 25 us after EN (probes of vbp and vbc on the flat core in a copy of the enable bench, not kept). vbp now stays on the master while EN is low, since IBIAS flows anyway, and EN opens a switch in the common source of the cascode branch's two sinks, so that vbc alone rises to VDD and turns off every cascoded branch. The branch runs at 50 nA from two master fingers, with two hvt diode fingers to keep vbc where it was, and the enable bench now gives the pulse 6.5 us after EN at slow_cold and about 5 us at the other corners. The disabled state still stops every branch but IBIAS.
+
+Edges on a finer step
+---------------------
+
+Runs of crossing220 on the flat core with a step limit of 5 or 10 ns, meant to read the board edge more finely than the bench's 50 ns, stopped with timestep too small at the clamp diode's inner node or ran past 30 minutes, at tt and slow_cold. A source of 5 ns breakpoints in a window round the crossing stopped in the same way. The bench keeps its 50 ns limit.
+
+POL crossing out's pad
+----------------------
+
+POL's first route took a met2 stub from its pad in gw_and to the channel, which crossed out's pad and shorted the two outputs, and a met3 route straight down crossed the ibias and bias lines. POL now rises to met4 at its pad, crosses the channel on met4 and comes down to the core's edge on a met3 column of its own.

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -187,14 +188,20 @@ def transistor_widths(folder):
     return widths
 
 
-def characterize(folder, temperature, vdd):
+def characterize(folder, temperature, vdd, others=()):
     top = "\n".join(line for line in (ROOT / "cells" / "gelid_window.sp").read_text(encoding="utf-8").splitlines()
                     if not line.lower().startswith(".include"))
     (folder / "top.spice").write_text(top + "\n", encoding="utf-8")
     shutil.copy(ROOT / "benches" / "pad.sp", folder / "pad.sp")
-    for deck in ("pin.sp", "lower.sp", "upper.sp"):
+    decks = ["pin.sp", "lower.sp", "upper.sp"]
+    for deck in decks:
         shutil.copy(DECKS / deck, folder / deck)
-        simulate(folder, deck)
+
+    # the decks are independent, so each runs in an ngspice of its own, one thread each
+    with ThreadPoolExecutor(max_workers=len(decks) + len(others)) as pool:
+        runs = [pool.submit(simulate, folder, deck) for deck in decks + list(others)]
+        for run in runs:
+            run.result()
     return read_codes(folder, temperature, vdd)
 
 

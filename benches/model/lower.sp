@@ -6,7 +6,12 @@ gelid-window model, lower comparator trip points, delays and noise
 .param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 
 * the input holds below the trip, ramps up, holds above and ramps back
-.param centre=0 below=80m above=80m slope=500 hold=20u
+* the trip ramp spans each side of the threshold what the code's hysteresis and 15 mV of offset need
+.param centre=0 slope=500 hold=20u
+.param span={hys < 2 ? 35m : 60m}
+.param delays=0 below={delays > 0 ? 0.6 : span} above={delays > 0 ? 0.8 : span}
+.param stop={2*hold + 2*(below + above)/slope}
+.csparam stop={stop}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -43,17 +48,15 @@ save pin lo out vdd
 foreach code 0 1 2 3
   alterparam hys=$code
 
-  * trip points from a ramp of 0.5 mV/us over 80 mV each side of the threshold
-  alterparam below=80m
-  alterparam above=80m
+  * trip points from a ramp of 0.5 mV/us
+  alterparam delays=0
   alterparam slope=500
   reset
-  tran 10n 680u 0 0.1u
+  tran 10n $&stop 0 0.1u
   wrdata lower_code{$code}_trips.txt v(pin) v(lo) v(out) v(vdd)
 
   * delays from ramps of 30, 70 and 160 mV/us from 0.6 V below the threshold to 0.8 V above it
-  alterparam below=0.6
-  alterparam above=0.8
+  alterparam delays=1
   alterparam slope=30e3
   reset
   tran 1n 140u 0 20n
