@@ -13,6 +13,7 @@ CROSSING_COLUMNS = ("time", "v(mains)", "v(out)", "v(vdd)")
 LINE_COLUMNS = ("time", "v(mains)", "v(pin)", "v(out)", "v(vdd)", "i(vdd)", "i(v.xpad.vesd)")
 ENABLE_COLUMNS = ("time", "v(mains)", "v(en)", "v(out)", "v(vdd)")
 HYSTERESIS_COLUMNS = ("time", "v(pin)", "v(lo)", "v(vdd)")
+NOISY_COLUMNS = ("time", "v(mains)", "v(out)", "v(pol)", "v(vdd)")
 
 # the span around a true crossing in which OUT may be high, from the pulse width and edge error limits
 ALLOWED = {"falling": (-8e-6, 2.5e-6), "rising": (0.0, 10.5e-6)}
@@ -270,6 +271,41 @@ def measure_hysteresis(waveforms, settle=0.0):
     ]
 
 
+def bounded_windows(crossing_times):
+    # each crossing keeps the line up to halfway to its neighbours, and the first and last as far on their open side
+    if len(crossing_times) < 2:
+        raise MeasurementError("v(mains) crosses zero only once, and its window needs a neighbour to bound it")
+    midpoints = (crossing_times[1:] + crossing_times[:-1]) / 2
+    first = crossing_times[0] - (midpoints[0] - crossing_times[0])
+    last = crossing_times[-1] + (crossing_times[-1] - midpoints[-1])
+    return list(zip(np.concatenate(([first], midpoints)), np.concatenate((midpoints, [last]))))
+
+
+def measure_noisy(waveforms):
+    time, out, pol, vdd = waveforms["time"], waveforms["v(out)"], waveforms["v(pol)"], waveforms["v(vdd)"]
+    rising_edges = logic_edges(time, out, vdd, "rising")
+    falling_edges = logic_edges(time, out, vdd, "falling")
+    pol_edges = logic_edges(time, pol, vdd, "both")
+    crossing_times, directions = true_crossings(waveforms)
+
+    # each window
+    figures, errors = [], []
+    for crossing_time, direction, window in zip(crossing_times, directions, bounded_windows(crossing_times)):
+        count = pulses(time, out, vdd, rising_edges, window)
+        figures.append(("pulses", count))
+        figures.append(("pol_edges", len(inside(pol_edges, window))))
+        if count == 1:
+            # signed, since noise can bring the edge ahead of the crossing
+            errors.append(ground_edge(crossing_time, direction, rising_edges, falling_edges, window) - crossing_time)
+
+    # over all windows
+    spread = max(errors) - min(errors) if errors else math.nan
+    mean = sum(errors) / len(errors) if errors else math.nan
+    figures.append(("edge_spread_us", float(spread) * 1e6))
+    figures.append(("edge_error_mean_us", float(mean) * 1e6))
+    return figures
+
+
 def format_figure(name, value):
     value = float(value)
     if value == 0:
@@ -280,7 +316,7 @@ def format_figure(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gelid.measure")
     modes = parser.add_subparsers(dest="mode", required=True, metavar="MODE")
-    for mode in ("crossing", "line", "hysteresis", "enable"):
+    for mode in ("crossing", "line", "hysteresis", "enable", "noisy"):
         command = modes.add_parser(mode)
         if mode in ("crossing", "enable"):
             command.add_argument("files", nargs="+", metavar="file", help="one run each, measured in this order")
@@ -302,6 +338,9 @@ def main(argv=None):
         elif arguments.mode == "line":
             file = arguments.file
             figures = measure_line(read_waveforms(file, LINE_COLUMNS))
+        elif arguments.mode == "noisy":
+            file = arguments.file
+            figures = measure_noisy(read_waveforms(file, NOISY_COLUMNS))
         else:
             file = arguments.file
             figures = measure_hysteresis(read_waveforms(file, HYSTERESIS_COLUMNS), arguments.settle)

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gelid.measure import (CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS,
+from gelid.measure import (CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS, NOISY_COLUMNS,
                            MeasurementError, crossings, format_figure, measure_crossing,
-                           measure_enable, measure_hysteresis, measure_line, read_waveforms)
+                           measure_enable, measure_hysteresis, measure_line, measure_noisy, read_waveforms)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,6 +19,7 @@ MODES = {
     "line": (LINE_COLUMNS, measure_line),
     "hysteresis": (HYSTERESIS_COLUMNS, measure_hysteresis),
     "enable": (ENABLE_COLUMNS, measure_enable),
+    "noisy": (NOISY_COLUMNS, measure_noisy),
 }
 
 
@@ -186,6 +187,39 @@ def test_hysteresis_settle_option_through_the_command_line():
     ]
 
 
+# noisy mode
+
+def window_figures(counts):
+    return [figure for pulses, edges in counts for figure in (("pulses", pulses), ("pol_edges", edges))]
+
+
+@pytest.mark.parametrize("name, counts, spread, mean", [
+    ("noisy_early_last.txt", [(1, 1), (1, 1), (2, 3), (1, 1)], 2.5, 1.0),
+    ("noisy_early_first.txt", [(1, 1), (1, 1), (0, 1), (1, 1)], 2.5, 2.5 / 3),
+], ids=["early edge last", "early edge first"])
+def test_noisy_windows_and_edge_spread(name, counts, spread, mean):
+    # the ground edges lie 1.5, 2.0 and -0.5 us, or -0.5, 1.0 and 2.0 us, from their crossings
+    # unsigned errors would give a spread of 1.5 us
+    # the windows with two pulses or none, and POL's start-up edge before the first window, count in no figure
+    assert_figures(measure("noisy", name),
+                   window_figures(counts) + [("edge_spread_us", spread), ("edge_error_mean_us", mean)])
+
+
+def test_noisy_without_a_single_pulse_gives_nan():
+    assert_figures(measure("noisy", "noisy_stuck_high.txt"),
+                   window_figures([(-1, 1), (-1, 1)]) + [("edge_spread_us", math.nan), ("edge_error_mean_us", math.nan)])
+
+
+def test_noisy_through_the_command_line():
+    result = run_measure("noisy", CASES / "noisy_early_last.txt")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert_figures(parse_figures(result.stdout),
+                   window_figures([(1, 1), (1, 1), (2, 3), (1, 1)])
+                   + [("edge_spread_us", 2.5), ("edge_error_mean_us", 1.0)])
+
+
 # bad input
 
 BAD_INPUTS = [
@@ -200,6 +234,10 @@ BAD_INPUTS = [
     ("crossing", "crossing_no_line_crossing.txt", "never crosses"),
     ("line", "crossing_pair.txt", r"no column v\(pin\)"),
     ("hysteresis", "crossing_pair.txt", r"no column v\(pin\)"),
+    ("noisy", "absent.txt", "no such file"),
+    ("noisy", "garbled.txt", "line 3"),
+    ("noisy", "crossing_pair.txt", r"no column v\(pol\)"),
+    ("noisy", "noisy_one_crossing.txt", "only once"),
 ]
 
 
