@@ -289,7 +289,7 @@ def code(cell, width, tracks, a_side, b_side, inverters, bottoms):
     rect(cell, "nsdm", *grown(union([diode_a["box"], diode_b["box"]]), 0.13, 0.13))
 
     # cross-coupled fingers of hys1 high under the diode fingers, with a on its riser
-    cross = mos(cell, a_side - 0.145, -3.0, "nfet", 0.42, 2, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="bottom")
+    cross = mos(cell, a_side - 0.145, -3.6, "nfet", 1.0, 1, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="bottom")
 
     # switches in one row, broken at vss so that a and b each land once, with a under its riser
     switches = mos(cell, a_side - 0.145 - 2 * 0.95, -6.6, "nfet", 0.42, 0.15,
