@@ -44,6 +44,9 @@ cload out 0 10f
 xloadpol pol 0 0 vload vload loadpol sky130_fd_sc_hd__inv_1
 cloadpol pol 0 10f
 
+* trapezoidal integration with damping, since the undamped rule stopped on the clamp diode's node at a step of the noise
+.options xmu=0.2
+
 .control
 set num_threads=1
 set wr_singlescale
