@@ -157,4 +157,4 @@ Transients held at PIN = -0.1 V
 
 Runs of the noisy bench either stopped advancing or ended with timestep too small on the clamp diode's node, with PIN at -0.1 V. An operating point of a lone pw2nd diode of the pad's size (area 50, perimeter 28.3) at tt showed its charge stepping by 0.33 fC between 0.10000 and 0.10001 V of forward bias, while its capacitance stayed at 73 fF, and the clamp's diode (perimeter 13) steps by 0.15 fC at the same point. 0.1 V is where the sidewall charge takes its forward-bias form, half of php = 0.2 V, and the step is within 1% of what the bottom junction's pb and mj would give there in place of the sidewall's. One such diode with 470 kOhm and 1 pF under a ramp stopped at that point with a 2 ns step limit, and ran through with 10 ns or with its perimeter set to zero. A step that carries PIN across the point converges only if it passes it by more than the charge step over the pin capacitance, about 0.4 mV, so with short steps near it time creeps towards it. These lone-diode runs were plain ngspice decks, not kept. The crossing110 stall at PIN = -0.1 V with a 10 ns limit (entry Output edges stepped over) fits the same cause.
 
-On the noisy bench, trtol, chgtol, gmin, gear integration, a minimum breakpoint spacing and more Newton iterations each left runs stopping, at the same instants, in runs through ``signoff sim`` on the flat core. Trapezoidal integration damped with xmu = 0.2 let most of them through, so the bench sets it. Some runs still stop at levels between the ratings, for example codes 0 and 1 at 10 mV and code 2 at 30 and 70 mV at 110 V, while every run that finished gave one pulse per crossing up to 50 mV for codes 0 and 1 and up to 100 mV for codes 2 and 3. A run that does not finish counts as failed, so each code is rated at the highest level whose runs all finished with one pulse per crossing at every corner and both line cases. The step can only be removed from the clamp's and the pad's diodes, which are the kit's.
+On the lone diode, trtol, chgtol, gmin, gear integration and more Newton iterations each left the stall in place. On the flat core, the noisy bench through ``signoff sim`` with gear integration, a minimum breakpoint spacing of 1 ns or 50 Newton iterations a step still stopped in runs that had stopped without them, and so did reruns of one stopped run's deck in ngspice with signoff's start-up file and trtol = 1, reltol = 1e-4 or abstol = 1e-14. Trapezoidal integration damped with xmu = 0.2 carried that run through, and most of the others, so the bench sets it. Some runs still stop at levels between the ratings, for example codes 0 and 1 at 10 mV and code 2 at 30 and 70 mV at 110 V, while every run that finished gave one pulse per crossing up to 50 mV for codes 0 and 1 and up to 100 mV for codes 2 and 3. A run that does not finish counts as failed, so each code is rated at the highest level whose runs all finished with one pulse per crossing at every corner and both line cases. The step can only be removed from the clamp's and the pad's diodes, which are the kit's.
