@@ -8,7 +8,7 @@ gelid-window, trip points of both comparators at each hysteresis code
 * ramp in V/s, and the span each side of a threshold, wide enough for the code's hysteresis and 15 mV of offset
 * upper=0 ends the run after the lower triangle, which is all that the mismatch rows read
 .param slope=1e3 hold=10u upper=1
-.param span={hys < 2 ? 35m : 60m}
+.param span={hys < 2 ? 35m : 90m}
 .param ramp={2*span/slope}
 .param stop={upper > 0 ? 2*hold + 4*ramp : hold + 2*ramp + 2u}
 .csparam stop={stop}
