@@ -353,8 +353,9 @@ def measure_code(waveforms, code, settle):
     lower = {"rise": float(np.interp(pol_rises[0], time, pin)), "fall": float(np.interp(pol_falls[0], time, pin))}
     trips = [("lower", lower)]
 
-    # the upper triangle round REF, where the run goes on to it, read on OUT while POL holds high
-    if np.max(pin) < float(np.mean(reference)) / 2:
+    # the upper triangle round REF, read on OUT while POL holds high
+    # a run that skips it ends at the foot of the lower triangle, below ground
+    if pin[-1] < 0:
         if len(pol_rises) != 1:
             raise MeasurementError(f"code {code}: POL rises again with PIN below the upper triangle")
         return code_figures(code, trips)
