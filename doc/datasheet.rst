@@ -4,7 +4,7 @@ gelid-window datasheet
 Function
 --------
 
-gelid-window detects the zero crossings of the mains line for a sky130A SoC. The line reaches PIN through an external resistor Rext, and a clamp inside the IP holds PIN between about -0.7 V and +1.7 V for most of the cycle. Near each crossing PIN follows the line with a lag of Rext times the pin capacitance. The lower comparator trips at ground and the upper one at REF = VDD/9, and each has about 18 mV of hysteresis. OUT is the AND of the two decisions and EN, so it is a pulse while PIN lies between ground and REF. The ground edge of the pulse (the falling edge at a falling line, the rising edge at a rising line) marks the crossing.
+gelid-window detects the zero crossings of the mains line for a sky130A SoC. The line reaches PIN through an external resistor Rext, and a clamp inside the IP holds PIN between about -0.7 V and +1.7 V for most of the cycle. Near each crossing PIN follows the line with a lag of Rext times the pin capacitance. The lower comparator trips at ground and the upper one at REF = VDD/9, and each has about 20 mV of hysteresis at the default code. OUT is the AND of the two decisions and EN, so it is a pulse while PIN lies between ground and REF. The ground edge of the pulse (the falling edge at a falling line, the rising edge at a rising line) marks the crossing. POL is the lower comparator's decision and EN through a buffer of its own, high while PIN lies above ground, so each of its edges marks a crossing and an SoC that samples slowly or timestamps edges sees every crossing. HYS[1:0] set the hysteresis of both comparators, as the section Hysteresis codes gives.
 
 .. image:: crossing.png
 
@@ -40,6 +40,10 @@ Pins
      - digital input
      - VSS or VDD
      - high enables the IP, low holds OUT and POL low and stops every branch but IBIAS
+   * - HYS[1:0]
+     - digital inputs
+     - VSS or VDD
+     - hysteresis code of both comparators, to be set before EN rises, 01 for the specified 20 mV
    * - OUT
      - digital output
      - VSS to VDD
@@ -76,108 +80,122 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - Unit
      - Source and run
    * - Supply current
-     - 220 V, 940 kOhm, IBIAS included
-     - 1.36
+     - 220 V, 940 kOhm, IBIAS included, code 01
      - 1.41
-     - 1.52
+     - 1.46
+     - 1.62
      - uA
      - extracted, line220
    * - Ground edge after the true crossing
-     - 220 V, 50 Hz, 940 kOhm
+     - 220 V, 50 Hz, 940 kOhm, code 01
      - 1.61
-     - 1.65, 1.69
-     - 1.70
+     - 1.66, 1.70
+     - 1.74
      - us
      - extracted, crossing220
    * - Ground edge after the true crossing
-     - 220 V, 50 Hz, 940 kOhm
-     - 1.58
-     - 1.60, 1.65
-     - 1.65
+     - 220 V, 50 Hz, 940 kOhm, code 01
+     - 1.59
+     - 1.63, 1.66
+     - 1.66
      - us
      - model, model bench
    * - Ground edge, 0.7 pF at PIN beyond the pad
-     - 220 V, 50 Hz, 940 kOhm
-     - 2.21
-     - 2.30, 2.30
+     - 220 V, 50 Hz, 940 kOhm, code 01
+     - 2.20
+     - 2.31, 2.35
      - 2.35
      - us
      - extracted, crossing220 at cboard = 0.7 pF
    * - Ground edge, 1.0 pF at PIN beyond the pad
-     - 220 V, 50 Hz, 940 kOhm
-     - 2.41
-     - 2.55, 2.55
-     - 2.61
+     - 220 V, 50 Hz, 940 kOhm, code 01
+     - 2.45
+     - 2.60, 2.60
+     - 2.64
      - us
      - extracted, crossing220 at cboard = 1.0 pF
+   * - POL's ground edges
+     - 220 V, 50 Hz, 940 kOhm, code 01
+     - 1.61
+     - 1.66, 1.70
+     - 1.74
+     - us
+     - extracted, crossing220
+   * - POL's ground edges, 0.7 pF at PIN beyond the pad
+     - 220 V, 50 Hz, 940 kOhm, code 01
+     - 2.20
+     - 2.31, 2.35
+     - 2.35
+     - us
+     - extracted, crossing220 at cboard = 0.7 pF
    * - Capacitance allowed at PIN beyond the pad
-     - ground edge within 2.5 us with the 3 sigma midpoint counted
-     - 0.77
-     - 0.77
+     - ground edge within 2.5 us with a 3 sigma midpoint of 12.0 mV counted
+     - 0.76
+     - 0.76
      - 0.80
      - pF
      - model, model bench
    * - Lower comparator delay
      - line slope of 97.7 mV/us, from the trip point
-     - 0.37
-     - 0.38, 0.45
+     - 0.38
+     - 0.39, 0.46
      - 0.47
      - us
      - model, model bench
    * - Pulse width
-     - 110 V, 60 Hz, 470 kOhm
-     - 2.95
-     - 3.25, 3.41
-     - 3.71
+     - 110 V, 60 Hz, 470 kOhm, code 01
+     - 3.00
+     - 3.31, 3.41
+     - 3.75
      - us
      - extracted, crossing110
    * - Pulse width
-     - 110 V, 60 Hz, 470 kOhm
-     - 2.98
-     - 3.28, 3.41
-     - 3.71
+     - 110 V, 60 Hz, 470 kOhm, code 01
+     - 3.00
+     - 3.32, 3.41
+     - 3.72
      - us
      - model, model bench
    * - Model width error
      - 110 V, 60 Hz, 470 kOhm
-     - 0.80
-     - 0.80
-     - 1.02
+     - 0.38
+     - 0.91
+     - 0.91
      - %
      - model against extracted blocks, model bench
    * - Lower trip point
-     - PIN rising
-     - 8.10
-     - 9.25
-     - 9.28
+     - PIN rising, code 01
+     - 7.98
+     - 9.14
+     - 9.20
      - mV
      - extracted blocks, model bench
    * - Lower trip point
-     - PIN falling
-     - -9.08
-     - -8.94
-     - -7.68
+     - PIN falling, code 01
+     - -9.14
+     - -9.00
+     - -7.74
      - mV
      - extracted blocks, model bench
    * - Hysteresis, lower comparator
-     - trip points at a 0.5 mV/us ramp
-     - 15.8
-     - 18.2
-     - 18.4
+     - trip points at a 0.5 mV/us ramp, code 01
+     - 15.7
+     - 18.1
+     - 18.3
      - mV
      - extracted blocks, model bench
    * - Hysteresis, upper comparator
-     - trip points at a 0.5 mV/us ramp
-     - 16.9
-     - 18.9
-     - 18.9
+     - trip points at a 0.5 mV/us ramp, code 01
+     - 16.8
+     - 18.8
+     - 18.8
      - mV
      - extracted blocks, model bench
    * - Hysteresis midpoint, 3 sigma of 30 mismatch samples
-     - lower comparator
-     - -10.0
+     - lower comparator, code 01
+     - -9.5
      -
-     - 12.0
+     - 9.2
      - mV
      - extracted comparator, hysteresis
    * - REF
@@ -189,8 +207,8 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - extracted blocks, model bench
    * - PIN capacitance with the pad
      - PIN at 0 V
-     - 1.195
-     - 1.195
+     - 1.197
+     - 1.223
      - 1.223
      - pF
      - extracted, pincap
@@ -208,7 +226,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - VDD + 0.20
      - V
      - extracted, linemax
-   * - Valid OUT after EN rises
+   * - Valid OUT and POL after EN rises
      -
      -
      -
@@ -219,6 +237,85 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 The edge error carries two figures at tt, the falling crossing first. Over the whole line range the model gives the curves below, at tt, with the transistor points of the two specified cases. The pulse width depends on the line slope 2 pi f Vpeak alone. The curves stop where the peak pin current reaches the largest pin current of 400 uA.
 
 .. image:: model.png
+
+Hysteresis codes
+----------------
+
+HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches in a long narrow diode finger a side while HYS[0] is low, which lowers the hysteresis, and a cross-coupled finger a side while HYS[1] is high, which raises it. The code must be set before EN rises. The specification's rows hold at code 01.
+
+.. list-table::
+   :header-rows: 1
+
+   * - HYS[1:0]
+     - Nominal hysteresis
+     - Hysteresis, tt, slow_cold, fast_hot
+     - Sigma of mismatch, tt
+     - Ground edge at 220 V, tt
+     - Rated line noise in 1 MHz
+     - Supply current, tt
+   * - 00
+     - 10 mV
+     - 9.6, 9.9, 7.7 mV
+     - 3.5 mV
+     - 1.70 us
+     - 20 mV rms
+     - 1.46 uA
+   * - 01
+     - 20 mV
+     - 19.4, 19.5, 16.8 mV
+     - 4.0 mV
+     - 1.66 us
+     - 20 mV rms
+     - 1.46 uA
+   * - 10
+     - 100 mV
+     - 107.9, 81.6, 114.5 mV
+     - 5.8 mV
+     - 2.18 us
+     - 20 mV rms
+     - 1.46 uA
+   * - 11
+     - 110 mV
+     - 119.7, 93.8, 126.2 mV
+     - 6.1 mV
+     - 2.18 us
+     - 100 mV rms
+     - 1.46 uA
+
+The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 5 to 8 mV to each sample's hysteresis, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt.
+
+A code is rated for a line noise when the noisy bench gives one pulse at each of ten falling and ten rising crossings, each under its own stretch of noise, at 220 V through 940 kOhm and at 110 V through 470 kOhm, at every corner (rows noise_code0_220 to noise_code3_110). Over the rated noise the ground edges of the twenty crossings spread over the figures below at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - HYS[1:0]
+     - Rated noise
+     - Ground-edge spread, 220 V
+     - Ground-edge spread, 110 V
+   * - 00
+     - 20 mV rms
+     - 0.36 us
+     - 0.59 us
+   * - 01
+     - 20 mV rms
+     - 0.36 us
+     - 0.62 us
+   * - 10
+     - 20 mV rms
+     - 0.31 us
+     - 0.79 us
+   * - 11
+     - 100 mV rms
+     - 1.43 us
+     - 2.29 us
+
+Wherever the simulation finished, codes 00 and 01 gave one pulse at every crossing up to 50 mV rms and code 10 up to 100 mV rms, but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, so each code is rated at the highest level at which all its runs finished and passed.
+
+POL
+---
+
+POL is the lower comparator's decision gated with EN, through a NAND2 and an inverter of its own sized as OUT's, so that its inv_1 and 10 fF load adds only one minimum gate to node lo. Its ground edges are OUT's within a few ns: 1.66 and 1.70 us at 220 V at tt, 1.74 us at worst (slow_cold), and 2.35 us with 0.7 pF at PIN beyond the pad (crossing220, rows pol_edge_error and pol_edge_error_board). It makes one edge in each half cycle at both line cases with the specification's line noise (rows pol_one_edge_220 and pol_one_edge_110), stays below 0.2 mV with EN low and the line live (row disabled_pol), and makes no false edge as EN toggles near a crossing (rows enable_pol_false_edges and enable_pol_started).
 
 Edge-error budget
 -----------------
@@ -266,11 +363,11 @@ The lag of about 1.1 us is most of the budget, and the limit is 2.5 us. The mode
 Capacitance at PIN
 ------------------
 
-Capacitance at PIN beyond the pad adds Rext times itself to the lag. The model gives the ground edge at 220 V against that capacitance at each corner, and the allowance is the capacitance at which the later edge plus the time that the 3 sigma midpoint takes at the 97.7 mV/us line slope reaches 2.5 us. The midpoint counted is 12.0 mV, the largest 3 sigma figure of the hysteresis bench (tt, extracted comparator), which takes 0.123 us. The model allows 0.77 pF at tt, 0.79 pF at slow_cold and 0.80 pF at fast_hot.
+Capacitance at PIN beyond the pad adds Rext times itself to the lag. The model gives the ground edge at 220 V against that capacitance at each corner, and the allowance is the capacitance at which the later edge plus the time that the 3 sigma midpoint takes at the 97.7 mV/us line slope reaches 2.5 us. The midpoint counted is 12.0 mV, a constant of the model bench above the 9.5 mV at worst that the hysteresis bench gives (extracted comparator, code 01), and it takes 0.123 us. The model allows 0.76 pF at tt, 0.78 pF at slow_cold and 0.80 pF at fast_hot (model bench, ``signoff sim signoff/gelid_window.toml model`` at each corner).
 
 .. image:: added_capacitance.png
 
-The model's edge runs 30 to 70 ns ahead of the flat extracted core with 0.7 pF added (model bench against crossing220), so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. The row edge_error_board holds the ground edge with 0.7 pF to 2.37 us, which is 2.5 us less the midpoint's time, at every corner on the flat extraction of the core, where it reaches 2.35 us at slow_cold. With 1.0 pF the edge reaches 2.61 us at slow_cold, and the stretch row at 1.0 pF is not met.
+The model's edge runs 30 to 70 ns ahead of the flat extracted core with 0.7 pF added (model bench against crossing220), so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. The row edge_error_board holds the ground edge with 0.7 pF to 2.37 us, which is 2.5 us less the midpoint's time, at every corner on the flat extraction of the core, where it reaches 2.35 us at tt and slow_cold, and pol_edge_error_board holds POL's edge in the same way. Note that crossing220 reads each edge on its 50 ns step, so that margin is smaller than the bench resolves. With 1.0 pF the edge reaches 2.64 us at slow_cold, and the stretch row at 1.0 pF is not met. The allowance holds at code 01; the larger codes move the ground edge later by half their hysteresis over the line slope.
 
 Noise
 -----
@@ -286,34 +383,34 @@ The model estimates the rms noise at each comparator's decision from three terms
      - Noise at the decision, 220 V
      - Margin, 220 V
    * - tt
-     - 1.23 mV
+     - 1.22 mV
      - 7.4
-     - 0.92 mV
+     - 0.91 mV
      - 9.9
    * - slow_cold
      - 1.22 mV
      - 7.5
      - 0.91 mV
-     - 10.1
+     - 10.0
    * - fast_hot
      - 1.23 mV
      - 6.4
      - 0.92 mV
      - 8.5
 
-The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The figures of the table come from the model bench of ``signoff run signoff/gelid_window.toml``. The largest chance of a second pulse at a crossing is 6e-12, at 110 V at fast_hot, from the model bench on the schematic (``signoff sim signoff/gelid_window.toml model --schematic`` at each corner), because the drawn comparator does not yet carry HYS[1:0] and cannot be extracted.
+The figures are those of code 01. The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The largest chance of a second pulse at a crossing is 1.7e-12, at 110 V at fast_hot. All come from the model bench on the extracted blocks (``signoff sim signoff/gelid_window.toml model`` at each corner).
 
-The model bench gives the same noise figures for each hysteresis code, with the code in their names (code2_noise_margin_110), both at the specification's 2 mV rms and at the line noise that the code is rated for. It also gives each code's trip points, hysteresis and midpoint for both comparators and the model's ground edge at 220 V. Each code takes its trip points and delays from its own ramps, because at the 220 V slope the lower comparator's delay is 76 ns longer at code 0 than at code 1, and up to 68 ns longer at code 2 (model bench at tt on the schematic). The ratings in gelid/model.py are provisional until the noisy-crossing bench sets them.
+The model bench gives the same noise figures for each hysteresis code, with the code in their names (code2_noise_margin_110), at the specification's 2 mV rms and at the line noise that the code is rated for, and each code's trip points and ground edge at 220 V, from its own ramps. At the rated noise the model's margins fall to 0.2 to 1.4 for codes 00, 01 and 11, and its second-pulse chances rise to 0.04 to 0.21, while the noisy bench gives one pulse at every crossing there. The model's margin takes the whole noise to the comparator's input and its chance counts every crossing of the margin as a second pulse, while the comparator's own delay and the pin's lag filter the noise further, so at these levels the model's figures are a pessimistic bound and the transistors' runs set the rating.
 
 Note that ngspice turns the body of sky130_fd_pr__res_xhigh_po into a behavioural source, which makes no noise. The .noise run at REF gives 3 to 5 uV rms, where the divider's 0.89 MOhm and 1.1 pF give about 60 uV, so the model adds the divider's thermal noise itself.
 
 Special conditions
 ------------------
 
-Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak, and no simulation bounds the share of them that reaches the IP's junctions. The clamp's p+ ring and n-well collector ring, and an n-well plate tied to VSS between the clamp and the row of gw_bias and gw_and, are what limit them. The injection bench feeds a share of the negative line current into the n-type junctions at a positive potential of every block, split by drawn area, and prints the pulse count and the supply current. One pulse per half cycle holds up to a share of 0.22 at tt, slow_cold and fast_hot and fails from 0.25. The supply current reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, because most of that area is VDD well whose share is drawn from VDD. The tolerated share is the lower of the two limits, 2.68e-2. These are the injection runs of the design review (``make injection``, flat extraction of the core).
+Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak, and no simulation bounds the share of them that reaches the IP's junctions. The clamp's p+ ring and n-well collector ring, and an n-well plate tied to VSS between the clamp and the row of gw_bias and gw_and, are what limit them. The injection bench feeds a share of the negative line current into the n-type junctions at a positive potential of every block, split by drawn area, and prints the pulse count and the supply current. One pulse per half cycle holds up to a share of 0.22 at tt, slow_cold and fast_hot and fails from 0.25. The supply current reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, because most of that area is VDD well whose share is drawn from VDD. The tolerated share is the lower of the two limits, 2.68e-2. These are the injection runs of the design review (``make injection``, flat extraction of the previous core), which were not repeated on the present core, whose junction areas, with the code's and POL's, the injection bench now carries.
 
 With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 65 mV (``make powerup``, extracted blocks with the first comparator, tt, not rerun with the present one). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
 
-OUT is valid for a crossing that comes at least 20 us after EN rises. At slow_cold with the extracted blocks of the first comparator, 15 us of lead gave a pulse that started 0.25 us late, 12 us gave none, and no lead gave a false pulse (``make startup``, not rerun with the present comparator). The row enable_started holds the pulse with 20 us of lead at every corner on the present core.
+OUT and POL are valid for a crossing that comes at least 20 us after EN rises. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The rows enable_started and enable_pol_started hold the pulse with 20 us of lead at every corner on the flat core, and with 5 us of lead the enable bench gives a pulse that starts 4.8 to 6.5 us after EN, with no false pulse in any of its runs.
 
 ngspice ignores the temperature coefficients of res_xhigh_po, so the divider's current stays flat over temperature in simulation. REF is a ratio of equal units and does not depend on it, but the divider's supply current at -40 C and 85 C and its thermal noise there are untested.

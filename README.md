@@ -1,6 +1,6 @@
 # gelid-window
 
-gelid-window is a microwatt mains zero-crossing detector IP for a smart-home radio SoC on the sky130A process. The line reaches the pin PIN only through an external resistor, so the pin carries a current-limited copy of the line. A clamp holds PIN near +1.7 V and -0.7 V for most of the cycle, and the pin follows the line only in the few hundred millivolts around each crossing. Two comparators watch the pin, one tripping at ground and one at REF, about +200 mV taken from a divider on VDD. A three-input AND of their decisions and EN drives OUT, so OUT is a short pulse while PIN lies between ground and REF. Its ground-crossing edge lies within 2.5 us of the true line crossing, and the IP draws about 1 uA.
+gelid-window is a microwatt mains zero-crossing detector IP for a smart-home radio SoC on the sky130A process. The line reaches the pin PIN only through an external resistor, so the pin carries a current-limited copy of the line. A clamp holds PIN near +1.7 V and -0.7 V for most of the cycle, and the pin follows the line only in the few hundred millivolts around each crossing. Two comparators watch the pin, one tripping at ground and one at REF, about +200 mV taken from a divider on VDD. A three-input AND of their decisions and EN drives OUT, so OUT is a short pulse while PIN lies between ground and REF. Its ground-crossing edge lies within 2.5 us of the true line crossing, and the IP draws about 1.5 uA. A second output, POL, follows the ground comparator alone, so it is high while PIN lies above ground and both of its edges mark crossings. The two pins HYS[1:0] set the hysteresis of both comparators, from about 10 mV for quiet lines to about 110 mV for noisy ones, with code 01 the specified 20 mV.
 
 ```
  line --Rext--+------------ PIN ------+-------------------+------------------+
@@ -8,13 +8,17 @@ gelid-window is a microwatt mains zero-crossing detector IP for a smart-home rad
           pad and ESD             gw_clamp           gw_comp (lower)    gw_comp (upper)
           (outside the IP)        two nfet diodes    inp = PIN          inp = REF
                                   pw2nd diode with   inn = VSS          inn = PIN
-                                  100 ohm poly
+                                  100 ohm poly            |                  |
+                                            HYS[1:0] -----+------------------+
                                                           | lo               | hi
                                                           +----- gw_and -----+----- OUT
-                                                                   | EN
- IBIAS --- gw_bias --- vbp, vbc ---> tails and second-stage loads of both comparators
+                                                          |        | EN
+                                                          +--- buffer -------------- POL
+ IBIAS --- gw_bias --- master node (vbp), vbc ---> tails and second-stage loads of both comparators
  VDD ----- gw_ref (9 x res_xhigh_po, PMOS switch, 1 pF MIM) --- REF = VDD/9
 ```
+
+Each comparator's load is a pair of diodes and a cross-coupled pair, whose width ratio sets the hysteresis. The code switches two more fingers a side into that load: a long narrow diode finger while HYS[0] is low, which lowers the hysteresis, and a cross-coupled finger while HYS[1] is high, which raises it. Each switched finger has its gate switched, by a pass device to its node and a pull-down to VSS, so that an idle finger loads the regenerating nodes with its drain alone and code 01 runs as fast as the comparator without the code.
 
 ## Pins
 
@@ -25,10 +29,22 @@ gelid-window is a microwatt mains zero-crossing detector IP for a smart-home rad
 | PIN | analog input | -1.0 V to VDD + 0.3 V | line through Rext, with the pad |
 | IBIAS | analog | 0.69 to 0.99 V below VDD over the corners (bias bench) | 100 nA reference current sunk from this pin |
 | EN | digital input | VSS or VDD | high enables; low holds OUT and POL low and stops every branch but IBIAS |
+| HYS[1:0] | digital inputs | VSS or VDD | hysteresis code of both comparators, set before EN rises; 01 is the specified default |
 | OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a crossing that comes at least 20 us after EN rises |
 | POL | digital output | VSS to VDD | high while PIN lies above ground, with the lower comparator's hysteresis, and low while EN is low |
 
-The enable bench gives the normal pulse with EN rising 20 us before the crossing at every corner, which the row enable_started holds. At slow_cold with the extracted blocks of the first comparator, 15 us of lead gave a pulse that started 0.25 us late and 12 us gave none, and no lead gave a false pulse (`make startup`, not rerun with the present comparator).
+HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gates stay on the bias master, since IBIAS flows anyway, and EN cuts the cascode bias branch, so that every cascoded branch of the comparators is off and only vbc has to settle after EN rises. The enable bench gives the pulse with EN rising 20 us before the crossing at every corner, and with only 5 us of lead it gives a pulse that starts 4.8 to 6.5 us after EN (rows enable_started and enable_pol_started, flat core).
+
+## Hysteresis codes
+
+| HYS[1:0] | Hysteresis, tt, slow_cold, fast_hot | Nominal, held within 30% | Sigma of mismatch, tt | Ground edge at 220 V, tt, model | Rated line noise in 1 MHz | Ground-edge spread at the rated noise, 220 V and 110 V, tt |
+|---|---|---|---|---|---|---|
+| 00 | 9.6, 9.9, 7.7 mV | 10 mV | 3.5 mV | 1.70 us | 20 mV rms | 0.36, 0.59 us |
+| 01 | 19.4, 19.5, 16.8 mV | 20 mV | 4.0 mV | 1.66 us | 20 mV rms | 0.36, 0.62 us |
+| 10 | 107.9, 81.6, 114.5 mV | 100 mV | 5.8 mV | 2.18 us | 20 mV rms | 0.31, 0.79 us |
+| 11 | 119.7, 93.8, 126.2 mV | 110 mV | 6.1 mV | 2.18 us | 100 mV rms | 1.43, 2.29 us |
+
+The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.2 mV of these. The sigma comes from the 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 5 to 8 mV to every sample's hysteresis. The midpoint stays within 15 mV of ground at 3 sigma for every code at every corner, at 11.8 mV at worst (code 11 at tt). The ground edge is the model bench's figure, and the transistors give 1.70 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings at both line cases and every corner (benches/noisy.sp). Wherever the simulation finished, codes 00 and 01 gave one pulse a crossing up to 50 mV and code 10 up to 100 mV (`signoff sim` at 5 to 100 mV), but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, as the design notes record, so they are rated at the highest level whose runs all finished. The supply current at tt is 1.46 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
 
 ## Results
 
@@ -39,78 +55,84 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Pulses at each crossing, 220 V, 940 kOhm | exactly 1 | 1 | 1 at every corner | extracted core |
 | Pulses in each half cycle, 220 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
 | Pulses in each half cycle, 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
-| Ground-crossing edge after the true crossing, 220 V | at most 2.5 us | 1.65 and 1.69 us | 1.70 us at slow_cold | extracted core |
-| The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.30 and 2.30 us | 2.35 us at slow_cold | extracted core |
-| The same with 1.0 pF at PIN beyond the pad (stretch) | at most 2.37 us | 2.55 and 2.55 us | 2.61 us at slow_cold, not met | extracted core |
-| Pulse width, 110 V, 470 kOhm | 2 to 8 us | 3.25 and 3.41 us | 2.95 us at slow_cold, 3.71 us at fast_hot | extracted core |
-| Midpoint of the lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -10.0 to 12.0 mV | 12.0 mV at tt | extracted comparator |
+| Ground-crossing edge after the true crossing, 220 V | at most 2.5 us | 1.66 and 1.70 us | 1.74 us at slow_cold | extracted core |
+| The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.31 and 2.35 us | 2.35 us at tt and slow_cold | extracted core |
+| The same with 1.0 pF at PIN beyond the pad (stretch) | at most 2.37 us | 2.60 and 2.60 us | 2.64 us at slow_cold, not met | extracted core |
+| Pulse width, 110 V, 470 kOhm | 2 to 8 us | 3.31 and 3.41 us | 3.00 us at slow_cold, 3.75 us at fast_hot | extracted core |
+| Midpoint of the lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -9.5 to 9.2 mV | -9.5 mV at tt | extracted comparator |
 | Pin above VDD at the positive peak, 220 V | at most 0.3 V | -0.09 V | 0.18 V at slow_cold | extracted core |
 | Pin at the negative peak, 220 V | at least -1.0 V | -0.72 V | -0.81 V at slow_cold | extracted core |
 | Pin above VDD at the positive peak, 110 V | at most 0.3 V | -0.09 V | 0.18 V at slow_cold | extracted core |
 | Pin at the negative peak, 110 V | at least -1.0 V | -0.72 V | -0.81 V at slow_cold | extracted core |
-| Pin above VDD at the positive peak at the largest pin current, 253 V, 940 kOhm | at most 0.3 V | -0.06 V | 0.20 V at slow_cold | extracted core |
+| Pin above VDD at the positive peak at the largest pin current, 253 V, 940 kOhm, no line noise | at most 0.3 V | -0.06 V | 0.20 V at slow_cold | extracted core |
 | Pin at the negative peak at the largest pin current | at least -1.0 V | -0.73 V | -0.82 V at slow_cold | extracted core |
-| Supply current over two cycles, IBIAS included | at most 4 uA (stretch 1.5 uA) | 1.41 uA | judged at tt only | extracted core |
+| Supply current over two cycles, IBIAS included | at most 4 uA (stretch 1.5 uA) | 1.46 uA | judged at tt only | extracted core |
 | Current from PIN into VDD through the pad's diode, average, at 220 V, 110 V and the largest pin current | at most 1 nA | -0.001 nA | -0.03 nA at fast_hot (reverse leakage) | extracted core |
 | False pulses with EN toggled near a 220 V crossing | none | 0 | 0 at every corner | extracted core |
 | Correct pulse at a crossing 20 us or more after EN rises | exactly 1 | 1 | 1 at every corner | extracted core |
-| Capacitance at PIN at 0 V with the pad | 1.15 to 1.35 pF | 1.195 pF | 1.223 pF at slow_cold | extracted core |
-| OUT with EN low and the line live | at most 0.18 V | | 0.1 mV at fast_hot | extracted core |
+| Capacitance at PIN at 0 V with the pad | 1.15 to 1.35 pF | 1.223 pF | 1.197 pF at fast_hot | extracted core |
+| OUT and POL with EN low and the line live | at most 0.18 V | | 0.1 mV at fast_hot | extracted core |
 | Gate to well of the input pairs with EN low | at most 1.98 V | | 1.32 V at fast_hot | extracted core |
-| Model pulse width against the transistors, 110 V, 470 kOhm | within 10% | 0.80 % | 1.02 % at fast_hot | model against extracted blocks, model bench |
-| Model ground edge, 220 V | at most 2.5 us | 1.65 us | 1.65 us at tt | model |
+| Model pulse width against the transistors, 110 V, 470 kOhm | within 10% | 0.91 % | 0.91 % at tt | model against extracted blocks, model bench |
+| Model ground edge, 220 V | at most 2.5 us | 1.66 us | 1.66 us at tt | model |
 | Model noise margin, 110 V and 220 V | at least 5 | 7.4, 9.9 | 6.4 at 110 V at fast_hot | model, estimate from .noise |
-
-The POL rows of signoff/gelid_window.toml have run only on the schematic at tt through `signoff sim`, because the core's layout does not route POL to a pin yet, and the row pol_one_edge_110 has not run to the end. POL's figures are therefore not in the table above.
+| POL's ground edges after the true crossing, 220 V | at most 2.5 us | 1.66 and 1.70 us | 1.74 us at slow_cold | extracted core |
+| The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.31 and 2.35 us | 2.35 us at tt and slow_cold | extracted core |
+| POL edges in each half cycle, 220 V and 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
+| Hysteresis of each code, both comparators | within 30% of 10, 20, 100 and 110 mV | see Hysteresis codes | 7.7 mV at code 00 at fast_hot | extracted core |
+| Midpoint of each code's lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -11.2 to 11.8 mV | 11.8 mV at code 11 at tt | extracted core |
+| Pulses at each of twenty crossings at the rated line noise of each code, 220 V and 110 V | exactly 1 | 1 | 1 at every corner | extracted core |
 
 Each drawn block also has a configuration of its own, which checks it in KLayout's and Magic's design rules, matches it against its schematic, and holds one row on the block alone, extracted.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| signoff/gw_comp.toml | midpoint of the trip points | within 15 mV | 0.21 mV | 0.17 mV | 0.26 mV |
+| signoff/gw_comp.toml | midpoint of the trip points | within 15 mV | 0.10 mV | 0.07 mV | 0.13 mV |
 | signoff/gw_clamp.toml | PIN at +400 uA | at most 1.92 V | 1.744 V | 1.831 V | 1.673 V |
 | signoff/gw_clamp.toml | PIN at -400 uA | at least -1.0 V | -0.789 V | -0.880 V | -0.698 V |
 | signoff/gw_ref.toml | REF against VDD/9 | within 1 % | 0.032 % | 0.027 % | 0.036 % |
 | signoff/gw_ref.toml | REF settling after EN | at most 10 us | 5.8 us | 7.3 us | 4.6 us |
-| signoff/gw_bias.toml | comparator tail current, at its least headroom | 360 to 540 nA | 427.0 nA | 422.1 nA | 424.5 nA |
+| signoff/gw_bias.toml | comparator tail current, at its least headroom | 360 to 540 nA | 427.0 nA | 422.1 nA | 429.2 nA |
 | signoff/gw_and.toml | output errors over all input states | none | 0 | 0 | 0 |
 | signoff/gw_and.toml | POL errors over all input states | none | 0 | 0 | 0 |
-| signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.69 us | 1.70 us | 1.66 us |
+| signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.70 us | 1.74 us | 1.65 us |
 
-The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. The figures below come from the model bench of `signoff run signoff/gelid_window.toml` at each corner.
+The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. The figures below come from the model bench at each corner (`signoff sim signoff/gelid_window.toml model`, the same bench that `signoff run` holds to its rows). The midpoint counted is a constant of gelid/characterize.py, above the 9.5 mV at worst that the hysteresis bench now gives.
 
 | Model figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Pulse width, falling and rising crossing, 110 V | 3.28, 3.41 us | 2.98, 3.10 us | 3.62, 3.71 us | model |
-| The same on transistors | 3.31, 3.41 us | 3.01, 3.08 us | 3.65, 3.71 us | extracted blocks |
-| Ground edge, falling and rising crossing, 220 V, 940 kOhm | 1.60, 1.65 us | 1.62, 1.64 us | 1.58, 1.62 us | model |
-| RC lag, falling and rising crossing, 220 V, 940 kOhm | 1.11, 1.12 us | 1.12, 1.13 us | 1.11, 1.11 us | model |
-| Lower comparator delay at 97.7 mV/us, falling and rising | 0.38, 0.45 us | 0.37, 0.42 us | 0.37, 0.47 us | model |
-| Ground edge with 0.5, 0.7 and 1.0 pF at PIN beyond the pad | 2.09, 2.26, 2.54 us | 2.09, 2.28, 2.56 us | 2.04, 2.22, 2.49 us | model |
-| Capacitance allowed at PIN beyond the pad, 3 sigma midpoint of 12.0 mV counted | 0.77 pF | 0.79 pF | 0.80 pF | model |
-| Noise margin, half hysteresis over rms noise, 110 V and 220 V | 7.4, 9.9 | 7.5, 10.1 | 6.4, 8.5 | model, estimate from .noise |
+| Pulse width, falling and rising crossing, 110 V | 3.32, 3.41 us | 3.00, 3.11 us | 3.65, 3.72 us | model |
+| The same on transistors | 3.35, 3.41 us | 3.01, 3.11 us | 3.65, 3.71 us | extracted blocks |
+| Ground edge, falling and rising crossing, 220 V, 940 kOhm | 1.63, 1.66 us | 1.64, 1.65 us | 1.59, 1.63 us | model |
+| RC lag, falling and rising crossing, 220 V, 940 kOhm | 1.14, 1.14 us | 1.12, 1.13 us | 1.11, 1.11 us | model |
+| Lower comparator delay at 97.7 mV/us, falling and rising | 0.39, 0.46 us | 0.39, 0.44 us | 0.38, 0.47 us | model |
+| Ground edge with 0.5, 0.7 and 1.0 pF at PIN beyond the pad | 2.10, 2.29, 2.56 us | 2.11, 2.30, 2.58 us | 2.05, 2.23, 2.50 us | model |
+| Capacitance allowed at PIN beyond the pad, 3 sigma midpoint of 12.0 mV counted | 0.76 pF | 0.78 pF | 0.80 pF | model |
+| Noise margin, half hysteresis over rms noise, 110 V and 220 V | 7.4, 9.9 | 7.5, 10.0 | 6.4, 8.5 | model, estimate from .noise |
 
-The datasheet (doc/datasheet.rst) gives the electrical characteristics, the edge-error budget, the capacitance allowed at PIN, the largest pin current, the tolerated injection share, the noise estimate and the conditions that an integrator must know. In short, the IP allows 0.7 pF at PIN beyond the pad (model allowance 0.77 pF at worst, model bench; row edge_error_board on the extracted core), takes at most 400 uA peak at PIN (clamp bench of signoff/gw_clamp.toml and linemax, extracted), and tolerates an injection share of 2.68e-2 of the negative line current, set by the 4 uA supply limit at fast_hot (`make injection`, extracted core). No simulation bounds the real injection share.
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the edge-error budget, the capacitance allowed at PIN, the largest pin current, the tolerated injection share, the noise estimate and the conditions that an integrator must know. In short, the IP allows 0.7 pF at PIN beyond the pad (model allowance 0.76 pF at worst, model bench; row edge_error_board on the extracted core), takes at most 400 uA peak at PIN (clamp bench of signoff/gw_clamp.toml and linemax, extracted), and tolerated an injection share of 2.68e-2 of the negative line current in the injection runs of the previous core, set by the 4 uA supply limit at fast_hot (`make injection`, extracted core). Those runs were not repeated on the present core, whose junction areas the injection bench now carries. No simulation bounds the real injection share.
 
-The rows on pin capacitance, pin current into VDD, false pulses, start-up, the disabled state and the blocks are the project's own, and the others are the specification's. The runs that answer the design review and the range runs at the crossings of process, supply, temperature and passives are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `make test` prints.
+The rows on pin capacitance, pin current into VDD, false pulses, start-up, the disabled state, POL, the hysteresis codes, the rated noise and the blocks are the project's own, and the others are the specification's. The runs that answer the design review and the range runs at the crossings of process, supply, temperature and passives are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `make test` prints.
 
 ## Layout
 
 ![gelid_window core](doc/layout.png)
 
-The core is 106.5 x 147.8 um and is drawn by gdstk scripts in layout/, one a block, with the shared rows, contacts, rings and vias in layout/primitives.py and the core in layout/gelid_window.py. The clamp sits at the lower left inside a grounded p+ ring and an n-well collector ring tied to VSS, and PIN reaches it from the core's edge on a short 2.5 um met3 route. An n-well plate tied to VSS, tapped round its edge and across its middle, fills the space between the clamp and the row of gw_bias and gw_and. The two comparators sit at the top, about 64 um from the clamp, and a 0.4 um strap brings PIN to their gates along the core's edge. gw_bias and gw_and form the row between, and gw_ref takes the right side, with its nine divider units and two dummies drawn as 33 bars of 105.71 um in one guarded row. Each input pair is ABBA of two-finger units with a dummy at each end in a well of its own, the loads and the cross-coupled pair sit side by side in one row each with vss dummies at the ends, and every vbp mirror uses the bias master's 5 um finger. The resistor bars, the MIM capacitor, the clamp diode and its series resistor come from the kit's own Magic generators, and the script draws the transistors and all wiring. Extraction models no substrate injection, so the clamp's rings and the plate are what limit it. `python3 doc/layout.py` redraws the picture above from build/gds/gelid_window.gds.
+The core is 110.6 x 147.8 um and is drawn by gdstk scripts in layout/, one a block, with the shared rows, contacts, rings and vias in layout/primitives.py and the core in layout/gelid_window.py. The clamp sits at the lower left inside a grounded p+ ring and an n-well collector ring tied to VSS, and PIN reaches it from the core's edge on a short 2.5 um met3 route. An n-well plate tied to VSS, tapped round its edge and across its middle, fills the space between the clamp and the row of gw_bias and gw_and. The two comparators sit at the top, about 44 um from the clamp, and a 0.4 um strap brings PIN to their gates along the core's edge. gw_bias and gw_and form the row between, and gw_ref takes the right side, with its nine divider units and two dummies drawn as 33 bars of 105.71 um in one guarded row. Each input pair is ABBA of two-finger units with a dummy at each end in a well of its own, the loads and the cross-coupled pair sit side by side in one row each with vss dummies at the ends, and every vbp mirror uses the bias master's 5 um finger. The code's fingers lie in rows of their own below the loads, the a and b halves of each row drawn as mirror images about the comparator's middle, with node a and node b dropping straight down on their own risers and a static gate track between them. The code's inverters sit beside the enable inverter, and HYS[1:0] enter on met2 at the comparator's right edge. The resistor bars, the MIM capacitor, the clamp diode and its series resistor come from the kit's own Magic generators, and the script draws the transistors and all wiring. Extraction models no substrate injection, so the clamp's rings and the plate are what limit it. The channel between the comparators and gw_ref carries every signal down to the pins on the core's bottom edge on met3 columns, and POL crosses the channel to its column on met4. `python3 doc/layout.py` redraws the picture above from build/gds/gelid_window.gds.
 
 ## Use
 
 `make` and `make test` build the Python environment themselves. They create build/venv, install in it numpy, pytest and gdstk with their dependencies at the versions pinned in requirements.txt, and build it anew whenever that file changes. The Makefile puts build/venv/bin first on the path, so its own Python steps and the scripts of signoff's benches all run in that environment. matplotlib is pinned apart in requirements-plots.txt and installed by `make plots` alone.
 
-The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The runs of every configuration in signoff/ end SIGNOFF PASS, and signoff/pending holds no row.
+The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Run it through `make test`, whose path gives the planted faults' copies the layout script's environment. signoff/pending lists what is still open, which is one stretch row, and `make test` prints it.
+
+An SoC flow takes the core as a hard macro from two files that `make layout` writes. build/gds/gelid_window.gds is the layout, and build/lef/gelid_window.lef its abstract, of CLASS BLOCK with the core's size. The LEF gives every port as a pin on the met3 shape under its label: PIN on the left edge, and IBIAS, EN, HYS[1:0], OUT, POL, VDD and VSS at the bottom edge, where VDD and VSS are the core's met3 trunks. li1, met1 and met2 are obstructed over the whole core, and met3 and met4 where the core draws them, so the SoC's router may cross the core on met5, and on met4 away from gw_ref's capacitor and POL's crossing. The flow places the LEF's macro, routes to its pins, and streams the GDS in at the macro's origin. signoff's lef check in signoff/core.toml holds the LEF to the layout.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the Python environment, draws the layout, runs crossing220 at tt and prints its figures |
 | `make test` | builds the Python environment, draws the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
-| `make layout` | writes the GDS of every block and of the core into build/gds/ |
+| `make layout` | writes the GDS of every block and of the core into build/gds/, and the core's LEF into build/lef/ |
 | `make gmid` | writes the gm/ID tables in gelid/tables/ from the kit's devices |
 | `make powerup`, `make injection`, `make disabled`, `make pincap`, `make clamp`, `make startup` | the runs that answer the design review |
 | `make ranges` | the blocks' and the crossing benches at the six range corners of benches/ranges.toml |
