@@ -282,7 +282,7 @@ HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches
      - 100 mV rms
      - 1.46 uA
 
-The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 5 to 8 mV to each sample's hysteresis, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt.
+The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt.
 
 A code is rated for a line noise when the noisy bench gives one pulse at each of ten falling and ten rising crossings, each under its own stretch of noise, at 220 V through 940 kOhm and at 110 V through 470 kOhm, at every corner (rows noise_code0_220 to noise_code3_110). Over the rated noise the ground edges of the twenty crossings spread over the figures below at tt.
 

@@ -18,7 +18,7 @@ gelid-window is a microwatt mains zero-crossing detector IP for a smart-home rad
  VDD ----- gw_ref (9 x res_xhigh_po, PMOS switch, 1 pF MIM) --- REF = VDD/9
 ```
 
-Each comparator's load is a pair of diodes and a cross-coupled pair, whose width ratio sets the hysteresis. The code switches two more fingers a side into that load: a long narrow diode finger while HYS[0] is low, which lowers the hysteresis, and a cross-coupled finger while HYS[1] is high, which raises it. Each switched finger has its gate switched, by a pass device to its node and a pull-down to VSS, so that an idle finger loads the regenerating nodes with its drain alone and code 01 runs as fast as the comparator without the code.
+Each comparator's load is a pair of diodes and a cross-coupled pair, whose width ratio sets the hysteresis. The code switches two more fingers a side into that load: a long narrow diode finger while HYS[0] is low, which lowers the hysteresis, and a cross-coupled finger while HYS[1] is high, which raises it. Each switched finger has its gate switched, by a pass device to its node and a pull-down to VSS, so that an idle finger loads the regenerating nodes with its drain alone.
 
 ## Pins
 
@@ -33,7 +33,7 @@ Each comparator's load is a pair of diodes and a cross-coupled pair, whose width
 | OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a crossing that comes at least 20 us after EN rises |
 | POL | digital output | VSS to VDD | high while PIN lies above ground, with the lower comparator's hysteresis, and low while EN is low |
 
-HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gates stay on the bias master, since IBIAS flows anyway, and EN cuts the cascode bias branch, so that every cascoded branch of the comparators is off and only vbc has to settle after EN rises. The enable bench gives the pulse with EN rising 20 us before the crossing at every corner, and with only 5 us of lead it gives a pulse that starts 4.8 to 6.5 us after EN (rows enable_started and enable_pol_started, flat core).
+HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gates stay on the bias master, since IBIAS flows anyway, and EN cuts the cascode bias branch, so that every cascoded branch of the comparators is off and only vbc and REF have to settle after EN rises. The enable bench gives the pulse with EN rising 20 us before the crossing at every corner, and with only 5 us of lead it gives a pulse that starts 4.8 to 6.5 us after EN (rows enable_started and enable_pol_started, flat core).
 
 ## Hysteresis codes
 
@@ -44,7 +44,7 @@ HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gate
 | 10 | 107.9, 81.6, 114.5 mV | 100 mV | 5.8 mV | 2.18 us | 20 mV rms | 0.31, 0.79 us |
 | 11 | 119.7, 93.8, 126.2 mV | 110 mV | 6.1 mV | 2.18 us | 100 mV rms | 1.43, 2.29 us |
 
-The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.2 mV of these. The sigma comes from the 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 5 to 8 mV to every sample's hysteresis. The midpoint stays within 15 mV of ground at 3 sigma for every code at every corner, at 11.8 mV at worst (code 11 at tt). The ground edge is the model bench's figure, and the transistors give 1.70 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings at both line cases and every corner (benches/noisy.sp). Wherever the simulation finished, codes 00 and 01 gave one pulse a crossing up to 50 mV and code 10 up to 100 mV (`signoff sim` at 5 to 100 mV), but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, as the design notes record, so they are rated at the highest level whose runs all finished. The supply current at tt is 1.46 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
+The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.2 mV of these. The sigma comes from the 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt. The midpoint stays within 15 mV of ground at 3 sigma for every code at every corner, at 11.8 mV at worst (code 11 at tt). The ground edge is the model bench's figure, and the transistors give 1.70 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings at both line cases and every corner (benches/noisy.sp). Wherever the simulation finished, codes 00 and 01 gave one pulse a crossing up to 50 mV and code 10 up to 100 mV (`signoff sim` at 5 to 100 mV), but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, as the design notes record, so they are rated at the highest level whose runs all finished. The supply current at tt is 1.46 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
 
 ## Results
 
