@@ -5,10 +5,10 @@ gelid-window, trip points of both comparators at each hysteresis code
 .param vdd=1.8
 .param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 
-* ramp in V/s, and the span each side of a threshold, wide enough for the code's hysteresis and 15 mV of offset
+* ramp in V/s, and the span each side of a threshold, wide enough at every code for the largest code's hysteresis and 15 mV of offset, so that a code that reaches a comparator wrongly still reads
 * upper=0 ends the run after the lower triangle, which is all that the mismatch rows read
 .param slope=1e3 hold=10u upper=1
-.param span={hys < 2 ? 35m : 90m}
+.param span=90m
 .param ramp={2*span/slope}
 .param stop={upper > 0 ? 2*hold + 4*ramp : hold + 2*ramp + 2u}
 .csparam stop={stop}
