@@ -250,8 +250,7 @@ def measure_enable(waveforms):
 
     # a run whose EN rose early enough must show its pulse
     enable_rises = logic_edges(time, enable, vdd, "rising")
-    enabled_early = level_at(time, enable, vdd, time[0]) or (len(enable_rises) and enable_rises[0] <= crossing_time - STARTUP)
-    if enabled_early:
+    if enabled_before(time, enable, vdd, crossing_time - STARTUP):
         figures.append(("started_pulses", len(correct)))
     if correct and len(enable_rises):
         figures.append(("enable_to_pulse_us", (correct[0][0] - enable_rises[0]) * 1e6))
