@@ -411,6 +411,6 @@ Magic's extraction models no substrate injection, so no simulation of the extrac
 
 With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 65 mV (``make powerup``, extracted blocks with the first comparator, tt, not rerun with the present one). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
 
-OUT and POL are valid for a crossing that comes at least 20 us after EN rises. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The rows enable_started and enable_pol_started hold the pulse with 20 us of lead at every corner on the flat core, and with 5 us of lead the enable bench gives a pulse that starts 4.8 to 6.5 us after EN, with no false pulse in any of its runs.
+OUT and POL are valid for a 220 V crossing that comes at least 20 us after EN rises, where the ground edge lies within 0.02 us of the edge after 50 us of lead at every corner (read from the enable bench's waveforms on the flat core, not a row). The enable bench runs no 110 V line, so no lead is stated for 110 V. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The rows enable_started and enable_pol_started hold the pulse with 20 us of lead at every corner on the flat core, and with 5 us of lead the enable bench gives a pulse that starts 4.8 to 6.5 us after EN, with no false pulse in any of its runs.
 
 ngspice ignores the temperature coefficients of res_xhigh_po, so the divider's current stays flat over temperature in simulation. REF is a ratio of equal units and does not depend on it, but the divider's supply current at -40 C and 85 C and its thermal noise there are untested.
