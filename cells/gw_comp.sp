@@ -73,7 +73,8 @@ xlowb b lowgateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=
 xlowpassb lowgateb hys0b b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowoffb lowgateb hys0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* switched cross-coupled fingers, on while hys1 is high, for about five times the hysteresis
+* switched cross-coupled fingers, on while hys1 is high, for five to six times the hysteresis
+* short, since their strength sets codes 10 and 11, whose mismatch spread is small beside 100 mV
 xhigha a highgatea vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhighpassa highgatea hys1 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhighoffa highgatea hys1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

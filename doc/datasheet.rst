@@ -249,7 +249,7 @@ HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches
    * - HYS[1:0]
      - Nominal hysteresis
      - Hysteresis, tt, slow_cold, fast_hot
-     - Sigma of mismatch, tt
+     - Sigma of the hysteresis under mismatch, tt, at 4 mV/us
      - Ground edge at 220 V, tt
      - Rated line noise in 1 MHz
      - Supply current, tt
@@ -282,7 +282,7 @@ HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches
      - 100 mV rms
      - 1.46 uA
 
-The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt.
+The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt. The sigma was read at 4 mV/us only. If it is the same at the 1 mV/us of the nominal figures, a part 3 sigma low keeps almost no hysteresis at code 00 and about 8 mV at code 01, so the nominal figures of those codes do not bound one part.
 
 A code is rated for a line noise when the noisy bench gives one pulse at each of ten falling and ten rising crossings, each under its own stretch of noise, at 220 V through 940 kOhm and at 110 V through 470 kOhm, at every corner (rows noise_code0_220 to noise_code3_110). Over the rated noise the ground edges of the twenty crossings spread over the figures below at tt.
 
@@ -310,7 +310,7 @@ A code is rated for a line noise when the noisy bench gives one pulse at each of
      - 1.43 us
      - 2.29 us
 
-Wherever the simulation finished, codes 00 and 01 gave one pulse at every crossing up to 50 mV rms and code 10 up to 100 mV rms, but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, so each code is rated at the highest level at which all its runs finished and passed.
+Wherever the simulation finished, codes 00 and 01 gave one pulse at every crossing up to 50 mV rms and code 10 up to 100 mV rms (noisy bench through ``signoff sim`` at 5 to 100 mV, flat core), but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, so each code is rated at the highest level at which all its runs finished and passed.
 
 POL
 ---

@@ -37,14 +37,14 @@ HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gate
 
 ## Hysteresis codes
 
-| HYS[1:0] | Hysteresis, tt, slow_cold, fast_hot | Nominal, held within 30% | Sigma of mismatch, tt | Ground edge at 220 V, tt, model | Rated line noise in 1 MHz | Ground-edge spread at the rated noise, 220 V and 110 V, tt |
+| HYS[1:0] | Hysteresis, tt, slow_cold, fast_hot | Nominal, held within 30% | Sigma of the hysteresis under mismatch, tt, at 4 mV/us | Ground edge at 220 V, tt, model | Rated line noise in 1 MHz | Ground-edge spread at the rated noise, 220 V and 110 V, tt |
 |---|---|---|---|---|---|---|
 | 00 | 9.6, 9.9, 7.7 mV | 10 mV | 3.5 mV | 1.70 us | 20 mV rms | 0.36, 0.59 us |
 | 01 | 19.4, 19.5, 16.8 mV | 20 mV | 4.0 mV | 1.66 us | 20 mV rms | 0.36, 0.62 us |
 | 10 | 107.9, 81.6, 114.5 mV | 100 mV | 5.8 mV | 2.18 us | 20 mV rms | 0.31, 0.79 us |
 | 11 | 119.7, 93.8, 126.2 mV | 110 mV | 6.1 mV | 2.18 us | 100 mV rms | 1.43, 2.29 us |
 
-The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.2 mV of these. The sigma comes from the 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt. The midpoint stays within 15 mV of ground at 3 sigma for every code at every corner, at 11.8 mV at worst (code 11 at tt). The ground edge is the model bench's figure, and the transistors give 1.70 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings at both line cases and every corner (benches/noisy.sp). Wherever the simulation finished, codes 00 and 01 gave one pulse a crossing up to 50 mV and code 10 up to 100 mV (`signoff sim` at 5 to 100 mV), but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, as the design notes record, so they are rated at the highest level whose runs all finished. The supply current at tt is 1.46 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
+The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.2 mV of these. The sigma comes from the 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt. The midpoint stays within 15 mV of ground at 3 sigma for every code at every corner, at 11.8 mV at worst (code 11 at tt). No row holds the hysteresis of a mismatched part, and the nominal figures of codes 00 and 01 are not a bound for one part: at 4 mV/us the mean less three sigma is 7.7 and 13.9 mV at tt, and if the sigma is the same at 1 mV/us, a part 3 sigma low keeps almost no hysteresis at code 00 and about 8 mV at code 01. The ground edge is the model bench's figure, and the transistors give 1.70 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings at both line cases and every corner (benches/noisy.sp). Wherever the simulation finished, codes 00 and 01 gave one pulse a crossing up to 50 mV and code 10 up to 100 mV (`signoff sim` at 5 to 100 mV), but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, as the design notes record, so they are rated at the highest level whose runs all finished. The supply current at tt is 1.46 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
 
 ## Results
 
@@ -110,7 +110,7 @@ The model bench (gelid/characterize.py) characterises the extracted blocks at ea
 | Capacitance allowed at PIN beyond the pad, 3 sigma midpoint of 12.0 mV counted | 0.76 pF | 0.78 pF | 0.80 pF | model |
 | Noise margin, half hysteresis over rms noise, 110 V and 220 V | 7.4, 9.9 | 7.5, 10.0 | 6.4, 8.5 | model, estimate from .noise |
 
-The datasheet (doc/datasheet.rst) gives the electrical characteristics, the edge-error budget, the capacitance allowed at PIN, the largest pin current, the tolerated injection share, the noise estimate and the conditions that an integrator must know. In short, the IP allows 0.7 pF at PIN beyond the pad (model allowance 0.76 pF at worst, model bench; row edge_error_board on the extracted core), takes at most 400 uA peak at PIN (clamp bench of signoff/gw_clamp.toml and linemax, extracted), and tolerated an injection share of 2.68e-2 of the negative line current in the injection runs of the previous core, set by the 4 uA supply limit at fast_hot (`make injection`, extracted core). Those runs were not repeated on the present core, whose junction areas the injection bench now carries. No simulation bounds the real injection share.
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the edge-error budget, the capacitance allowed at PIN, the largest pin current, the tolerated injection share, the noise estimate and the conditions that an integrator must know. In short, the IP allows 0.7 pF at PIN beyond the pad at code 01 (model allowance 0.76 pF at worst, model bench; row edge_error_board on the extracted core, which passes by 19 ns at tt and slow_cold while crossing220 steps 50 ns, so the margin is below what the bench resolves), takes at most 400 uA peak at PIN (clamp bench of signoff/gw_clamp.toml and linemax, extracted), and tolerated an injection share of 2.68e-2 of the negative line current in the injection runs of the previous core, set by the 4 uA supply limit at fast_hot (`make injection`, extracted core). Those runs were not repeated on the present core, whose junction areas the injection bench now carries. No simulation bounds the real injection share.
 
 The rows on pin capacitance, pin current into VDD, false pulses, start-up, the disabled state, POL, the hysteresis codes, the rated noise and the blocks are the project's own, and the others are the specification's. The runs that answer the design review and the range runs at the crossings of process, supply, temperature and passives are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `make test` prints.
 
