@@ -1,17 +1,16 @@
 .subckt gw_bias vdd vss ibias en vbc
 
 * master diode
-* four 5 um fingers, wide and short, so 100 nA needs no more than 1.0 V below vdd at slow_cold
+* two 5 um fingers, wide and short, so 100 nA needs no more than 1.0 V below vdd at slow_cold
+* 50 nA a finger doubles every mirror, and two more fingers are drawn beside them as dummies
 * every mirror is written finger by finger as drawn, because a 5 um finger and one wide device fall in different model bins
 * its gate is every mirror's vbp, and stays settled while EN is low, since IBIAS flows anyway and the branches are cut where they run
 xmaster1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmaster2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmaster3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmaster4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode bias branch
-* two master fingers, 50 nA, turned into an nmos sink for the vbc diode
-* twice the first design's current brings the cascode gates down from the rail within about 10 us of enable at slow_cold
+* two master fingers, 100 nA, turned into an nmos sink for the vbc diode
+* the larger this current, the sooner the cascode gates come down from the rail after enable
 xcopy1 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcopy2 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkref nbias nbias sinks vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

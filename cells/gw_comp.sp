@@ -6,7 +6,7 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascoded tail
-* eighteen fingers of the bias master's 5 um unit for about 0.43 uA, which with the 0.2 uA second stage keeps the supply within the 1.5 uA budget
+* eighteen fingers of the bias master's 5 um unit for about 0.9 uA, twice the current that the 1.5 uA budget allowed, which buys back the delay of the larger loads
 * every mirror is written finger by finger as drawn, because a 5 um finger and one wide device fall in different model bins
 xtail1 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail2 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -48,15 +48,15 @@ xinn3 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 xinn4 b inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * diode loads
-* one 3 um2 finger each, since their gates and the cross pair's make most of the 0.1 pF that the first stage regenerates across
-* half the area of two fingers took 0.05 to 0.15 us off the schematic's ground edge with 0.7 pF at slow_cold and adds about 1 mV to the 3 sigma midpoint
-xloada a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadb b b vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one 7.6 um2 finger each, since each trip point moves with the threshold difference of a diode and the cross-coupled device on its gate
+* 2.5 times the former area holds the hysteresis at 3 sigma above half its nominal value at every code
+xloada a a vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=5.4 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xloadb b b vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=5.4 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * cross-coupled pair
-* 15% wider than the diodes for about 18 mV of hysteresis at 27 C
-xcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
-xcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=3 ad=0.33 as=0.33 pd=2.88 ps=2.88
+* 15% wider than the diodes for about 20 mV of hysteresis at 27 C, both widths in one model bin
+xcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=5.4 ad=0.47 as=0.47 pd=3.8 ps=3.8
+xcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=5.4 ad=0.47 as=0.47 pd=3.8 ps=3.8
 
 * hysteresis code inverters
 xcode0p hys0b hys0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -64,21 +64,22 @@ xcode0n hys0b hys0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 xcode1p hys1b hys1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcode1n hys1b hys1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* switched diode fingers, on while hys0 is low, for about half the hysteresis
+* switched cross-coupled fingers, on while hys0 is low, for half as much hysteresis again
 * each gate is switched rather than its source, so that an idle finger loads a and b with its drain alone
-xlowa a lowgatea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowa a lowgateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowpassa lowgatea hys0b a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowoffa lowgatea hys0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlowb b lowgateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowb b lowgatea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowpassb lowgateb hys0b b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowoffb lowgateb hys0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* switched cross-coupled fingers, on while hys1 is high, for five to six times the hysteresis
-* short, since their strength sets codes 10 and 11, whose mismatch spread is small beside 100 mV
-xhigha a highgatea vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switched cross-coupled fingers, on while hys1 is high, for about six times the hysteresis
+* short, since their strength sets codes 10 and 11, whose mismatch spread is small beside 120 mV
+* 0.9 um keeps code 10's trip points within the 90 mV that the code bench can ramp above the pad diode's charge step
+xhigha a highgatea vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xhighpassa highgatea hys1 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhighoffa highgatea hys1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhighb b highgateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhighb b highgateb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xhighpassb highgateb hys1 a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhighoffb highgateb hys1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -86,7 +87,7 @@ xhighoffb highgateb hys1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 * two 0.75 um fingers, narrow so that node a falls less far to release out and carries less of out's swing as Miller charge
 xgain1 out a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xgain2 out a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* 0.2 uA load in eight master fingers for a faster rising out, its cascode one finger to keep the output node light
+* 0.4 uA load in eight master fingers for a faster rising out, its cascode one finger to keep the output node light
 xloadx1 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadx2 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadx3 loadx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -103,7 +104,7 @@ xoff out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * start-up hold
 * out is held low until node b carries current, because at enable the output load comes up before the tail has charged the pair's well and out would pulse
-* one master finger, 25 nA, against a sense device that sinks far more once node b is up
+* one master finger, 50 nA, against a sense device that sinks far more once node b is up
 xholdload hold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xholdsense hold b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -16,9 +16,9 @@ def rail(cell, box, kind):
 def draw(library):
     cell = library.new_cell("gw_bias")
 
-    # mirror row: dummy, four master fingers, two copy fingers
-    mirror = mos(cell, 0, 10.0, "pfet", 5.0, 1.0, ["vdd", "ibias", "ibias", "ibias", "ibias", "ibias", "ibias"],
-                 ["vdd", "vdd", "ibias", "vdd", "ibias", "vdd", "nbias", "vdd"], heads="bottom")
+    # mirror row: dummy, two master fingers, two dummies, two copy fingers
+    mirror = mos(cell, 0, 10.0, "pfet", 5.0, 1.0, ["vdd", "ibias", "ibias", "vdd", "vdd", "ibias", "ibias"],
+                 ["vdd", "vdd", "ibias", "vdd", "vdd", "vdd", "nbias", "vdd"], heads="bottom")
 
     # vbc pull-up and the two cascode diode fingers beside it
     switches = mos(cell, 11.0, 10.0, "pfet", 0.42, 0.15, ["en"], ["vdd", "vbc"], heads="bottom", spacing=0.8)
@@ -47,7 +47,7 @@ def draw(library):
                 wire(cell, "met1", [(x, box[1] + 0.2), (x, -0.9)], 0.29)
 
     # gate bars, each joined to the columns of its own net beside it
-    bars = [(mirror, p_head, "vdd", [0, 1], [0]), (mirror, p_head, "ibias", [2, 4], [1, 2, 3, 4]),
+    bars = [(mirror, p_head, "vdd", [0, 1], [0]), (mirror, p_head, "ibias", [2], [1, 2]), (mirror, p_head, "vdd", [3, 5], [3, 4]),
             (cascode, p_head, "vbc", [0, 2], [0, 1]), (sinks, n_head, "nbias", [0, 1], [0, 1, 2]),
             (sinks, n_head, "vbc", [3, 4], [3])]
     for row, y, net, columns, gates in bars:

@@ -60,11 +60,14 @@ def draw(library):
     # diode loads above the cross-coupled pair, each pair in one diffusion with separate vss dummies
     # one full-width finger a device, since narrower fingers fall in another model bin and shift the width ratio that sets the hysteresis
     # the load row sits 0.84 um left of the cross row, so that every column of both rows has a vertical of its own
-    cross = mos(cell, origin, 1.2, "nfet", 1.15, 3, ["a", "b"], ["b", "vss", "a"], heads="top")
-    loads = mos(cell, origin - 0.84, 4.5, "nfet", 1.0, 3, ["a", "b"], ["a", "vss", "b"], heads="top")
+    cross = mos(cell, origin, 1.2, "nfet", 1.61, 5.4, ["a", "b"], ["b", "vss", "a"], heads="top")
+    loads = mos(cell, origin - 0.84, 4.3, "nfet", 1.4, 5.4, ["a", "b"], ["a", "vss", "b"], heads="top")
+
+    # the right-hand dummies stand clear of node a's riser to the second stage
+    a_side = 20.1
     dummies = []
-    for y, w in ((1.2, 1.15), (4.5, 1.0)):
-        for x in (origin - 4.76, cross["box"][2] + 0.27):
+    for y, w in ((1.2, 1.61), (4.3, 1.4)):
+        for x in (origin - 4.76, a_side + 0.4):
             dummies.append(mos(cell, x, y, "nfet", w, 3, ["vss"], ["vss", "vss"], heads="top"))
     for row in (cross, loads):
         boxes = [row["box"]] + [dummy["box"] for dummy in dummies if dummy["box"][1] == row["box"][1]]
@@ -97,7 +100,6 @@ def draw(library):
     ends["b"].append(b_side)
 
     # node a rises to the second stage's gate right of the input pair
-    a_side = 20.1
     ends["a"].append(a_side)
     drop(cell, a_side, tracks["a"])
     for net, xs in ends.items():
@@ -128,7 +130,7 @@ def draw(library):
     load_a, load_b = loads["columns"][0], loads["columns"][2]
     entry_a, entry_b = pair["gates"][2][0], pair["gates"][7][0]
     head_y = middle(loads["gates"][0][3])
-    jog = 6.3
+    jog = 6.5
     wire(cell, "met1", [(load_a[0], head_y), (load_a[0], jog), (entry_a, jog), (entry_a, pair_tracks["a"])], LINE)
     wire(cell, "met1", [(load_b[0], head_y), (load_b[0], jog), (entry_b, jog), (entry_b, pair_tracks["b"])], LINE)
     drop(cell, entry_a, pair_tracks["a"])
@@ -281,15 +283,15 @@ def code(cell, width, tracks, a_side, b_side, inverters, bottoms):
         via(cell, x, rail, "li", "met2")
         via(cell, x, ground, "li", "met2")
 
-    # diode fingers of hys0 low, each long and narrow for a small share of the load
+    # cross-coupled fingers of hys0 low, each long and narrow for a small share of the load
     # each in a diffusion of its own with its drain under the riser of its node, so that a and b drop straight down apart
     # the code rows carry no dummies, since each pair is drawn as a mirror image about the comparator's middle
-    diode_a = mos(cell, a_side - 0.145 - 16.36, -1.6, "nfet", 0.42, 16, ["lowgatea"], ["vss", "a"], heads="bottom")
-    diode_b = mos(cell, b_side - 0.145, -1.6, "nfet", 0.42, 16, ["lowgateb"], ["b", "vss"], heads="bottom")
-    rect(cell, "nsdm", *grown(union([diode_a["box"], diode_b["box"]]), 0.13, 0.13))
+    low_a = mos(cell, a_side - 0.145 - 16.36, -1.6, "nfet", 0.42, 16, ["lowgateb"], ["vss", "a"], heads="bottom")
+    low_b = mos(cell, b_side - 0.145, -1.6, "nfet", 0.42, 16, ["lowgatea"], ["b", "vss"], heads="bottom")
+    rect(cell, "nsdm", *grown(union([low_a["box"], low_b["box"]]), 0.13, 0.13))
 
     # cross-coupled fingers of hys1 high under the diode fingers, with a on its riser
-    cross = mos(cell, a_side - 0.145, -3.6, "nfet", 1.0, 1, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="bottom")
+    cross = mos(cell, a_side - 0.145, -3.6, "nfet", 0.9, 1, ["highgatea", "highgateb"], ["a", "vss", "b"], heads="bottom")
 
     # switches in one row, broken at vss so that a and b each land once, with a under its riser
     switches = mos(cell, a_side - 0.145 - 2 * 0.95, -6.6, "nfet", 0.42, 0.15,
@@ -298,7 +300,8 @@ def code(cell, width, tracks, a_side, b_side, inverters, bottoms):
                    heads="bottom", spacing=0.8)
 
     # gate nets and b in a channel over the switches, a straight down its riser
-    channel = {"lowgatea": -4.1, "lowgateb": -4.1, "highgatea": -4.6, "highgateb": -5.1, "b": -5.6}
+    # the two low gates cross over, so lowgateb takes a track of its own just above the switches
+    channel = {"lowgatea": -4.1, "lowgateb": -6.1, "highgatea": -4.6, "highgateb": -5.1, "b": -5.6}
     ends = {net: [] for net in channel}
     line(cell, a_side, tracks["a"], middle(switches["columns"][2][2]))
     line(cell, b_side, tracks["b"], channel["b"])
@@ -309,11 +312,11 @@ def code(cell, width, tracks, a_side, b_side, inverters, bottoms):
     drop(cell, cross_b[0], jog)
     drop(cell, b_side, jog)
     track(cell, jog, cross_b[0], b_side)
-    for x, net, box in diode_a["columns"] + diode_b["columns"] + cross["columns"]:
+    for x, net, box in low_a["columns"] + low_b["columns"] + cross["columns"]:
         if net == "vss":
             line(cell, x, middle(box), ground)
             via(cell, x, ground, "li", "met2")
-    for x, net, _, head in diode_a["gates"] + diode_b["gates"] + cross["gates"]:
+    for x, net, _, head in low_a["gates"] + low_b["gates"] + cross["gates"]:
         line(cell, x, middle(head), channel[net])
         drop(cell, x, channel[net])
         ends[net].append(x)
