@@ -41,9 +41,9 @@ disabled: layout
 pincap: layout
 	$(SIM) pincap --corner tt,slow_cold,fast_hot
 
-# the first of the bench's runs takes EN 15, 12, 10 and 8 us before the crossing
+# the bench's start-up runs, one at each line case, take EN 15, 12, 10 and 8 us before the crossing
 startup: layout
-	$(SIM) enable --corner slow_cold --at rise=85u,88u,90u,92u
+	$(SIM) enable --corner slow_cold --at lead=15u,12u,10u,8u
 
 ranges: layout
 	set -e; for bench in clamp ref bias and hysteresis crossing220 crossing110 enable; do \

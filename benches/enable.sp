@@ -1,14 +1,22 @@
-gelid-window, enable rising and falling near one falling crossing at 220 V rms 50 Hz through 940 kOhm
+gelid-window, enable rising and falling near one falling crossing at 220 V rms 50 Hz through 940 kOhm and at 110 V rms 60 Hz through 470 kOhm
 .include ../cells/gelid_window.sp
 .include pad.sp
 
 .param vdd=1.8
 * hysteresis code, 1 for the specified hysteresis
 .param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
-.param vpeak={220*sqrt(2)} frequency=50 rext=940k
+* line case, 220 for 220 V rms 50 Hz through 940 kOhm or 110 for 110 V rms 60 Hz through 470 kOhm
+.param line=220
+.param frequency={line == 220 ? 50 : (line == 110 ? 60 : 0)}
+.param rext={line == 110 ? 470k : 940k}
 * the line crosses zero falling 100 us after the start
-.param phase=178.2
-.param rise=50u fall=1
+.param crossing=100u
+.param phase={180-360*frequency*crossing}
+* en rises lead before the crossing and falls at fall
+* the rise starts 10 ns early, so that EN crosses VDD/2 just before its full lead
+* make startup sets lead for the first two runs, which take the start-up time
+.param lead=20u fall=1
+.param rise={crossing-lead-10n}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -17,7 +25,7 @@ ibias ibias 0 100n
 ven en 0 pwl(0 0 {rise} 0 {rise + 10n} {vdd} {fall} {vdd} {fall + 10n} 0)
 
 * line, resistor and pad
-vmains mains 0 sin(0 {vpeak} {frequency} 0 0 {phase})
+vmains mains 0 sin(0 {line*sqrt(2)} {frequency} 0 0 {phase})
 rext mains pin {rext}
 xpad pin vdd 0 pad
 
@@ -40,30 +48,53 @@ set wr_vecnames
 set numdgt=15
 save mains en out pol vdd
 
-* enable 50, 20 and 5 us before the crossing
-* the 20 us run starts its edge 10 ns early, so that EN crosses VDD/2 just before the start-up time
+* enable at the start-up time
 tran 1n 130u 0 50n
-wrdata lead50.txt v(mains) v(en) v(out) v(pol) v(vdd)
-alterparam rise=79.99u
+wrdata startup_220.txt v(mains) v(en) v(out) v(pol) v(vdd)
+alterparam line=110
 reset
 tran 1n 130u 0 50n
-wrdata lead20.txt v(mains) v(en) v(out) v(pol) v(vdd)
-alterparam rise=95u
+wrdata startup_110.txt v(mains) v(en) v(out) v(pol) v(vdd)
+
+* enable 50 us before the crossing, the settled pulse of each line case
+alterparam lead=50u
 reset
 tran 1n 130u 0 50n
-wrdata lead5.txt v(mains) v(en) v(out) v(pol) v(vdd)
+wrdata lead50_110.txt v(mains) v(en) v(out) v(pol) v(vdd)
+alterparam line=220
+reset
+tran 1n 130u 0 50n
+wrdata lead50_220.txt v(mains) v(en) v(out) v(pol) v(vdd)
+
+* enable 5 us before the crossing
+alterparam lead=5u
+reset
+tran 1n 130u 0 50n
+wrdata lead5_220.txt v(mains) v(en) v(out) v(pol) v(vdd)
+alterparam line=110
+reset
+tran 1n 130u 0 50n
+wrdata lead5_110.txt v(mains) v(en) v(out) v(pol) v(vdd)
 
 * enable inside the pulse, 0.5 us after the crossing
-alterparam rise=100.5u
+alterparam lead=-0.5u
 reset
 tran 1n 130u 0 50n
-wrdata inside.txt v(mains) v(en) v(out) v(pol) v(vdd)
+wrdata inside_110.txt v(mains) v(en) v(out) v(pol) v(vdd)
+alterparam line=220
+reset
+tran 1n 130u 0 50n
+wrdata inside_220.txt v(mains) v(en) v(out) v(pol) v(vdd)
 
-* enable falling inside the pulse
-alterparam rise=1u
+* enable falling inside the pulse, 0.5 us after the crossing
+alterparam lead=99u
 alterparam fall=100.5u
 reset
 tran 1n 130u 0 50n
-wrdata falling.txt v(mains) v(en) v(out) v(pol) v(vdd)
+wrdata falling_220.txt v(mains) v(en) v(out) v(pol) v(vdd)
+alterparam line=110
+reset
+tran 1n 130u 0 50n
+wrdata falling_110.txt v(mains) v(en) v(out) v(pol) v(vdd)
 .endc
 .end

@@ -409,8 +409,46 @@ Special conditions
 
 Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak, and no simulation bounds the share of them that reaches the IP's junctions. The clamp's p+ ring and n-well collector ring, and an n-well plate tied to VSS between the clamp and the row of gw_bias and gw_and, are what limit them. The injection bench feeds a share of the negative line current into the n-type junctions at a positive potential of every block, split by drawn area, and prints the pulse count and the supply current. One pulse per half cycle holds up to a share of 0.22 at tt, slow_cold and fast_hot and fails from 0.25. The supply current reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, because most of that area is VDD well whose share is drawn from VDD. The tolerated share is the lower of the two limits, 2.68e-2. These are the injection runs of the design review (``make injection``, flat extraction of the previous core), which were not repeated on the present core, whose junction areas, with the code's and POL's, the injection bench now carries.
 
-With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 65 mV (``make powerup``, extracted blocks with the first comparator, tt, not rerun with the present one). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
+With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 88 mV (``make powerup``, flat extraction of the core, tt). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
 
-OUT and POL are valid for a 220 V crossing that comes at least 20 us after EN rises, where the ground edge lies within 0.02 us of the edge after 50 us of lead at every corner (read from the enable bench's waveforms on the flat core, not a row). The enable bench runs no 110 V line, so no lead is stated for 110 V. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The rows enable_started and enable_pol_started hold the pulse with 20 us of lead at every corner on the flat core, and with 5 us of lead the enable bench gives a pulse that starts 4.8 to 6.5 us after EN, with no false pulse in any of its runs.
+OUT and POL are valid for a crossing that comes at least 20 us after EN rises, at 220 V and at 110 V. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The enable bench raises EN 50, 20 and 5 us before a falling crossing and 0.5 us after it, and drops EN 0.5 us after it, at each line case. The row enable_started holds the pulse after 20 us of lead to a ground edge within 0.1 us of the edge after 50 us of lead, and at 110 V to the specification's width of 2 to 8 us, at every corner on the flat core. The 220 V pulse is held to no width, because the specification gives the width at 110 V alone and the 220 V pulse is 1.71 to 2.15 us wide. The row enable_pol_started holds POL's edge in the same runs. The run with EN falling inside the pulse leaves no whole pulse, so only the false-pulse rows judge it. The table gives the enable bench's figures (``signoff sim`` at each corner, flat core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Ground edge after the crossing, 50 us of lead, 220 V
+     - 1.640 us
+     - 1.647 us
+     - 1.616 us
+   * - Its shift with 20 us of lead, 220 V
+     - 0.000 us
+     - 0.032 us
+     - -0.003 us
+   * - Pulse width with 20 us of lead, 220 V
+     - 1.91 us
+     - 1.75 us
+     - 2.15 us
+   * - Ground edge after the crossing, 50 us of lead, 110 V
+     - 1.243 us
+     - 1.249 us
+     - 1.178 us
+   * - Its shift with 20 us of lead, 110 V
+     - -0.001 us
+     - -0.001 us
+     - 0.003 us
+   * - Pulse width with 20 us of lead, 110 V
+     - 3.31 us
+     - 3.01 us
+     - 3.61 us
+   * - Start of the pulse after EN, 5 us of lead, 220 V and 110 V
+     - 5.09, 5.02 us
+     - 6.47, 6.50 us
+     - 4.76, 4.01 us
+
+No run of the enable bench gives a false pulse. With 15, 12, 10 and 8 us of lead at slow_cold the ground edge lies within 0.1 us of the edge after 50 us of lead at both line cases (``make startup``, flat core), but 20 us is the lead that the rows hold at every corner.
 
 ngspice ignores the temperature coefficients of res_xhigh_po, so the divider's current stays flat over temperature in simulation. REF is a ratio of equal units and does not depend on it, but the divider's supply current at -40 C and 85 C and its thermal noise there are untested.

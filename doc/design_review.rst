@@ -359,3 +359,9 @@ Each run below went through ``signoff sim`` on the flat extraction of the assemb
    * - injection with the collector
      - the bracket points before and after the VSS-tied n-well between the clamp and the bias row, with the first comparator
      - The same figures to the printed digits. The bench feeds a share of the line current to junctions at a positive potential, split by area with no term for distance, so it shows that the collector disturbs nothing but not how much it collects.
+   * - ``make startup``
+     - EN rising 15, 12, 10 and 8 us before a falling crossing at 220 V and at 110 V, at slow_cold, with the bias mirror's gates held on the master while EN is low
+     - Every run gives one pulse and no false pulse. The ground edge lies 0.026, 0.036, 0.025 and 0.093 us after the edge with 50 us of lead at 220 V, and 0.001, 0.023, 0.006 and 0.016 us before it at 110 V. With 8 us of lead the 110 V pulse starts 6.57 us after EN, 0.33 us later than the settled pulse, and is 2.67 us wide against 3.01 us.
+   * - ``make powerup``
+     - VDD, EN and the load supply ramped from 0 to 1.62 V in 1 ms at tt, with the 220 V line peaking 0.5 ms into the ramp
+     - Current into VDD through the pad averages 142 uA over the ramp and peaks at 327 uA. OUT stays below 87.4 mV, and PIN peaks at 1.71 V.

@@ -17,14 +17,21 @@ POL_COLUMNS = ("v(pol)",)
 CODES_COLUMNS = ("time", "v(pin)", "v(out)", "v(pol)", "v(vdd)", "v(xdut.ref)")
 NOISY_COLUMNS = ("time", "v(mains)", "v(out)", "v(pol)", "v(vdd)")
 
-# the span around a true crossing in which OUT may be high, from the pulse width and edge error limits
-ALLOWED = {"falling": (-8e-6, 2.5e-6), "rising": (0.0, 10.5e-6)}
+# the specification's pulse width and edge error
+PULSE_WIDTH = (2e-6, 8e-6)
+EDGE_ERROR = 2.5e-6
+
+# the span around a true crossing in which OUT may be high
+ALLOWED = {"falling": (-PULSE_WIDTH[1], EDGE_ERROR), "rising": (0.0, EDGE_ERROR + PULSE_WIDTH[1])}
 
 # OUT is valid for a crossing that comes at least this long after EN rises
 STARTUP = 20e-6
 
-# POL's ground edge lies within the edge error limit after the crossing, where a falling line's span ends
-POL_EDGE = ALLOWED["falling"][1]
+# the run enabled this long before its crossing gives the settled ground edge
+SETTLED_LEAD = 50e-6
+
+# a pulse after the start-up time keeps its ground edge this close to the settled one
+SETTLED_SHIFT = 0.1e-6
 
 # POL follows EN low within a few ns through its nand2 and inverter
 POL_ENABLE_DELAY = 50e-9
@@ -235,23 +242,63 @@ def measure_line(waveforms):
     return figures
 
 
-def measure_enable(waveforms):
-    time, out, vdd, enable = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"], waveforms["v(en)"]
+def single_crossing(waveforms):
     crossing_times, directions = true_crossings(waveforms)
     if len(crossing_times) != 1:
         raise MeasurementError(f"v(mains) crosses zero {len(crossing_times)} times, not once")
-    crossing_time, direction = crossing_times[0], directions[0]
+    return crossing_times[0], directions[0]
+
+
+def enable_pulses(waveforms):
+    time, out, vdd = waveforms["time"], waveforms["v(out)"], waveforms["v(vdd)"]
+    crossing_time, direction = single_crossing(waveforms)
     lower, upper = (crossing_time + offset for offset in ALLOWED[direction])
 
     # every high span outside the allowed interval is false, even one that overlaps it
     spans = high_spans(time, out, vdd)
     correct = [(start, end) for start, end in spans if start >= lower and end <= upper]
+    return crossing_time, direction, spans, correct
+
+
+def enabled_through(time, enable, vdd, moment):
+    falls = logic_edges(time, enable, vdd, "falling")
+    return level_at(time, enable, vdd, moment) and not np.any(falls < moment)
+
+
+def settled_edge(waveforms):
+    time, vdd, enable = waveforms["time"], waveforms["v(vdd)"], waveforms["v(en)"]
+    crossing_time, direction, _, correct = enable_pulses(waveforms)
+    if not enabled_before(time, enable, vdd, crossing_time - SETTLED_LEAD) \
+            or not enabled_through(time, enable, vdd, crossing_time + ALLOWED[direction][1]):
+        raise MeasurementError(f"the first run of a line case needs EN high from {SETTLED_LEAD * 1e6:g} us "
+                               "before its crossing to the end of its pulse")
+    if len(correct) != 1:
+        return math.nan
+    start, end = correct[0]
+    return end if direction == "falling" else start
+
+
+def measure_enable(waveforms, reference_edge, judge_width=True):
+    time, vdd, enable = waveforms["time"], waveforms["v(vdd)"], waveforms["v(en)"]
+    crossing_time, direction, spans, correct = enable_pulses(waveforms)
     figures = [("false_pulses", len(spans) - len(correct)), ("correct_pulses", len(correct))]
 
-    # a run whose EN rose early enough must show its pulse
+    # each pulse against the settled edge of its line case, while EN stays high to the end of the allowed span
+    # a run whose EN falls inside the pulse has no whole pulse and is left to the false-pulse count
+    if enabled_through(time, enable, vdd, crossing_time + ALLOWED[direction][1]):
+        valid = 0
+        for start, end in correct:
+            edge = end if direction == "falling" else start
+            width, shift = end - start, edge - reference_edge
+            figures += [("ground_edge_us", (edge - crossing_time) * 1e6), ("width_us", width * 1e6),
+                        ("edge_shift_us", shift * 1e6)]
+            valid += abs(shift) <= SETTLED_SHIFT and (not judge_width or PULSE_WIDTH[0] <= width <= PULSE_WIDTH[1])
+
+        # a run whose EN rose early enough must show the settled pulse
+        if enabled_before(time, enable, vdd, crossing_time - STARTUP):
+            figures.append(("started_pulses", valid))
+
     enable_rises = logic_edges(time, enable, vdd, "rising")
-    if enabled_before(time, enable, vdd, crossing_time - STARTUP):
-        figures.append(("started_pulses", len(correct)))
     if correct and len(enable_rises):
         figures.append(("enable_to_pulse_us", (correct[0][0] - enable_rises[0]) * 1e6))
     return figures
@@ -294,16 +341,13 @@ def measure_line_pol(waveforms):
 
 def measure_enable_pol(waveforms):
     time, pol, vdd, enable = waveforms["time"], waveforms["v(pol)"], waveforms["v(vdd)"], waveforms["v(en)"]
-    crossing_times, directions = true_crossings(waveforms)
-    if len(crossing_times) != 1:
-        raise MeasurementError(f"v(mains) crosses zero {len(crossing_times)} times, not once")
-    crossing_time, direction = crossing_times[0], directions[0]
+    crossing_time, direction = single_crossing(waveforms)
 
     # a high span is false if EN is low during it, or if it reaches the wrong side of the crossing
     enabled = [(start, end + POL_ENABLE_DELAY) for start, end in high_spans(time, enable, vdd)]
     spans = high_spans(time, pol, vdd)
     if direction == "falling":
-        sided = [(start, end) for start, end in spans if end <= crossing_time + POL_EDGE]
+        sided = [(start, end) for start, end in spans if end <= crossing_time + EDGE_ERROR]
     else:
         sided = [(start, end) for start, end in spans if start >= crossing_time]
     correct = [(start, end) for start, end in sided if any(start >= on and end <= off for on, off in enabled)]
@@ -314,7 +358,7 @@ def measure_enable_pol(waveforms):
     # a run whose EN rose early enough must show POL's ground edge
     if enabled_before(time, enable, vdd, crossing_time - STARTUP):
         ground_edges = logic_edges(time, pol, vdd, direction)
-        figures.append(("pol_started_edges", len(inside(ground_edges, (crossing_time, crossing_time + POL_EDGE)))))
+        figures.append(("pol_started_edges", len(inside(ground_edges, (crossing_time, crossing_time + EDGE_ERROR)))))
     return figures
 
 
@@ -425,19 +469,33 @@ def format_figure(name, value):
     return f"{name} = {value:.6g}"
 
 
+class LineCase(argparse.Action):
+    # the cases keep the order given, each with whether its pulse widths are judged
+    def __call__(self, parser, namespace, values, option_string=None):
+        setattr(namespace, self.dest, (getattr(namespace, self.dest) or []) + [(values, self.const)])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gelid.measure")
     modes = parser.add_subparsers(dest="mode", required=True, metavar="MODE")
     for mode in ("crossing", "line", "hysteresis", "enable", "codes", "noisy"):
         command = modes.add_parser(mode)
-        if mode in ("crossing", "enable", "codes"):
+        if mode in ("crossing", "codes"):
             command.add_argument("files", nargs="+", metavar="file", help="one run each, measured in this order")
+        elif mode == "enable":
+            command.add_argument("--case", dest="cases", action=LineCase, const=False, nargs="+", metavar="FILE",
+                                 help="the runs of one line case, measured in this order, the first with EN high "
+                                      f"from {SETTLED_LEAD * 1e6:g} us before its crossing to the end of its pulse")
+            command.add_argument("--case-with-width", dest="cases", action=LineCase, const=True, nargs="+",
+                                 metavar="FILE", help="the same, with each started pulse's width judged as well")
         else:
             command.add_argument("file")
         if mode in ("hysteresis", "codes"):
             command.add_argument("--settle", type=float, default=0.0, metavar="SECONDS",
                                  help="ignore output edges before this time")
     arguments = parser.parse_args(argv)
+    if arguments.mode == "enable" and not arguments.cases:
+        parser.error("enable needs at least one --case or --case-with-width")
 
     figures, file = [], None
     try:
@@ -446,9 +504,14 @@ def main(argv=None):
                 waveforms = read_waveforms(file, CROSSING_COLUMNS + POL_COLUMNS)
                 figures += measure_crossing(waveforms) + measure_crossing_pol(waveforms)
         elif arguments.mode == "enable":
-            for file in arguments.files:
-                waveforms = read_waveforms(file, ENABLE_COLUMNS + POL_COLUMNS)
-                figures += measure_enable(waveforms) + measure_enable_pol(waveforms)
+            for case, judge_width in arguments.cases:
+                runs = []
+                for file in case:
+                    runs.append(read_waveforms(file, ENABLE_COLUMNS + POL_COLUMNS))
+                file = case[0]
+                reference_edge = settled_edge(runs[0])
+                for file, waveforms in zip(case, runs):
+                    figures += measure_enable(waveforms, reference_edge, judge_width) + measure_enable_pol(waveforms)
         elif arguments.mode == "codes":
             for code, file in enumerate(arguments.files):
                 figures += measure_code(read_waveforms(file, CODES_COLUMNS), code, arguments.settle)

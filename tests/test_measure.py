@@ -10,7 +10,8 @@ import pytest
 from gelid.measure import (CODES_COLUMNS, CROSSING_COLUMNS, ENABLE_COLUMNS, HYSTERESIS_COLUMNS, LINE_COLUMNS,
                            NOISY_COLUMNS, POL_COLUMNS, MeasurementError, crossings, format_figure, measure_code,
                            measure_crossing, measure_crossing_pol, measure_enable, measure_enable_pol,
-                           measure_hysteresis, measure_line, measure_line_pol, measure_noisy, read_waveforms)
+                           measure_hysteresis, measure_line, measure_line_pol, measure_noisy, read_waveforms,
+                           settled_edge)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,7 +20,6 @@ MODES = {
     "crossing": (CROSSING_COLUMNS, measure_crossing),
     "line": (LINE_COLUMNS, measure_line),
     "hysteresis": (HYSTERESIS_COLUMNS, measure_hysteresis),
-    "enable": (ENABLE_COLUMNS, measure_enable),
     "noisy": (NOISY_COLUMNS, measure_noisy),
 }
 
@@ -156,25 +156,102 @@ def test_output_high_at_the_start_voids_the_count():
 
 # enable mode
 
-@pytest.mark.parametrize("name, expected", [
-    ("enable_correct.txt", [("false_pulses", 0), ("correct_pulses", 1), ("started_pulses", 1),
-                            ("enable_to_pulse_us", 93.0)]),
-    ("enable_glitch.txt", [("false_pulses", 1), ("correct_pulses", 1), ("started_pulses", 1),
-                           ("enable_to_pulse_us", 93.0)]),
-    ("enable_cut_short.txt", [("false_pulses", 0), ("correct_pulses", 1), ("started_pulses", 1)]),
-    ("enable_early_start.txt", [("false_pulses", 1), ("correct_pulses", 0), ("started_pulses", 0)]),
-    ("enable_rising.txt", [("false_pulses", 1), ("correct_pulses", 1), ("started_pulses", 1),
-                           ("enable_to_pulse_us", 96.8)]),
-    ("enable_late.txt", [("false_pulses", 0), ("correct_pulses", 0)]),
+def measure_enable_run(reference, name, judge_width=True):
+    # a run measured against the settled edge of the first run of its line case
+    reference_edge = settled_edge(read_waveforms(CASES / reference, ENABLE_COLUMNS))
+    return measure_enable(read_waveforms(CASES / name, ENABLE_COLUMNS), reference_edge, judge_width)
+
+
+@pytest.mark.parametrize("reference, name, expected", [
+    ("enable_correct.txt", "enable_correct.txt", [
+        ("false_pulses", 0), ("correct_pulses", 1), ("ground_edge_us", 1.8), ("width_us", 3.8),
+        ("edge_shift_us", 0.0), ("started_pulses", 1), ("enable_to_pulse_us", 93.0)]),
+    ("enable_correct.txt", "enable_glitch.txt", [
+        ("false_pulses", 1), ("correct_pulses", 1), ("ground_edge_us", 1.8), ("width_us", 3.8),
+        ("edge_shift_us", 0.0), ("started_pulses", 1), ("enable_to_pulse_us", 93.0)]),
+    ("enable_correct.txt", "enable_cut_short.txt", [("false_pulses", 0), ("correct_pulses", 1)]),
+    ("enable_correct.txt", "enable_early_start.txt", [
+        ("false_pulses", 1), ("correct_pulses", 0), ("started_pulses", 0)]),
+    ("enable_rising.txt", "enable_rising.txt", [
+        ("false_pulses", 1), ("correct_pulses", 1), ("ground_edge_us", 1.8), ("width_us", 3.2),
+        ("edge_shift_us", 0.0), ("started_pulses", 1), ("enable_to_pulse_us", 96.8)]),
+    ("enable_correct.txt", "enable_late.txt", [("false_pulses", 0), ("correct_pulses", 0)]),
 ], ids=["correct", "glitch 90 us early", "cut short by en", "starts 9 us early", "rising", "enabled 5 us before"])
-def test_enable_pulses(name, expected):
-    assert_figures(measure("enable", name), expected)
+def test_enable_pulses(reference, name, expected):
+    assert_figures(measure_enable_run(reference, name), expected)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("enable_started_correct.txt", [1.85, 3.8, 0.05, 1]),
+    ("enable_started_late.txt", [2.1, 3.8, 0.3, 0]),
+    ("enable_started_short.txt", [1.8, 1.6, 0.0, 0]),
+], ids=["correct", "0.3 us late", "1.6 us wide"])
+def test_enable_started_pulse_against_the_settled_edge(name, expected):
+    # EN rises 20 us before the crossing, and the settled run's pulse ends 1.8 us after it
+    figures = measure_enable_run("enable_reference.txt", name)
+    names = ["ground_edge_us", "width_us", "edge_shift_us", "started_pulses"]
+    assert figures[:2] == [("false_pulses", 0), ("correct_pulses", 1)]
+    assert_figures(figures[2:6], list(zip(names, expected)))
+
+
+@pytest.mark.parametrize("name, started", [
+    ("enable_started_correct.txt", 1),
+    ("enable_started_late.txt", 0),
+    ("enable_started_short.txt", 1),
+], ids=["correct", "0.3 us late", "1.6 us wide"])
+def test_enable_started_pulse_without_its_width(name, started):
+    assert dict(measure_enable_run("enable_reference.txt", name, judge_width=False))["started_pulses"] == started
+
+
+def test_enable_without_a_settled_pulse_passes_no_run():
+    # the first run of the case enables long before its crossing but its pulse starts too early
+    assert dict(measure_enable_run("enable_early_start.txt", "enable_started_correct.txt"))["started_pulses"] == 0
+
+
+@pytest.mark.parametrize("reference", ["enable_started_correct.txt", "enable_cut_short.txt", "enable_late.txt"],
+                         ids=["enabled 20 us before", "en falling inside the pulse", "enabled 5 us before"])
+def test_enable_refuses_a_first_run_not_settled(reference):
+    with pytest.raises(MeasurementError, match="needs EN high from 50 us"):
+        measure_enable_run(reference, "enable_started_correct.txt")
 
 
 def test_enable_refuses_two_crossings():
     with pytest.raises(MeasurementError, match="2 times"):
         measure_enable(read_waveforms(CASES / "crossing_pair.txt", CROSSING_COLUMNS)
-                       | {"v(en)": np.zeros(12)})
+                       | {"v(en)": np.zeros(12)}, math.nan)
+
+
+def test_enable_cases_through_the_command_line():
+    # the late pulse fails against the first case's settled edge and passes against the second's
+    # the short pulse passes where its width is not judged
+    result = run_measure("enable",
+                         "--case-with-width", CASES / "enable_reference.txt", CASES / "enable_started_late.txt",
+                         CASES / "enable_started_short.txt",
+                         "--case", CASES / "enable_reference_later.txt", CASES / "enable_started_late.txt",
+                         "--case", CASES / "enable_reference.txt", CASES / "enable_started_short.txt")
+
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert [value for name, value in figures if name == "edge_shift_us"] == pytest.approx([0, 0.3, 0, 0, 0, 0, 0])
+    assert [value for name, value in figures if name == "started_pulses"] == [1, 0, 0, 1, 1, 1, 1]
+    assert [value for name, value in figures if name == "pol_started_edges"] == [1] * 7
+
+
+def test_enable_needs_a_case():
+    result = run_measure("enable")
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "at least one --case" in result.stderr
+
+
+def test_enable_first_run_not_settled_fails_the_command():
+    result = run_measure("enable", "--case", CASES / "enable_started_correct.txt", CASES / "enable_reference.txt")
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert "enable_started_correct.txt" in result.stderr
 
 
 # hysteresis mode
@@ -252,7 +329,7 @@ def test_pol_enable_refuses_two_crossings():
 
 
 def test_pol_figures_follow_each_run_through_the_command_line():
-    result = run_measure("enable", CASES / "pol_enable_correct.txt", CASES / "pol_enable_late.txt")
+    result = run_measure("enable", "--case", CASES / "pol_enable_correct.txt", CASES / "pol_enable_late.txt")
 
     assert result.returncode == 0, result.stderr
     assert_figures(parse_figures(result.stdout), [
@@ -288,7 +365,7 @@ def test_pol_bad_input_raises(mode, name, reason):
 
 @pytest.mark.parametrize("mode, name, reason", POL_BAD_INPUTS)
 def test_pol_bad_input_fails_the_command(mode, name, reason):
-    result = run_measure(mode, CASES / name)
+    result = run_measure(mode, "--case", CASES / name) if mode == "enable" else run_measure(mode, CASES / name)
 
     assert result.returncode != 0
     assert result.stdout == ""

@@ -30,10 +30,10 @@ Each comparator's load is a pair of diodes and a cross-coupled pair, whose width
 | IBIAS | analog | 0.69 to 0.99 V below VDD over the corners (bias bench) | 100 nA reference current sunk from this pin |
 | EN | digital input | VSS or VDD | high enables; low holds OUT and POL low and stops every branch but IBIAS |
 | HYS[1:0] | digital inputs | VSS or VDD | hysteresis code of both comparators, set before EN rises; 01 is the specified default |
-| OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a 220 V crossing that comes at least 20 us after EN rises |
+| OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a 220 V or 110 V crossing that comes at least 20 us after EN rises |
 | POL | digital output | VSS to VDD | high while PIN lies above ground, with the lower comparator's hysteresis, and low while EN is low |
 
-HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gates stay on the bias master, since IBIAS flows anyway, and EN cuts the cascode bias branch, so that every cascoded branch of the comparators is off and only vbc and REF have to settle after EN rises. The enable bench gives the pulse with EN rising 20 us before a 220 V crossing at every corner, with its ground edge within 0.02 us of the edge after 50 us of lead (read from the bench's waveforms), and with only 5 us of lead it gives a pulse that starts 4.8 to 6.5 us after EN (rows enable_started and enable_pol_started, flat core).
+HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gates stay on the bias master, since IBIAS flows anyway, and EN cuts the cascode bias branch, so that every cascoded branch of the comparators is off and only vbc and REF have to settle after EN rises. With EN rising 20 us before a 220 V or a 110 V crossing, the enable bench gives a pulse whose ground edge lies within 0.032 us of the edge after 50 us of lead at every corner, and whose width at 110 V is 3.01 to 3.61 us (rows enable_started and enable_pol_started, flat core). With only 5 us of lead it gives a pulse that starts 4.0 to 6.5 us after EN.
 
 ## Hysteresis codes
 
@@ -68,8 +68,8 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Pin at the negative peak at the largest pin current | at least -1.0 V | -0.73 V | -0.82 V at slow_cold | extracted core |
 | Supply current over two cycles, IBIAS included | at most 4 uA (stretch 1.5 uA) | 1.46 uA | judged at tt only | extracted core |
 | Current from PIN into VDD through the pad's diode, average, at 220 V, 110 V and the largest pin current | at most 1 nA | -0.001 nA | -0.03 nA at fast_hot (reverse leakage) | extracted core |
-| False pulses with EN toggled near a 220 V crossing | none | 0 | 0 at every corner | extracted core |
-| Correct pulse at a 220 V crossing 20 us or more after EN rises | exactly 1 | 1 | 1 at every corner | extracted core |
+| False pulses with EN toggled near a 220 V and a 110 V crossing | none | 0 | 0 at every corner | extracted core |
+| Pulse at a 220 V and a 110 V crossing 20 us or more after EN rises, with its ground edge within 0.1 us of the edge after 50 us of lead and, at 110 V, 2 to 8 us wide | exactly 1 | 1 | 1 at every corner | extracted core |
 | Capacitance at PIN at 0 V with the pad | 1.15 to 1.35 pF | 1.223 pF | 1.197 pF at fast_hot | extracted core |
 | OUT and POL with EN low and the line live | at most 0.18 V | | 0.1 mV at fast_hot | extracted core |
 | Gate to well of the input pairs with EN low | at most 1.98 V | | 1.32 V at fast_hot | extracted core |
