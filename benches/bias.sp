@@ -38,8 +38,10 @@ xtailc6 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 xtailc7 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc8 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtailc9 tail vbc tailx vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* the tail is held where it has the least headroom, the upper comparator's tail at slow_cold (0.57 V below vdd in the pincap run)
-vtail tail 0 {vdd - 0.55}
+* the tail is held where it has the least headroom, which is the upper comparator's with PIN above REF
+* its REF input then carries the whole tail, and an operating point of the flat core at slow_cold, not kept,
+* put that tail 0.385 V below vdd with PIN at 0.5 and 1.0 V, against 0.566 V with PIN at ground
+vtail tail 0 {vdd - 0.38}
 
 .control
 set num_threads=1

@@ -92,7 +92,7 @@ Each drawn block also has a configuration of its own, which checks it in KLayout
 | signoff/gw_clamp.toml | PIN at -400 uA | at least -1.0 V | -0.789 V | -0.880 V | -0.698 V |
 | signoff/gw_ref.toml | REF against VDD/9 | within 1 % | 0.032 % | 0.027 % | 0.036 % |
 | signoff/gw_ref.toml | REF settling after EN | at most 10 us | 5.8 us | 7.3 us | 4.6 us |
-| signoff/gw_bias.toml | comparator tail current, at its least headroom | 360 to 540 nA | 427.0 nA | 422.1 nA | 429.2 nA |
+| signoff/gw_bias.toml | comparator tail current, at its least headroom | 360 to 540 nA | 426.9 nA | 422.1 nA | 429.1 nA |
 | signoff/gw_and.toml | output errors over all input states | none | 0 | 0 | 0 |
 | signoff/gw_and.toml | POL errors over all input states | none | 0 | 0 | 0 |
 | signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.70 us | 1.74 us | 1.65 us |
