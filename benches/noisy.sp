@@ -1,4 +1,4 @@
-gelid-window, ten falling and ten rising crossings under line noise, 100 us of line around each
+gelid-window, ten falling and ten rising crossings under line noise, 40 us of line around each
 .include ../cells/gelid_window.sp
 .include pad.sp
 
@@ -20,10 +20,11 @@ ibias ibias 0 100n
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 
 * line around its crossings
-* the true sine within 50 us of each crossing, falling and rising windows back to back, so the line stays continuous
-* offset is the time from the crossing in us, held at +50 for 50 us while POL starts, then a triangle between +50 and -50
-* the first crossing comes at 100 us and the last at 2000 us
-voffset offset 0 pwl(0 50 50u 50 150u -50 250u 50) r=50u
+* the true sine within 20 us of each crossing, falling and rising windows back to back, so the line stays continuous
+* 20 us holds the span in which OUT may be high, from 8 us before a falling crossing to 10.5 us after a rising one
+* offset is the time from the crossing in us, held at +20 for 20 us while POL starts, then a triangle between +20 and -20
+* the first crossing comes at 40 us, 39 us after EN rises, and the last at 800 us
+voffset offset 0 pwl(0 20 20u 20 60u -20 100u 20) r=20u
 bmains mains 0 v={line*sqrt(2)*sin(2*pi*frequency*1e-6*v(offset))}
 
 * noise, resistor and pad
@@ -54,7 +55,7 @@ set wr_vecnames
 set numdgt=15
 save mains pin out pol vdd
 * the line benches' 0.2 us step limit, which keeps a gap between two output pulses visible
-tran 10n 2.05m 0 0.2u
+tran 10n 820u 0 0.2u
 wrdata noisy.txt v(mains) v(pin) v(out) v(pol) v(vdd)
 .endc
 .end

@@ -444,9 +444,13 @@ def measure_noisy(waveforms):
     pol_edges = logic_edges(time, pol, vdd, "both")
     crossing_times, directions = true_crossings(waveforms)
 
-    # each window
+    # each window, which must hold the whole span in which OUT may be high within the run
     figures, errors = [], []
     for crossing_time, direction, window in zip(crossing_times, directions, bounded_windows(crossing_times)):
+        earliest, latest = (crossing_time + offset for offset in ALLOWED[direction])
+        if max(window[0], time[0]) > earliest or min(window[1], time[-1]) < latest:
+            raise MeasurementError(f"the window of the {direction} crossing at {crossing_time * 1e6:.6g} us holds "
+                                   "less than the span in which OUT may be high")
         count = pulses(time, out, vdd, rising_edges, window)
         figures.append(("pulses", count))
         figures.append(("pol_edges", len(inside(pol_edges, window))))

@@ -422,6 +422,8 @@ BAD_INPUTS = [
     ("noisy", "garbled.txt", "line 3"),
     ("noisy", "crossing_nearest_first.txt", r"no column v\(pol\)"),
     ("noisy", "noisy_one_crossing.txt", "only once"),
+    ("noisy", "noisy_short_window.txt", "falling crossing at 100 us holds less than the span"),
+    ("noisy", "noisy_cut_short.txt", "rising crossing at 200 us holds less than the span"),
 ]
 
 
