@@ -6,9 +6,12 @@ gelid-window, trip points of both comparators at each hysteresis code
 .param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 
 * ramp in V/s, and the span each side of a threshold, wide enough at every code for the largest code's hysteresis and 15 mV of offset, so that a code that reaches a comparator wrongly still reads
+* the span stays within 100 mV, where the pad diode's charge steps and the simulation stalls
 * upper=0 ends the run after the lower triangle, which is all that the mismatch rows read
+* narrow sets the span of codes 00 and 01 alone, which the mismatch rows take at 40 mV to save run time
 .param slope=1e3 hold=10u upper=1
-.param span=90m
+.param narrow=90m
+.param span={hys<2?narrow:90m}
 .param ramp={2*span/slope}
 .param stop={upper > 0 ? 2*hold + 4*ramp : hold + 2*ramp + 2u}
 .csparam stop={stop}
