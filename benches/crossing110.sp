@@ -8,6 +8,18 @@ gelid-window, one falling and one rising crossing at 110 V rms 60 Hz through 470
 .param vpeak={110*sqrt(2)} frequency=60 rext=470k
 * each run puts its crossing 100 us after the start, and the second run shifts the line by half a period
 .param phase=177.84
+* -1 for the falling crossing and 1 for the rising one
+.param sense=-1
+
+* output edge windows
+* the pin passes ground Rext times 1.23 pF after the line crossing, and REF earlier or later by VDD/9 over
+* the line slope, and each output edge follows its pass by 0.55 to 0.8 us at every corner
+* the window after ground closes before PIN reaches -0.1 V on a falling line, about 1.7 us after ground, where short
+* steps stall on the clamp diode's charge step
+* an output edge read across a step longer than 5 ns fails the edge resolution rows
+.param tick=5n opens=0.3u closes=1.1u
+.param slope={8*atan(1)*frequency*vpeak} ground={100u + rext*1.23p} reference={ground + sense*vdd/9/slope}
+.param ticks={floor((closes - opens)/(3*tick))}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -19,6 +31,12 @@ ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 vmains mains 0 sin(0 {vpeak} {frequency} 0 0 {phase})
 rext mains pin {rext}
 xpad pin vdd 0 pad
+
+* breakpoints every tick in each edge window, where the 50 ns step limit would step across the edge
+vground ground_ticks 0 pulse(0 1 {ground + opens} {tick} {tick} {tick} {3*tick} {ticks})
+rground ground_ticks 0 1k
+vreference reference_ticks 0 pulse(0 1 {reference + opens} {tick} {tick} {tick} {3*tick} {ticks})
+rreference reference_ticks 0 1k
 
 * hysteresis code, set before enable rises
 vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
@@ -40,13 +58,14 @@ set numdgt=15
 save mains out pol vdd
 
 * falling crossing
-* a 50 ns step limit resolves the output edges, which ngspice otherwise steps across
-* with 20 ns or less, crossing110 stalled at slow_cold on the clamp diode's inner node
+* a step limit of 20 ns or less stalls at slow_cold on the clamp diode's inner node, so the limit stays at 50 ns
+* and the edge windows' breakpoints resolve the output edges
 tran 1n 200u 0 50n
 wrdata falling.txt v(mains) v(out) v(pol) v(vdd)
 
 * rising crossing
 alterparam phase=357.84
+alterparam sense=1
 reset
 tran 1n 200u 0 50n
 wrdata rising.txt v(mains) v(out) v(pol) v(vdd)

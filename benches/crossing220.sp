@@ -10,6 +10,18 @@ gelid-window, one falling and one rising crossing at 220 V rms 50 Hz through 940
 .param phase=178.2
 * package and board capacitance at PIN beyond the pad
 .param cboard=0
+* -1 for the falling crossing and 1 for the rising one
+.param sense=-1
+
+* output edge windows
+* the pin passes ground Rext (1.23 pF + cboard) after the line crossing, and REF earlier or later by VDD/9 over
+* the line slope, and each output edge follows its pass by 0.3 to 0.65 us at every corner
+* the window after ground closes before PIN reaches -0.1 V on a falling line, about 1 us after ground, where short
+* steps stall on the clamp diode's charge step
+* an output edge read across a step longer than 5 ns fails the edge resolution rows
+.param tick=5n opens=0.15u closes=0.8u
+.param slope={8*atan(1)*frequency*vpeak} ground={100u + rext*(1.23p + cboard)} reference={ground + sense*vdd/9/slope}
+.param ticks={floor((closes - opens)/(3*tick))}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -22,6 +34,12 @@ vmains mains 0 sin(0 {vpeak} {frequency} 0 0 {phase})
 rext mains pin {rext}
 xpad pin vdd 0 pad
 cboard pin 0 {cboard}
+
+* breakpoints every tick in each edge window, where the 50 ns step limit would step across the edge
+vground ground_ticks 0 pulse(0 1 {ground + opens} {tick} {tick} {tick} {3*tick} {ticks})
+rground ground_ticks 0 1k
+vreference reference_ticks 0 pulse(0 1 {reference + opens} {tick} {tick} {tick} {3*tick} {ticks})
+rreference reference_ticks 0 1k
 
 * hysteresis code, set before enable rises
 vhys0 hys0 0 pwl(0 0 0.5u 0 0.51u {vdd*bit0})
@@ -43,13 +61,14 @@ set numdgt=15
 save mains pin xdut.lo xdut.hi out pol vdd
 
 * falling crossing
-* a 50 ns step limit resolves the output edges, which ngspice otherwise steps across
-* with 20 ns or less, crossing110 stalled at slow_cold on the clamp diode's inner node
+* a step limit of 20 ns or less stalls at slow_cold on the clamp diode's inner node, so the limit stays at 50 ns
+* and the edge windows' breakpoints resolve the output edges
 tran 1n 200u 0 50n
 wrdata falling.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(pol) v(vdd)
 
 * rising crossing
 alterparam phase=358.2
+alterparam sense=1
 reset
 tran 1n 200u 0 50n
 wrdata rising.txt v(mains) v(pin) v(xdut.lo) v(xdut.hi) v(out) v(pol) v(vdd)
