@@ -280,32 +280,30 @@ def capacitance_curves(model_folder, conditions):
     rms, frequency, rext = characterize.CASE_220
     limit = characterize.EDGE_LIMIT * 1e6
     figure, axis = plt.subplots(figsize=(4.5, 2.8), dpi=DPI)
-    midpoints = set()
     for corner in CORNERS:
         parameters = corner_parameters(model_folder, corner, conditions)
-        midpoint = printed_figure(model_folder / corner, "midpoint_mv") * 1e-3
-        midpoints.add(midpoint)
+        trips = {"rising": printed_figure(model_folder / corner, "trip_rise_3sigma_mv") * 1e-3,
+                 "falling": printed_figure(model_folder / corner, "trip_fall_3sigma_mv") * 1e-3}
+        extreme = model.with_lower_trips(parameters, trips)
 
         # the allowance is the bench's own figure, checked against the model here
-        edges = [model.crossing(parameters, rms, frequency, rext, direction) for direction in model.DIRECTIONS]
-        allowance = model.capacitance_allowance(parameters, edges, rext, midpoint, characterize.EDGE_LIMIT) * 1e12
+        edges = [model.crossing(extreme, rms, frequency, rext, direction) for direction in model.DIRECTIONS]
+        allowance = min(model.capacitance_allowance(extreme, edges, rext, characterize.EDGE_LIMIT).values()) * 1e12
         printed = printed_figure(model_folder / corner, "capacitance_allowance_pf")
         if not math.isclose(allowance, printed, abs_tol=1e-3):
             raise PlotError(f"{model_folder / corner}: the model gives an allowance of {allowance:.3f} pF, "
                             f"but the bench printed {printed:.3f} pF")
 
-        curve = [max(model.crossing(parameters, rms, frequency, rext, direction, added).ground_edge
-                     for direction in model.DIRECTIONS) * 1e6 for added in ADDED_CAPACITANCES]
         colour = CORNER_COLOURS[corner]
-        axis.plot(ADDED_CAPACITANCES * 1e12, curve, color=colour, label=f"{corner}, allowance {allowance:.2f} pF")
+        for values, style in ((parameters, ":"), (extreme, "-")):
+            curve = [max(model.crossing(values, rms, frequency, rext, direction, added).ground_edge
+                         for direction in model.DIRECTIONS) * 1e6 for added in ADDED_CAPACITANCES]
+            label = f"{corner}, allowance {allowance:.2f} pF" if style == "-" else None
+            axis.plot(ADDED_CAPACITANCES * 1e12, curve, color=colour, linestyle=style, label=label)
         axis.axvline(allowance, color=colour, linewidth=0.8, linestyle="--")
 
-    if len(midpoints) != 1:
-        raise PlotError(f"{model_folder}: the corners were run with different midpoints")
-    midpoint_time = abs(midpoints.pop()) / model.line_slope(rms, frequency) * 1e6
     axis.axhline(limit, color=LIMIT_COLOUR, linewidth=1.2, label="limit, 2.5 us")
-    axis.axhline(limit - midpoint_time, color="0.3", linewidth=0.8, linestyle=":",
-                 label=f"limit less the 3 sigma midpoint, {midpoint_time:.2f} us")
+    axis.plot([], [], color="0.3", linestyle=":", label="nominal trip points")
     axis.set_xlim(0, ADDED_CAPACITANCES[-1] * 1e12)
     axis.set_ylim(1.5, 3.5)
     axis.set_xlabel("capacitance added at PIN (pF)")

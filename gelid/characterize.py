@@ -40,9 +40,11 @@ EDGE_LIMIT = 2.5e-6
 # package and board capacitance at PIN beyond the pad
 ADDED_CAPACITANCES = (0.5e-12, 0.7e-12, 1.0e-12)
 
-# 3 sigma midpoint of the lower hysteresis from the hysteresis bench of signoff/gelid_window.toml
-# at tt, the largest of its three corners
-MIDPOINT = 12.0e-3
+# mismatch samples of the lower comparator's trip points at the specified code, one fixed seed each
+SEEDS = tuple(range(1, 31))
+
+# ngspice runs at a time, one thread each
+WORKERS = 3
 
 
 def printed(log, name):
@@ -188,21 +190,76 @@ def transistor_widths(folder):
     return widths
 
 
-def characterize(folder, temperature, vdd, others=()):
-    top = "\n".join(line for line in (ROOT / "cells" / "gelid_window.sp").read_text(encoding="utf-8").splitlines()
-                    if not line.lower().startswith(".include"))
-    (folder / "top.spice").write_text(top + "\n", encoding="utf-8")
+def mismatch_header(text, seed):
+    # the corner's header must be the nominal one, whose switch turns the kit's mismatch on and whose seed draws the sample
+    lines = text.splitlines()
+    switch = r"\s*\.param\s+MC_MM_SWITCH\s*="
+    switches = [index for index, line in enumerate(lines) if re.match(switch, line, re.IGNORECASE)]
+    if len(switches) != 1 or not re.fullmatch(switch + r"\s*0\s*", lines[switches[0]], re.IGNORECASE):
+        raise ModelError("the corner's header does not set .param MC_MM_SWITCH=0 once")
+    seeds = [index for index, line in enumerate(lines) if re.match(r"\s*\.option\s+seed\s*=", line, re.IGNORECASE)]
+    if len(seeds) != 1:
+        raise ModelError(f"the corner's header sets the seed {len(seeds)} times, not once")
+    lines[switches[0]] = ".param MC_MM_SWITCH=1"
+    lines[seeds[0]] = re.sub(r"seed\s*=\s*\S+", f"seed={seed}", lines[seeds[0]], count=1, flags=re.IGNORECASE)
+    return "\n".join(lines) + "\n"
+
+
+def sample_folder(folder, seed):
+    return folder / "samples" / f"seed{seed:02d}"
+
+
+def write_samples(folder, header, netlist):
+    text = Path(header).read_text(encoding="utf-8")
+    for seed in SEEDS:
+        sample = sample_folder(folder, seed)
+        sample.mkdir(parents=True, exist_ok=True)
+        (sample / "header.spice").write_text(mismatch_header(text, seed), encoding="utf-8")
+        shutil.copy(netlist, sample / "cells.spice")
+        shutil.copy(DECKS / "trips.sp", sample / "trips.sp")
+
+
+def simulate_sample(folder, seed):
+    try:
+        return simulate(sample_folder(folder, seed), "trips.sp")
+    except ModelError as error:
+        raise ModelError(f"mismatch sample {seed}: {error}") from error
+
+
+def top_netlist():
+    lines = (ROOT / "cells" / "gelid_window.sp").read_text(encoding="utf-8").splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
+
+
+def characterize(folder, temperature, vdd, header, netlist, others=()):
+    (folder / "top.spice").write_text(top_netlist(), encoding="utf-8")
     shutil.copy(ROOT / "benches" / "pad.sp", folder / "pad.sp")
-    decks = ["pin.sp", "lower.sp", "upper.sp"]
+    decks = ["upper.sp", "pin.sp", "lower.sp"]
     for deck in decks:
         shutil.copy(DECKS / deck, folder / deck)
+    write_samples(folder, header, netlist)
 
-    # the decks are independent, so each runs in an ngspice of its own, one thread each
-    with ThreadPoolExecutor(max_workers=len(decks) + len(others)) as pool:
-        runs = [pool.submit(simulate, folder, deck) for deck in decks + list(others)]
-        for run in runs:
-            run.result()
-    return read_codes(folder, temperature, vdd)
+    # the runs are independent, so each runs in an ngspice of its own, the longest first
+    runs = [(simulate, folder, deck) for deck in decks + list(others)]
+    runs += [(simulate_sample, folder, seed) for seed in SEEDS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = [pool.submit(*run) for run in runs]
+        for result in results:
+            result.result()
+    return read_codes(folder, temperature, vdd), read_samples(folder)
+
+
+def read_samples(folder):
+    columns = ("time", "v(pin)", OUTPUT_NODE["lower"], "v(vdd)")
+    rising, falling = [], []
+    for seed in SEEDS:
+        try:
+            trip = trip_points(measure.read_waveforms(sample_folder(folder, seed) / "trips.txt", columns), "lower")
+        except (ModelError, MeasurementError) as error:
+            raise ModelError(f"mismatch sample {seed}: {error}") from error
+        rising.append(trip["rising"])
+        falling.append(trip["falling"])
+    return model.Trips(rising, falling)
 
 
 def read_parameters(folder, temperature, vdd):
@@ -254,7 +311,7 @@ def highest_second_pulse_chance(parameters, case, line_noise=model.LINE_NOISE):
     return max(model.second_pulse_chance(parameters, *case, name, line_noise) for name in ("lower", "upper"))
 
 
-def report(parameters, transistor, midpoint=MIDPOINT):
+def report(parameters, transistor, trips):
     figures = []
 
     # parameters
@@ -293,10 +350,22 @@ def report(parameters, transistor, midpoint=MIDPOINT):
     for added in ADDED_CAPACITANCES:
         loaded = [model.crossing(parameters, *CASE_220, direction, added) for direction in model.DIRECTIONS]
         figures.append((f"edge_error_{added * 1e12:.1f}pf_us".replace(".", "p"), worst_edge(loaded) * 1e6))
-    figures.append(("midpoint_mv", midpoint * 1e3))
-    figures.append(("midpoint_time_us", abs(midpoint) / edges[0].slope * 1e6))
-    figures.append(("capacitance_allowance_pf",
-                    model.capacitance_allowance(parameters, edges, CASE_220[2], midpoint, EDGE_LIMIT) * 1e12))
+
+    # 3 sigma trip points of the lower comparator's mismatch samples
+    figures.append(("mismatch_samples", len(trips.rising)))
+    for direction, label in (("rising", "rise"), ("falling", "fall")):
+        figures.append((f"trip_{label}_mean_mv", trips.mean(direction) * 1e3))
+        figures.append((f"trip_{label}_sigma_mv", trips.sigma(direction) * 1e3))
+        figures.append((f"trip_{label}_3sigma_mv", trips.extreme(direction) * 1e3))
+
+    # allowance at PIN with each direction's 3 sigma trip point
+    extreme = model.with_lower_trips(parameters, trips.extremes())
+    extreme_edges = [model.crossing(extreme, *CASE_220, direction) for direction in model.DIRECTIONS]
+    allowances = model.capacitance_allowance(extreme, extreme_edges, CASE_220[2], EDGE_LIMIT)
+    for edge in extreme_edges:
+        figures.append((f"edge_3sigma_{edge.direction}_us", edge.ground_edge * 1e6))
+        figures.append((f"capacitance_allowance_{edge.direction}_pf", allowances[edge.direction] * 1e12))
+    figures.append(("capacitance_allowance_pf", min(allowances.values()) * 1e12))
 
     # noise at both line cases
     for label, case in (("110", CASE_110), ("220", CASE_220)):
@@ -308,7 +377,7 @@ def report(parameters, transistor, midpoint=MIDPOINT):
     return figures
 
 
-def code_report(code, parameters):
+def code_report(code, parameters, trips=None):
     prefix = f"code{code}_"
     rated = model.RATED_LINE_NOISE[code]
     figures = []
@@ -330,6 +399,15 @@ def code_report(code, parameters):
         figures.append((f"rated_noise_margin_{label}", lowest_noise_margin(parameters, case[2], rated)))
         figures.append((f"rated_second_pulse_chance_{label}", highest_second_pulse_chance(parameters, case, rated)))
 
+    # lower comparator's noise margins at the 3 sigma low hysteresis of its mismatch samples
+    if trips is not None:
+        low = trips.low_hysteresis()
+        figures.append(("lower_hysteresis_3sigma_mv", low * 1e3))
+        for label, case in (("110", CASE_110), ("220", CASE_220)):
+            for kind, noise in (("", model.LINE_NOISE), ("rated_", rated)):
+                sigma = model.decision_noise(parameters, case[2], "lower", noise)
+                figures.append((f"lower_{kind}noise_margin_3sigma_{label}", low / 2 / sigma))
+
     # ground edge at 220 V
     edges = [model.crossing(parameters, *CASE_220, direction) for direction in model.DIRECTIONS]
     for edge in edges:
@@ -341,23 +419,18 @@ def code_report(code, parameters):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gelid.characterize")
-    parser.add_argument("--midpoint-mv", type=float, default=MIDPOINT * 1e3, metavar="MV",
-                        help="3 sigma midpoint of the lower comparator's hysteresis, counted against the capacitance "
-                             f"allowance at PIN (default {MIDPOINT * 1e3:g}, the hysteresis run at tt)")
-    arguments = parser.parse_args(argv)
-    if not math.isfinite(arguments.midpoint_mv):
-        parser.error(f"--midpoint-mv {arguments.midpoint_mv} is not finite")
+    parser.parse_args(argv)
 
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        codes = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
 
-        # the whole circuit on transistors, one crossing each way
-        assemble(ROOT / "benches" / "crossing110.sp", folder, (folder / "top.spice").read_text(encoding="utf-8"))
-        simulate(folder, "crossing110.sp")
-        figures = report(codes[model.SPECIFIED_CODE], transistor_widths(folder), arguments.midpoint_mv * 1e-3)
+        # the whole circuit on transistors, one crossing each way, beside the block runs
+        assemble(ROOT / "benches" / "crossing110.sp", folder, top_netlist())
+        codes, trips = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
+                                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ["crossing110.sp"])
+        figures = report(codes[model.SPECIFIED_CODE], transistor_widths(folder), trips)
         for code, parameters in codes.items():
-            figures += code_report(code, parameters)
+            figures += code_report(code, parameters, trips if code == model.SPECIFIED_CODE else None)
     except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -61,6 +62,38 @@ class Comparator:
         # delay against slope is taken as straight in log slope between the ramps, and flat beyond them
         slopes, delays = np.asarray(self.slopes[direction]), np.asarray(self.delays[direction])
         return float(np.interp(math.log(slope), np.log(slopes), delays))
+
+
+@dataclass
+class Trips:
+    rising: list
+    falling: list
+
+    def __post_init__(self):
+        if len(self.rising) != len(self.falling):
+            raise ModelError(f"{len(self.rising)} rising and {len(self.falling)} falling trip points")
+        if len(self.rising) < 2:
+            raise ModelError(f"{len(self.rising)} mismatch samples, fewer than two")
+        if not np.all(np.isfinite(self.rising)) or not np.all(np.isfinite(self.falling)):
+            raise ModelError("a trip point is not finite")
+
+    def mean(self, direction):
+        return float(np.mean(getattr(self, direction)))
+
+    def sigma(self, direction):
+        return float(np.std(getattr(self, direction), ddof=1))
+
+    def extreme(self, direction):
+        # the trip point 3 sigma later in the line's direction, below ground for a falling line and above it for a rising one
+        sign = 1 if direction == "rising" else -1
+        return self.mean(direction) + sign * 3 * self.sigma(direction)
+
+    def extremes(self):
+        return {direction: self.extreme(direction) for direction in DIRECTIONS}
+
+    def low_hysteresis(self):
+        hysteresis = np.asarray(self.rising) - np.asarray(self.falling)
+        return float(np.mean(hysteresis) - 3 * np.std(hysteresis, ddof=1))
 
 
 @dataclass
@@ -169,15 +202,20 @@ def crossing(parameters, rms, frequency, rext, direction, added_capacitance=0.0)
     return Crossing(direction, slope, rc_lag(rext, capacitance), edges["lower"], edges["upper"], width)
 
 
-def capacitance_allowance(parameters, crossings, rext, midpoint, limit):
-    # Rext (Cpin + Cadded) + response + |midpoint| / slope = limit, solved for Cadded at each crossing
-    allowances = []
+def with_lower_trips(parameters, trips):
+    lower = dataclasses.replace(parameters.lower, trip=dict(trips))
+    return dataclasses.replace(parameters, lower=lower)
+
+
+def capacitance_allowance(parameters, crossings, rext, limit):
+    # Rext (Cpin + Cadded) + response = limit, solved for Cadded at each crossing
+    allowances = {}
     for edge in crossings:
         pin = parameters.pin.capacitance(parameters.lower.trip[edge.direction])
-        allowances.append((limit - edge.response - abs(midpoint) / edge.slope) / rext - pin)
+        allowances[edge.direction] = (limit - edge.response) / rext - pin
     if not allowances:
         raise ModelError("no crossing to take an allowance from")
-    return min(allowances)
+    return allowances
 
 
 def width_error_percent(model_width, transistor_width):

@@ -117,48 +117,96 @@ def test_negative_added_capacitance_fails():
         model.crossing(parameters(), 220, 50, 940e3, "rising", -0.1e-12)
 
 
-def test_allowance_brings_the_edge_to_the_limit():
+def test_allowance_brings_each_edge_to_the_limit():
     values = parameters()
     edges = [model.crossing(values, 220, 50, 940e3, direction) for direction in model.DIRECTIONS]
-    allowance = model.capacitance_allowance(values, edges, 940e3, 10e-3, 2.5e-6)
+    allowances = model.capacitance_allowance(values, edges, 940e3, 2.5e-6)
     slope = model.line_slope(220, 50)
-    expected = (2.5e-6 - 10e-3 / slope - 0.01 / slope - 0.5e-6) / 940e3 - 1.2e-12
-    assert allowance == pytest.approx(expected, rel=0.01)
+    expected = (2.5e-6 - 0.01 / slope - 0.5e-6) / 940e3 - 1.2e-12
+    assert set(allowances) == set(model.DIRECTIONS)
     for direction in model.DIRECTIONS:
-        edge = model.crossing(values, 220, 50, 940e3, direction, allowance).ground_edge
-        assert edge + 10e-3 / slope == pytest.approx(2.5e-6, rel=0.005)
+        assert allowances[direction] == pytest.approx(expected, rel=0.01)
+        edge = model.crossing(values, 220, 50, 940e3, direction, allowances[direction]).ground_edge
+        assert edge == pytest.approx(2.5e-6, rel=0.005)
 
 
-def test_allowance_falls_as_the_midpoint_grows():
-    values = parameters()
-    edges = [model.crossing(values, 220, 50, 940e3, direction) for direction in model.DIRECTIONS]
-    allowances = [model.capacitance_allowance(values, edges, 940e3, midpoint, 2.5e-6) for midpoint in (0.0, 5e-3, 10e-3)]
+@pytest.mark.parametrize("direction, sign", [("rising", 1), ("falling", -1)])
+def test_allowance_falls_as_the_trip_moves_from_ground(direction, sign):
+    slope = model.line_slope(220, 50)
+    allowances = []
+    for distance in (0.01, 0.015, 0.02):
+        values = model.with_lower_trips(parameters(), {"rising": 0.01, "falling": -0.01, direction: sign * distance})
+        edges = [model.crossing(values, 220, 50, 940e3, direction)]
+        allowances.append(model.capacitance_allowance(values, edges, 940e3, 2.5e-6)[direction])
     assert allowances[0] > allowances[1] > allowances[2]
-    step = 5e-3 / model.line_slope(220, 50) / 940e3
-    assert allowances[0] - allowances[1] == pytest.approx(step)
-    assert model.capacitance_allowance(values, edges, 940e3, -10e-3, 2.5e-6) == pytest.approx(allowances[2])
+    assert allowances[0] - allowances[1] == pytest.approx(5e-3 / slope / 940e3, rel=0.02)
 
 
 def test_allowance_is_the_same_from_loaded_crossings():
     values = parameters()
     base = [model.crossing(values, 220, 50, 940e3, direction) for direction in model.DIRECTIONS]
     loaded = [model.crossing(values, 220, 50, 940e3, direction, 1e-12) for direction in model.DIRECTIONS]
-    assert model.capacitance_allowance(values, loaded, 940e3, 10e-3, 2.5e-6) == pytest.approx(
-        model.capacitance_allowance(values, base, 940e3, 10e-3, 2.5e-6), abs=0.01e-12)
+    from_loaded = model.capacitance_allowance(values, loaded, 940e3, 2.5e-6)
+    from_base = model.capacitance_allowance(values, base, 940e3, 2.5e-6)
+    for direction in model.DIRECTIONS:
+        assert from_loaded[direction] == pytest.approx(from_base[direction], abs=0.01e-12)
 
 
 @pytest.mark.parametrize("falling, rising", [(1.8e-6, 1.9e-6), (1.9e-6, 1.8e-6)])
-def test_allowance_takes_the_later_edge(falling, rising):
+def test_allowance_gives_each_direction_its_own(falling, rising):
     values = parameters()
     slope = model.line_slope(220, 50)
     edges = [model.Crossing("falling", slope, 1.128e-6, falling, 0.0, 2e-6),
              model.Crossing("rising", slope, 1.128e-6, rising, 0.0, 2e-6)]
-    assert model.capacitance_allowance(values, edges, 940e3, 0.0, 2.5e-6) == pytest.approx(0.6e-6 / 940e3)
+    allowances = model.capacitance_allowance(values, edges, 940e3, 2.5e-6)
+    assert allowances["falling"] == pytest.approx((2.5e-6 - falling) / 940e3)
+    assert allowances["rising"] == pytest.approx((2.5e-6 - rising) / 940e3)
 
 
 def test_allowance_needs_a_crossing():
     with pytest.raises(ModelError):
-        model.capacitance_allowance(parameters(), [], 940e3, 10e-3, 2.5e-6)
+        model.capacitance_allowance(parameters(), [], 940e3, 2.5e-6)
+
+
+def test_lower_trips_are_replaced_in_a_copy():
+    values = parameters()
+    moved = model.with_lower_trips(values, {"rising": 0.02, "falling": -0.03})
+    assert moved.lower.trip == {"rising": 0.02, "falling": -0.03}
+    assert values.lower.trip == {"rising": 0.01, "falling": -0.01}
+    assert moved.upper is values.upper
+    assert moved.lower.delays is values.lower.delays
+
+
+# mismatch samples
+
+def trips():
+    return model.Trips([0.010, 0.012, 0.008, 0.014, 0.006], [-0.011, -0.009, -0.013, -0.007, -0.010])
+
+
+def test_trips_take_the_sample_sigma():
+    spread = trips()
+    assert spread.mean("rising") == pytest.approx(0.010)
+    assert spread.sigma("rising") == pytest.approx(math.sqrt(40e-6 / 4))
+    assert spread.sigma("falling") == pytest.approx(np.std([-0.011, -0.009, -0.013, -0.007, -0.010], ddof=1))
+
+
+def test_each_direction_takes_its_trip_away_from_ground():
+    spread = trips()
+    assert spread.extreme("rising") == pytest.approx(spread.mean("rising") + 3 * spread.sigma("rising"))
+    assert spread.extreme("falling") == pytest.approx(spread.mean("falling") - 3 * spread.sigma("falling"))
+    assert spread.extremes() == {direction: spread.extreme(direction) for direction in model.DIRECTIONS}
+
+
+def test_low_hysteresis_takes_the_spread_of_each_samples_hysteresis():
+    spread = trips()
+    hysteresis = np.array([0.021, 0.021, 0.021, 0.021, 0.016])
+    assert spread.low_hysteresis() == pytest.approx(np.mean(hysteresis) - 3 * np.std(hysteresis, ddof=1))
+
+
+@pytest.mark.parametrize("rising, falling", [([0.01], [-0.01]), ([0.01, 0.02], [-0.01]), ([0.01, math.nan], [-0.01, -0.02])])
+def test_trips_refuse_too_few_or_unequal_or_missing_samples(rising, falling):
+    with pytest.raises(ModelError):
+        model.Trips(rising, falling)
 
 
 # width error
@@ -214,20 +262,39 @@ def test_worst_edge_takes_either_crossing(falling, rising):
     assert characterize.worst_edge(edges) == pytest.approx(1.9e-6)
 
 
-def test_report_prints_each_edge_and_the_midpoint_used():
-    figures = dict(characterize.report(parameters(), {"falling": 2.9e-6, "rising": 2.9e-6}, midpoint=7e-3))
+def test_report_prints_each_edge():
+    figures = dict(characterize.report(parameters(), {"falling": 2.9e-6, "rising": 2.9e-6}, trips()))
     for name in ("edge_falling_us", "edge_rising_us", "lag_falling_us", "lag_rising_us", "edge_error_0p5pf_us",
-                 "edge_error_0p7pf_us", "edge_error_1p0pf_us", "capacitance_allowance_pf"):
+                 "edge_error_0p7pf_us", "edge_error_1p0pf_us"):
         assert math.isfinite(figures[name])
-    assert figures["midpoint_mv"] == pytest.approx(7.0)
     assert figures["lag_rising_us"] == pytest.approx(940e3 * 1.2e-12 * 1e6)
     assert figures["edge_error_us"] == pytest.approx(max(figures["edge_falling_us"], figures["edge_rising_us"]))
     assert figures["edge_error_1p0pf_us"] - figures["edge_error_us"] == pytest.approx(0.94, rel=0.01)
 
 
-def test_bench_refuses_a_midpoint_that_is_not_a_number():
+def test_report_takes_the_allowance_from_each_directions_3_sigma_trip():
+    spread = trips()
+    figures = dict(characterize.report(parameters(), {"falling": 2.9e-6, "rising": 2.9e-6}, spread))
+    assert figures["mismatch_samples"] == 5
+    assert figures["trip_rise_mean_mv"] == pytest.approx(10.0)
+    assert figures["trip_rise_3sigma_mv"] == pytest.approx(spread.extreme("rising") * 1e3)
+    assert figures["trip_fall_3sigma_mv"] == pytest.approx(spread.extreme("falling") * 1e3)
+    assert figures["trip_fall_sigma_mv"] == pytest.approx(spread.sigma("falling") * 1e3)
+
+    slope = model.line_slope(220, 50)
+    for direction in model.DIRECTIONS:
+        trip = abs(spread.extreme(direction))
+        assert figures[f"edge_3sigma_{direction}_us"] == pytest.approx((940e3 * 1.2e-12 + trip / slope + 0.5e-6) * 1e6,
+                                                                        rel=0.01)
+        expected = (2.5e-6 - trip / slope - 0.5e-6) / 940e3 - 1.2e-12
+        assert figures[f"capacitance_allowance_{direction}_pf"] == pytest.approx(expected * 1e12, rel=0.01)
+    assert figures["capacitance_allowance_pf"] == pytest.approx(
+        min(figures["capacitance_allowance_falling_pf"], figures["capacitance_allowance_rising_pf"]))
+
+
+def test_bench_refuses_an_argument():
     with pytest.raises(SystemExit):
-        characterize.main(["--midpoint-mv", "nan"])
+        characterize.main(["--midpoint-mv", "12"])
 
 
 def test_printed_reads_one_value():
@@ -394,8 +461,8 @@ def test_code_report_gives_each_ground_edge():
 
 def test_specified_code_figures_match_the_unnumbered_ones():
     values = code_parameters()
-    unnumbered = dict(characterize.report(values, {"falling": 2.9e-6, "rising": 2.9e-6}))
-    numbered = dict(characterize.code_report(model.SPECIFIED_CODE, values))
+    unnumbered = dict(characterize.report(values, {"falling": 2.9e-6, "rising": 2.9e-6}, trips()))
+    numbered = dict(characterize.code_report(model.SPECIFIED_CODE, values, trips()))
     prefix = f"code{model.SPECIFIED_CODE}_"
     shared = [name for name in unnumbered if prefix + name in numbered]
     assert {"noise_margin_110", "noise_margin_220", "second_pulse_chance_110", "second_pulse_chance_220",
@@ -534,6 +601,16 @@ def test_a_trip_beyond_the_ramp_fails(spoilt):
         characterize.read_codes(spoilt, 27.0, 1.8)
 
 
+def test_a_failed_sample_names_its_seed(tmp_path, monkeypatch):
+    def failed(command, cwd, stdout, stderr):
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(characterize.subprocess, "run", failed)
+    characterize.sample_folder(tmp_path, 7).mkdir(parents=True)
+    with pytest.raises(ModelError, match="mismatch sample 7"):
+        characterize.simulate_sample(tmp_path, 7)
+
+
 def test_an_aborted_analysis_fails(tmp_path, monkeypatch):
     def aborted(command, cwd, stdout, stderr):
         stdout.write("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
@@ -542,3 +619,79 @@ def test_an_aborted_analysis_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterize.subprocess, "run", aborted)
     with pytest.raises(ModelError, match="aborted"):
         characterize.simulate(tmp_path, "lower.sp")
+
+
+# mismatch samples of the bench
+
+HEADER = ("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.include models.spice\n"
+          ".option seed=1 \n.temp 27\n.param vdd=1.8\n")
+
+
+def test_mismatch_header_turns_the_kits_mismatch_on_at_the_seed():
+    lines = characterize.mismatch_header(HEADER, 17).splitlines()
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert ".option seed=17 " in lines
+    assert len(lines) == len(HEADER.splitlines())
+    assert [line for line in lines if "MC_MM_SWITCH" not in line and "seed" not in line] == \
+        [line for line in HEADER.splitlines() if "MC_MM_SWITCH" not in line and "seed" not in line]
+
+
+@pytest.mark.parametrize("header", [HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+                                    HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+                                    HEADER + ".param MC_MM_SWITCH=0\n",
+                                    HEADER.replace(".option seed=1 \n", "")])
+def test_mismatch_header_refuses_a_header_that_is_not_nominal(header):
+    with pytest.raises(ModelError):
+        characterize.mismatch_header(header, 1)
+
+
+def test_each_sample_gets_its_own_seed(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    characterize.write_samples(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert characterize.SEEDS == tuple(range(1, 31))
+    for seed in characterize.SEEDS:
+        sample = characterize.sample_folder(tmp_path, seed)
+        assert f".option seed={seed} " in (sample / "header.spice").read_text().splitlines()
+        assert (sample / "trips.sp").read_text() == (characterize.DECKS / "trips.sp").read_text()
+        assert (sample / "cells.spice").read_text() == "* cells\n"
+
+
+def sample_trips(seed):
+    return 9e-3 + 0.5e-3 * (seed % 5), -9e-3 + 0.4e-3 * (seed % 3)
+
+
+def write_samples_run(folder, seeds):
+    time = np.linspace(0.0, 320e-6, 3201)
+    pin = np.interp(time, [0, 20e-6, 160e-6, 180e-6, 320e-6], [-0.035, -0.035, 0.035, 0.035, -0.035])
+    for seed in seeds:
+        sample = characterize.sample_folder(folder, seed)
+        sample.mkdir(parents=True)
+        write_run(sample / "trips.txt", "lower", time, pin, sample_trips(seed), 0.0)
+
+
+def test_samples_give_the_mean_and_sigma_of_each_trip(tmp_path):
+    write_samples_run(tmp_path, characterize.SEEDS)
+    spread = characterize.read_samples(tmp_path)
+    rising, falling = zip(*(sample_trips(seed) for seed in characterize.SEEDS))
+    assert spread.mean("rising") == pytest.approx(np.mean(rising), abs=0.05e-3)
+    assert spread.mean("falling") == pytest.approx(np.mean(falling), abs=0.05e-3)
+    assert spread.sigma("rising") == pytest.approx(np.std(rising, ddof=1), rel=0.05)
+    assert spread.sigma("falling") == pytest.approx(np.std(falling, ddof=1), rel=0.05)
+
+
+def test_a_missing_sample_fails_and_names_its_seed(tmp_path):
+    write_samples_run(tmp_path, [seed for seed in characterize.SEEDS if seed != 12])
+    with pytest.raises(ModelError, match="mismatch sample 12"):
+        characterize.read_samples(tmp_path)
+
+
+def test_code_report_gives_the_noise_margins_at_the_3_sigma_low_hysteresis():
+    values, spread = code_parameters(), trips()
+    figures = dict(characterize.code_report(1, values, spread))
+    assert figures["code1_lower_hysteresis_3sigma_mv"] == pytest.approx(spread.low_hysteresis() * 1e3)
+    for label, (rms, frequency, rext) in (("110", characterize.CASE_110), ("220", characterize.CASE_220)):
+        for kind, noise in (("", model.LINE_NOISE), ("rated_", model.RATED_LINE_NOISE[1])):
+            expected = spread.low_hysteresis() / 2 / model.decision_noise(values, rext, "lower", noise)
+            assert figures[f"code1_lower_{kind}noise_margin_3sigma_{label}"] == pytest.approx(expected)
+    assert not any("3sigma" in name for name, _ in characterize.code_report(1, values))
