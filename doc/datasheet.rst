@@ -60,7 +60,7 @@ Rext connects the line to the PIN pad. It sets both the peak current into the cl
 
 The largest pin current is 400 uA peak, which covers a 230 V line 10% high through 940 kOhm (381 uA). Rext must keep the line's peak current at or below it. At 400 uA the clamp alone holds PIN at 1.83 V and -0.88 V at slow_cold (clamp bench of signoff/gw_clamp.toml, extracted clamp). A 253 V line through 940 kOhm keeps PIN at most 0.20 V above VDD and at -0.82 V at worst, with no current into VDD, at every corner (linemax bench, rows pin_high_max, pin_low_max and pin_to_vdd_max, flat extraction of the core).
 
-Package, bond wire and board add capacitance at PIN beyond the 1 pF pad of the benches, and each pF delays the ground edge by about 0.94 us through 940 kOhm. The IP allows 0.7 pF beyond the pad, 1.7 pF in all outside the IP, with its 3 sigma midpoint counted (section Capacitance at PIN).
+Package, bond wire and board add capacitance at PIN beyond the 1 pF pad of the benches, and each pF delays the ground edge by about 0.94 us through 940 kOhm. The IP allows 0.7 pF beyond the pad, 1.7 pF in all outside the IP, with the mismatch of its trip points counted (section Capacitance at PIN).
 
 Most of the negative clamp current flows in the pad's ESD diode to VSS, not in the IP. At the -331 uA peak of the specified cases that diode takes about 260 uA and the IP's clamp about 70 uA, as the design review records under R15. The IP's clamp sits inside a grounded p+ ring and an n-well collector ring, but the pad's diode lies outside them. The integrator must ring the pad's ESD diode in the same way or place it away from the core.
 
@@ -89,8 +89,8 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
    * - Ground edge after the true crossing
      - 220 V, 50 Hz, 940 kOhm, code 01
      - 1.61
-     - 1.66, 1.70
-     - 1.74
+     - 1.66, 1.72
+     - 1.72
      - us
      - extracted, crossing220
    * - Ground edge after the true crossing
@@ -102,37 +102,44 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - model, model bench
    * - Ground edge, 0.7 pF at PIN beyond the pad
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 2.20
-     - 2.31, 2.35
-     - 2.35
+     - 2.22
+     - 2.311, 2.331
+     - 2.367
+     - us
+     - extracted, crossing220 at cboard = 0.7 pF
+   * - Ground edge, 0.7 pF at PIN beyond the pad, mean and 3 sigma of 30 mismatch samples
+     - 220 V, 50 Hz, 940 kOhm, code 01, slow_cold, the later of the two crossings
+     -
+     -
+     - 2.473
      - us
      - extracted, crossing220 at cboard = 0.7 pF
    * - Ground edge, 1.0 pF at PIN beyond the pad
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 2.45
-     - 2.60, 2.60
-     - 2.64
+     - 2.43
+     - 2.59, 2.58
+     - 2.63
      - us
      - extracted, crossing220 at cboard = 1.0 pF
    * - POL's ground edges
      - 220 V, 50 Hz, 940 kOhm, code 01
      - 1.61
-     - 1.66, 1.70
-     - 1.74
+     - 1.65, 1.72
+     - 1.73
      - us
      - extracted, crossing220
    * - POL's ground edges, 0.7 pF at PIN beyond the pad
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 2.20
-     - 2.31, 2.35
-     - 2.35
+     - 2.22
+     - 2.309, 2.332
+     - 2.372
      - us
      - extracted, crossing220 at cboard = 0.7 pF
    * - Capacitance allowed at PIN beyond the pad
-     - ground edge within 2.5 us with a 3 sigma midpoint of 12.0 mV counted
-     - 0.76
-     - 0.76
-     - 0.80
+     - ground edge within 2.5 us at each direction's lower trip point 3 sigma from ground, 30 mismatch samples
+     - 0.79
+     - 0.79
+     - 0.84
      - pF
      - model, model bench
    * - Lower comparator delay
@@ -144,9 +151,9 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - model, model bench
    * - Pulse width
      - 110 V, 60 Hz, 470 kOhm, code 01
-     - 3.00
-     - 3.31, 3.41
-     - 3.75
+     - 2.98
+     - 3.29, 3.41
+     - 3.73
      - us
      - extracted, crossing110
    * - Pulse width
@@ -158,9 +165,9 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - model, model bench
    * - Model width error
      - 110 V, 60 Hz, 470 kOhm
-     - 0.38
-     - 0.91
-     - 0.91
+     - 0.12
+     - 0.12
+     - 0.34
      - %
      - model against extracted blocks, model bench
    * - Lower trip point
@@ -175,6 +182,20 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - -9.14
      - -9.00
      - -7.74
+     - mV
+     - extracted blocks, model bench
+   * - Lower trip point, mean and 3 sigma of 30 mismatch samples
+     - PIN rising, code 01, mean plus 3 sigma
+     - 16.1
+     - 17.7
+     - 17.7
+     - mV
+     - extracted blocks, model bench
+   * - Lower trip point, mean and 3 sigma of 30 mismatch samples
+     - PIN falling, code 01, mean less 3 sigma
+     - -19.3
+     - -19.3
+     - -17.4
      - mV
      - extracted blocks, model bench
    * - Hysteresis, lower comparator
@@ -282,7 +303,7 @@ HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches
      - 100 mV rms
      - 1.46 uA
 
-The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt. The sigma was read at 4 mV/us only. If it is the same at the 1 mV/us of the nominal figures, a part 3 sigma low keeps almost no hysteresis at code 00 and about 8 mV at code 01, so the nominal figures of those codes do not bound one part.
+The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt. At code 01 the model bench's 30 mismatch samples of the lower comparator at 0.5 mV/us give 8.5 mV at tt for a part 3 sigma low (section Noise). The sigma of code 00 was read at 4 mV/us only. If it is the same at the 1 mV/us of the nominal figures, a part 3 sigma low keeps almost no hysteresis at code 00, so the nominal figures of codes 00 and 01 do not bound one part.
 
 A code is rated for a line noise when the noisy bench gives one pulse at each of ten falling and ten rising crossings, each under its own stretch of noise, at 220 V through 940 kOhm and at 110 V through 470 kOhm, at every corner (rows noise_code0_220 to noise_code3_110). Over the rated noise the ground edges of the twenty crossings spread over the figures below at tt.
 
@@ -315,7 +336,7 @@ Wherever the simulation finished, codes 00 and 01 gave one pulse at every crossi
 POL
 ---
 
-POL is the lower comparator's decision gated with EN, through a NAND2 and an inverter of its own sized as OUT's, so that its inv_1 and 10 fF load adds only one minimum gate to node lo. Its ground edges are OUT's within a few ns: 1.66 and 1.70 us at 220 V at tt, 1.74 us at worst (slow_cold), and 2.35 us with 0.7 pF at PIN beyond the pad (crossing220, rows pol_edge_error and pol_edge_error_board). It makes one edge in each half cycle at both line cases with the specification's line noise (rows pol_one_edge_220 and pol_one_edge_110), stays below 0.2 mV with EN low and the line live (row disabled_pol), and makes no false edge as EN toggles near a crossing (rows enable_pol_false_edges and enable_pol_started).
+POL is the lower comparator's decision gated with EN, through a NAND2 and an inverter of its own sized as OUT's, so that its inv_1 and 10 fF load adds only one minimum gate to node lo. Its ground edges follow OUT's by at most 6 ns: 1.65 and 1.72 us at 220 V at tt and 1.73 us at worst (slow_cold, row pol_edge_error). With 0.7 pF at PIN beyond the pad POL's edge reaches 2.372 us at slow_cold, 1.9 ns past the 2.37 us of row pol_edge_error_board, which is listed as open (crossing220). It makes one edge in each half cycle at both line cases with the specification's line noise (rows pol_one_edge_220 and pol_one_edge_110), stays below 0.2 mV with EN low and the line live (row disabled_pol), and makes no false edge as EN toggles near a crossing (rows enable_pol_false_edges and enable_pol_started).
 
 Edge-error budget
 -----------------
@@ -354,8 +375,8 @@ The ground edge follows the true crossing by the sum of the terms below, taken f
      - 1.650 us
      - model bench
    * - Transistors
-     - 1.65 us
-     - 1.69 us
+     - 1.655 us
+     - 1.717 us
      - crossing220, flat extraction of the core
 
 The lag of about 1.1 us is most of the budget, and the limit is 2.5 us. The model integrates C dV/dt = (Vline - V)/Rext - I(V) with the pin's capacitance and current as functions of V, which is why its figure differs a little from the plain sum. At slow_cold the model gives 1.62 and 1.64 us and at fast_hot 1.58 and 1.62 us. The model bench prints each term and each direction's lag and edge.
@@ -363,11 +384,33 @@ The lag of about 1.1 us is most of the budget, and the limit is 2.5 us. The mode
 Capacitance at PIN
 ------------------
 
-Capacitance at PIN beyond the pad adds Rext times itself to the lag. The model gives the ground edge at 220 V against that capacitance at each corner, and the allowance is the capacitance at which the later edge plus the time that the 3 sigma midpoint takes at the 97.7 mV/us line slope reaches 2.5 us. The midpoint counted is 12.0 mV, a constant of the model bench above the 9.5 mV at worst that the hysteresis bench gives (extracted comparator, code 01), and it takes 0.123 us. The model allows 0.76 pF at tt, 0.78 pF at slow_cold and 0.80 pF at fast_hot (model bench, ``signoff sim signoff/gelid_window.toml model`` at each corner).
+Capacitance at PIN beyond the pad adds Rext times itself to the lag, and mismatch moves the lower comparator's trip points away from their nominal 9.1 and -9.0 mV at tt. The model bench runs 30 mismatch samples of the lower comparator's trip ramp at code 01, at the fixed seeds 1 to 30, and takes the falling trip point's mean less 3 sigma for a falling line and the rising trip point's mean plus 3 sigma for a rising line. With those trip points it gives the ground edge at 220 V against the added capacitance at each corner, and the allowance of each direction is the capacitance at which that edge reaches 2.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip points 3 sigma from ground, falling and rising
+     - Ground edge at those trip points, falling and rising
+     - Allowance, falling and rising
+   * - tt
+     - -19.3, 17.7 mV
+     - 1.74, 1.75 us
+     - 0.81, 0.79 pF
+   * - slow_cold
+     - -19.3, 17.7 mV
+     - 1.74, 1.73 us
+     - 0.81, 0.82 pF
+   * - fast_hot
+     - -17.4, 16.1 mV
+     - 1.69, 1.71 us
+     - 0.87, 0.84 pF
+
+The model allows 0.79 pF at worst, for a rising line at tt (model bench, ``signoff sim signoff/gelid_window.toml model`` at each corner). The figure shows the later edge at each corner with the 3 sigma trip points and, dotted, with the nominal ones.
 
 .. image:: added_capacitance.png
 
-The model's edge runs 30 to 70 ns ahead of the flat extracted core with 0.7 pF added (model bench against crossing220), so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. The row edge_error_board holds the ground edge with 0.7 pF to 2.37 us, which is 2.5 us less the midpoint's time, at every corner on the flat extraction of the core, where it reaches 2.35 us at tt and slow_cold, and pol_edge_error_board holds POL's edge in the same way. Note that crossing220 reads each edge on its 50 ns step, so that margin is smaller than the bench resolves. With 1.0 pF the edge reaches 2.64 us at slow_cold, and the stretch row at 1.0 pF is not met. The allowance holds at code 01; the larger codes move the ground edge later by half their hysteresis over the line slope.
+The model's edge runs 25 to 70 ns ahead of the flat extracted core with 0.7 pF added (model bench against crossing220), so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. crossing220 reads every output edge across a step of at most 5 ns (rows edge_resolution_220 and edge_resolution_220_board), and the largest such step at any corner is 2.1 ns. The row edge_error_board_mismatch holds the later of the two edges with 0.7 pF to 2.5 us at mean plus 3 sigma of 30 mismatch samples at slow_cold, where the nominal edge is latest. It gives a mean of 2.375 us and a sigma of 33 ns, so 2.473 us, and 2.454 us in the latest sample (flat extraction of the core). The same samples give 2.439 us at tt and 2.338 us at fast_hot (``signoff sim`` with ``--corner``). The row edge_error_board holds the nominal edge with 0.7 pF to 2.37 us at every corner, which leaves 0.13 us, the time that a 12.0 mV midpoint takes at the line slope, for mismatch. The edge reaches 2.367 us at slow_cold, and POL's edge 2.372 us, so pol_edge_error_board, which holds POL's edge in the same way, misses by 1.9 ns and is listed as open. With 1.0 pF the edge reaches 2.63 us at slow_cold, and the stretch row at 1.0 pF is not met. The allowance holds at code 01, and the larger codes move the ground edge later by half their hysteresis over the line slope.
 
 Noise
 -----
@@ -399,6 +442,8 @@ The model estimates the rms noise at each comparator's decision from three terms
      - 8.5
 
 The figures are those of code 01. The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The largest chance of a second pulse at a crossing is 1.7e-12, at 110 V at fast_hot. All come from the model bench on the extracted blocks (``signoff sim signoff/gelid_window.toml model`` at each corner).
+
+A part whose hysteresis lies 3 sigma low has less margin. At code 01 the model bench takes the mean less 3 sigma of the hysteresis of its 30 mismatch samples of the lower comparator, which is 8.5 mV at tt, 8.8 mV at slow_cold and 6.9 mV at fast_hot, and gives that comparator's margin at it as code1_lower_noise_margin_3sigma_110 and _220. The margins are 3.5 and 4.7 at tt, 3.6 and 4.8 at slow_cold, and 2.8 and 3.7 at fast_hot, at 110 and 220 V. No row holds them, and the other codes are not sampled.
 
 The model bench gives the same noise figures for each hysteresis code, with the code in their names (code2_noise_margin_110), at the specification's 2 mV rms and at the line noise that the code is rated for, and each code's trip points and ground edge at 220 V, from its own ramps. At the rated noise the model's margins fall to 0.2 to 1.4 for codes 00, 01 and 11, and its second-pulse chances rise to 0.04 to 0.21, while the noisy bench gives one pulse at every crossing there. The model's margin takes the whole noise to the comparator's input and its chance counts every crossing of the margin as a second pulse, while the comparator's own delay and the pin's lag filter the noise further, so at these levels the model's figures are a pessimistic bound and the transistors' runs set the rating.
 

@@ -147,6 +147,8 @@ Edges on a finer step
 
 Runs of crossing220 on the flat core with a step limit of 5 or 10 ns, meant to read the board edge more finely than the bench's 50 ns, stopped with timestep too small at the clamp diode's inner node or ran past 30 minutes, at tt and slow_cold. A source of 5 ns breakpoints in a window round the crossing stopped in the same way. The bench keeps its 50 ns limit.
 
+Each crossing bench now keeps the 50 ns limit and adds breakpoints every 5 ns, from a pulse source of no other use, in two windows of each run. One opens after the pin passes ground and the other after it passes REF, each placed from Rext times the pin's capacitance and the line slope, and the window after ground closes before PIN reaches -0.1 V. With them crossing220, at cboard 0, 0.7 and 1.0 pF, and crossing110 ran through at tt, slow_cold and fast_hot, every edge of OUT and POL was read across a step of at most 2.1 ns, and runs with breakpoints every 2 ns moved no edge by more than 0.7 ns (``signoff sim`` with ``--at tick=2n``, flat core). Against the 50 ns grid the edges moved by up to 29 ns. With 0.7 pF at slow_cold the ground edges are 2.332 us at the falling crossing and 2.367 us at the rising one, where the grid gave 2.351 and 2.338 us, and POL's rising edge is 2.372 us. The bench's post prints the longest step across which an edge is read, and rows hold it to 5 ns, so an edge that falls outside its window fails.
+
 POL crossing out's pad
 ----------------------
 
