@@ -90,7 +90,7 @@ With 0.7 pF at PIN beyond the pad, the first comparator gave a ground edge of 2.
 
 Twice the tail current in both comparators brought the edge to 2.32 us at slow_cold, but the supply current at tt came to 1.61 uA against the 1.5 uA stretch limit. Loads and cross-coupled devices of a quarter of the area (0.5 by 1.5 um) brought it to 2.23 us, but the 3 sigma midpoint grew to 17.4 mV against 15 mV and single samples kept as little as 1.9 mV of hysteresis. Half-width fingers at the old length moved the devices into another model bin, and the hysteresis of single samples fell to 1.6 mV. A second stage of one 1 by 0.5 um device gave 2.53 us at slow_cold.
 
-The comparator now has one finger of 1 by 3 um for each load and 1.15 by 3 um for each cross-coupled device, eighteen tail fingers for 0.45 uA, a second-stage device of half the former width, and a 0.2 uA second-stage load. The upper comparator shares the drawn cell and so the faster sizes. With 0.7 pF the edge is 2.23 us at slow_cold on the schematic and 2.31 us on the extracted blocks, both from crossing220 through ``signoff sim`` at slow_cold with cboard = 0.7 pF, before the whole circuit moved to the flat core. The hysteresis bench on the extracted comparator gives a 3 sigma midpoint of 12.0 mV at tt, and its 30 samples there keep 8.8 mV of hysteresis at least.
+The comparator then had one finger of 1 by 3 um for each load and 1.15 by 3 um for each cross-coupled device, eighteen tail fingers for 0.45 uA, a second-stage device of half the former width, and a 0.2 uA second-stage load. The upper comparator shares the drawn cell and so the faster sizes. With 0.7 pF the edge is 2.23 us at slow_cold on the schematic and 2.31 us on the extracted blocks, both from crossing220 through ``signoff sim`` at slow_cold with cboard = 0.7 pF, before the whole circuit moved to the flat core. The hysteresis bench on the extracted comparator gives a 3 sigma midpoint of 12.0 mV at tt, and its 30 samples there keep 8.8 mV of hysteresis at least.
 
 Clamp current crossing in metal
 -------------------------------
@@ -160,3 +160,22 @@ Transients held at PIN = -0.1 V
 Runs of the noisy bench either stopped advancing or ended with timestep too small on the clamp diode's node, with PIN at -0.1 V. An operating point of a lone pw2nd diode of the pad's size (area 50, perimeter 28.3) at tt showed its charge stepping by 0.33 fC between 0.10000 and 0.10001 V of forward bias, while its capacitance stayed at 73 fF, and the clamp's diode (perimeter 13) steps by 0.15 fC at the same point. 0.1 V is where the sidewall charge takes its forward-bias form, half of php = 0.2 V, and the step is within 1% of what the bottom junction's pb and mj would give there in place of the sidewall's. One such diode with 470 kOhm and 1 pF under a ramp stopped at that point with a 2 ns step limit, and ran through with 10 ns or with its perimeter set to zero. A step that carries PIN across the point converges only if it passes it by more than the charge step over the pin capacitance, about 0.4 mV, so with short steps near it time creeps towards it. These lone-diode runs were plain ngspice decks, not kept. The crossing110 stall at PIN = -0.1 V with a 10 ns limit (entry Output edges stepped over) fits the same cause.
 
 On the lone diode, trtol, chgtol, gmin, gear integration and more Newton iterations each left the stall in place. On the flat core, the noisy bench through ``signoff sim`` with gear integration, a minimum breakpoint spacing of 1 ns or 50 Newton iterations a step still stopped in runs that had stopped without them, and so did reruns of one stopped run's deck in ngspice with signoff's start-up file and trtol = 1, reltol = 1e-4 or abstol = 1e-14. Trapezoidal integration damped with xmu = 0.2 carried that run through, and most of the others, so the bench sets it. Some runs still stop at levels between the ratings, for example codes 0 and 1 at 10 mV and code 2 at 30 and 70 mV at 110 V, while every run that finished gave one pulse per crossing up to 50 mV for codes 0 and 1 and up to 100 mV for codes 2 and 3. A run that does not finish counts as failed, so each code is rated at the highest level whose runs all finished with one pulse per crossing at every corner and both line cases. The step can only be removed from the clamp's and the pad's diodes, which are the kit's.
+
+Hysteresis lost to load mismatch
+--------------------------------
+
+With loads of 1 by 3 um and cross-coupled devices of 1.15 by 3 um, 30 mismatch samples of the code bench at 1 mV/us on the flat core gave code 01 a mean hysteresis of 18.6 mV with a sigma of 4.1 mV at tt, and 16.2 mV with 3.7 mV at fast_hot. A part 3 sigma low then kept 6.4 and 5.2 mV, against the half of its 20 mV nominal that the hysteresis rows ask for, and at code 00 it kept none. Each trip point moves with the threshold difference of one diode and the cross-coupled device on its gate, which form a mirror, so the spread falls only with the square root of their area, while the width ratio sets the nominal. A larger area slows the first stage, whose node ``a`` has to swing about 0.5 V across the load gates before the latch flips.
+
+Four sizings were run on the schematic, each as crossing220 with 0.7 pF at slow_cold and tt and the hysteresis bench with 30 mismatch samples at code 01 at fast_hot and tt. Loads of 1.8 times the area brought the sigma at fast_hot from 4.7 to 3.4 mV on that bench, and the ground edge with 0.7 pF about 60 ns later, as read with the bench's former 50 ns step. Twice the area with 30 tail fingers gave 2.7 mV and the former edge on that step, and 2.5 times the area with twice the tail current gave 2.4 mV, a low point of 11.4 mV, and an edge 17 ns later than before on a rising line. The rising edge is the second stage's load charging node ``lo``, and twice that load current took the rest back.
+
+The loads are now 1.4 by 5.4 um and the cross-coupled devices 1.61 by 5.4 um. The bias master runs 100 nA through two fingers instead of four, with the other two drawn as dummies, so every mirror finger carries 50 nA. The tails carry 0.9 uA, the second-stage loads 0.4 uA and the hold 50 nA, while the cascode bias branch keeps its two fingers at 100 nA, which sets the cascode gates lower and returns the mirror drains some of the headroom that the larger current takes. The code bench's mismatch rows on the flat core give code 01 a low point of 13.0, 11.7 and 12.2 mV at tt, slow_cold and fast_hot, and crossing220 with 0.7 pF gives 2.302 us at slow_cold (``signoff sim signoff/gelid_window.toml codes`` and ``crossing220`` at each corner). The supply current at tt rises from 1.47 to 2.63 uA (line220), within the 4 uA row but above the 1.5 uA stretch row, which is listed as open.
+
+Codes below the default
+-----------------------
+
+Code 00 switched a long diode finger into each load and gave about 10 mV. At the present load area its hysteresis sigma is still about 2.2 mV, so a code of 10 mV would keep 3 mV at 3 sigma against the 5 mV that half its nominal asks, and no code below the specified 20 mV holds its spread within the edge budget. The fingers of hys0 low are now cross-coupled, with the gate of each taken from the other node, so code 00 gives about 30 mV, and code 01 is the lowest code. The switch row is unchanged, and the gate net of the finger on ``a`` takes a track of its own beside the switches, because the two gate nets now cross.
+
+Largest code beyond the code bench's ramp
+-----------------------------------------
+
+The first large-code fingers, 1 by 1 um, gave code 10 about 160 mV at fast_hot with the reworked loads, which puts its trip points near 80 mV and its mismatched ones beyond the code bench's 90 mV. A span of 110 mV stopped at slow_cold with timestep too small on the clamp diode's node, and crept at tt and fast_hot, as PIN held below -0.1 V (entry Transients held at PIN = -0.1 V). A length of 1.3 um brought the gate riser of one of those fingers within 0.13 um of a switch's contact riser in met1. The fingers are now 0.9 by 1 um, which keeps the drawn pitch and gives code 10 144.7 mV at fast_hot on the flat core.
