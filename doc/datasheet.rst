@@ -34,7 +34,7 @@ Pins
      - line through Rext
    * - IBIAS
      - analog
-     - 0.69 to 0.99 V below VDD
+     - 0.73 to 1.02 V below VDD
      - 100 nA bias current sunk from this pin
    * - EN
      - digital input

@@ -168,7 +168,7 @@ With loads of 1 by 3 um and cross-coupled devices of 1.15 by 3 um, 30 mismatch s
 
 Four sizings were run on the schematic, each as crossing220 with 0.7 pF at slow_cold and tt and the hysteresis bench with 30 mismatch samples at code 01 at fast_hot and tt. Loads of 1.8 times the area brought the sigma at fast_hot from 4.7 to 3.4 mV on that bench, and the ground edge with 0.7 pF about 60 ns later, as read with the bench's former 50 ns step. Twice the area with 30 tail fingers gave 2.7 mV and the former edge on that step, and 2.5 times the area with twice the tail current gave 2.4 mV, a low point of 11.4 mV, and an edge 17 ns later than before on a rising line. The rising edge is the second stage's load charging node ``lo``, and twice that load current took the rest back.
 
-The loads are now 1.4 by 5.4 um and the cross-coupled devices 1.61 by 5.4 um. The bias master runs 100 nA through two fingers instead of four, with the other two drawn as dummies, so every mirror finger carries 50 nA. The tails carry 0.9 uA, the second-stage loads 0.4 uA and the hold 50 nA, while the cascode bias branch keeps its two fingers at 100 nA, which sets the cascode gates lower and returns the mirror drains some of the headroom that the larger current takes. The code bench's mismatch rows on the flat core give code 01 a low point of 13.0, 11.7 and 12.2 mV at tt, slow_cold and fast_hot, and crossing220 with 0.7 pF gives 2.302 us at slow_cold (``signoff sim signoff/gelid_window.toml codes`` and ``crossing220`` at each corner). The supply current at tt rises from 1.47 to 2.63 uA (line220), within the 4 uA row but above the 1.5 uA stretch row, which is listed as open.
+The loads are now 1.4 by 5.4 um and the cross-coupled devices 1.61 by 5.4 um. The bias master runs 100 nA through two fingers instead of four, with the other two drawn as dummies, so every mirror finger carries 50 nA. The tails carry 0.9 uA, the second-stage loads 0.4 uA and the hold 50 nA, while the cascode bias branch keeps its two fingers at 100 nA, which sets the cascode gates lower and returns the mirror drains some of the headroom that the larger current takes. With 50 nA a finger the master puts IBIAS 1.02 V below VDD at slow_cold, 18 mV beyond the 1.0 V that the plan budgets for that pin, and the bias bench's current source still reaches 0 V. The code bench's mismatch rows on the flat core give code 01 a low point of 13.0, 11.7 and 12.2 mV at tt, slow_cold and fast_hot, and crossing220 with 0.7 pF gives 2.302 us at slow_cold (``signoff sim signoff/gelid_window.toml codes`` and ``crossing220`` at each corner). The supply current at tt rises from 1.47 to 2.63 uA (line220), within the 4 uA row but above the 1.5 uA stretch row, which is listed as open.
 
 Codes below the default
 -----------------------

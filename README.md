@@ -1,6 +1,6 @@
 # gelid-window
 
-gelid-window is a microwatt mains zero-crossing detector IP for a smart-home radio SoC on the sky130A process. The line reaches the pin PIN only through an external resistor, so the pin carries a current-limited copy of the line. A clamp holds PIN near +1.7 V and -0.7 V for most of the cycle, and the pin follows the line only in the few hundred millivolts around each crossing. Two comparators watch the pin, one tripping at ground and one at REF, about +200 mV taken from a divider on VDD. A three-input AND of their decisions and EN drives OUT, so OUT is a short pulse while PIN lies between ground and REF. Its ground-crossing edge lies within 2.5 us of the true line crossing, and the IP draws about 1.5 uA. A second output, POL, follows the ground comparator alone, so it is high while PIN lies above ground and both of its edges mark crossings. The two pins HYS[1:0] set the hysteresis of both comparators, from about 10 mV for quiet lines to about 110 mV for noisy ones, with code 01 the specified 20 mV.
+gelid-window is a microwatt mains zero-crossing detector IP for a smart-home radio SoC on the sky130A process. The line reaches the pin PIN only through an external resistor, so the pin carries a current-limited copy of the line. A clamp holds PIN near +1.7 V and -0.7 V for most of the cycle, and the pin follows the line only in the few hundred millivolts around each crossing. Two comparators watch the pin, one tripping at ground and one at REF, about +200 mV taken from a divider on VDD. A three-input AND of their decisions and EN drives OUT, so OUT is a short pulse while PIN lies between ground and REF. Its ground-crossing edge lies within 2.5 us of the true line crossing, and the IP draws about 2.6 uA. A second output, POL, follows the ground comparator alone, so it is high while PIN lies above ground and both of its edges mark crossings. The two pins HYS[1:0] set the hysteresis of both comparators, from the specified 20 mV at code 01 through 30 mV to about 120 mV for noisy lines.
 
 ```
  line --Rext--+------------ PIN ------+-------------------+------------------+
@@ -18,7 +18,7 @@ gelid-window is a microwatt mains zero-crossing detector IP for a smart-home rad
  VDD ----- gw_ref (9 x res_xhigh_po, PMOS switch, 1 pF MIM) --- REF = VDD/9
 ```
 
-Each comparator's load is a pair of diodes and a cross-coupled pair, whose width ratio sets the hysteresis. The code switches two more fingers a side into that load: a long narrow diode finger while HYS[0] is low, which lowers the hysteresis, and a cross-coupled finger while HYS[1] is high, which raises it. Each switched finger has its gate switched, by a pass device to its node and a pull-down to VSS, so that an idle finger loads the regenerating nodes with its drain alone.
+Each comparator's load is a pair of diodes and a cross-coupled pair, whose width ratio sets the hysteresis and whose area sets its spread under mismatch. The code switches two more cross-coupled fingers a side into that load: a long narrow one while HYS[0] is low, which raises the hysteresis by half, and a short one while HYS[1] is high, which raises it about sixfold. No code lies below the specified 20 mV, because a smaller hysteresis would not hold half its nominal value at 3 sigma of mismatch with loads small enough for the edge limit. Each switched finger has its gate switched, by a pass device to its node and a pull-down to VSS, so that an idle finger loads the regenerating nodes with its drain alone.
 
 ## Pins
 
@@ -27,7 +27,7 @@ Each comparator's load is a pair of diodes and a cross-coupled pair, whose width
 | VDD | supply | 1.62 to 1.98 V | core supply |
 | VSS | ground | 0 V | ground and substrate |
 | PIN | analog input | -1.0 V to VDD + 0.3 V | line through Rext, with the pad |
-| IBIAS | analog | 0.69 to 0.99 V below VDD over the corners (bias bench) | 100 nA reference current sunk from this pin |
+| IBIAS | analog | 0.73 to 1.02 V below VDD over the corners (bias bench) | 100 nA reference current sunk from this pin |
 | EN | digital input | VSS or VDD | high enables; low holds OUT and POL low and stops every branch but IBIAS |
 | HYS[1:0] | digital inputs | VSS or VDD | hysteresis code of both comparators, set before EN rises; 01 is the specified default |
 | OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a 220 V or 110 V crossing that comes at least 20 us after EN rises |
