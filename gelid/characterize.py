@@ -22,8 +22,10 @@ SLOPES = {"slope30": 30e3, "slope70": 70e3, "slope160": 160e3}
 # ignore output edges while the enable settles
 SETTLE = 15e-6
 
-# share of the trip ramp's span at either end in which a trip is taken as the ramp stopping short of it
-RAMP_END = 0.1
+# a trip within this of an end of the trip ramp is taken as the ramp stopping short of it
+# 5 mV is 10 us of the 0.5 mV/us ramp, about five times the shift that the comparator's response gives a trip there,
+# and leaves room on the 90 mV ramp of codes 10 and 11, whose mismatch samples trip up to 84 mV at fast_hot
+RAMP_ROOM = 5e-3
 
 # each comparator's output edge for a pin moving in each direction
 OUTPUT_EDGE = {
@@ -40,7 +42,7 @@ EDGE_LIMIT = 2.5e-6
 # package and board capacitance at PIN beyond the pad
 ADDED_CAPACITANCES = (0.5e-12, 0.7e-12, 1.0e-12)
 
-# mismatch samples of the lower comparator's trip points at the specified code, one fixed seed each
+# mismatch samples of the lower comparator's trip points at every code, one fixed seed each
 SEEDS = tuple(range(1, 31))
 
 # ngspice runs at a time, one thread each
@@ -96,11 +98,10 @@ def trip_points(waveforms, comparator):
     # ramp ends
     ramp = pin[time >= SETTLE]
     low, high = float(np.min(ramp)), float(np.max(ramp))
-    room = RAMP_END * (high - low)
     for direction, value in trip.items():
-        if not low + room < value < high - room:
+        if not low + RAMP_ROOM < value < high - RAMP_ROOM:
             raise ModelError(f"{comparator} comparator: the {direction} trip at {value * 1e3:.2f} mV lies within "
-                             f"{RAMP_END:.0%} of an end of the ramp from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
+                             f"{RAMP_ROOM * 1e3:.0f} mV of an end of the ramp from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
     return trip
 
 
@@ -251,15 +252,19 @@ def characterize(folder, temperature, vdd, header, netlist, others=()):
 
 def read_samples(folder):
     columns = ("time", "v(pin)", OUTPUT_NODE["lower"], "v(vdd)")
-    rising, falling = [], []
-    for seed in SEEDS:
-        try:
-            trip = trip_points(measure.read_waveforms(sample_folder(folder, seed) / "trips.txt", columns), "lower")
-        except (ModelError, MeasurementError) as error:
-            raise ModelError(f"mismatch sample {seed}: {error}") from error
-        rising.append(trip["rising"])
-        falling.append(trip["falling"])
-    return model.Trips(rising, falling)
+    samples = {}
+    for code in model.HYSTERESIS_CODES:
+        rising, falling = [], []
+        for seed in SEEDS:
+            path = sample_folder(folder, seed) / f"trips_code{code}.txt"
+            try:
+                trip = trip_points(measure.read_waveforms(path, columns), "lower")
+            except (ModelError, MeasurementError) as error:
+                raise ModelError(f"mismatch sample {seed}, hysteresis code {code}: {error}") from error
+            rising.append(trip["rising"])
+            falling.append(trip["falling"])
+        samples[code] = model.Trips(rising, falling)
+    return samples
 
 
 def read_parameters(folder, temperature, vdd):
@@ -377,7 +382,7 @@ def report(parameters, transistor, trips):
     return figures
 
 
-def code_report(code, parameters, trips=None):
+def code_report(code, parameters, trips):
     prefix = f"code{code}_"
     rated = model.RATED_LINE_NOISE[code]
     figures = []
@@ -400,13 +405,14 @@ def code_report(code, parameters, trips=None):
         figures.append((f"rated_second_pulse_chance_{label}", highest_second_pulse_chance(parameters, case, rated)))
 
     # lower comparator's noise margins at the 3 sigma low hysteresis of its mismatch samples
-    if trips is not None:
-        low = trips.low_hysteresis()
-        figures.append(("lower_hysteresis_3sigma_mv", low * 1e3))
-        for label, case in (("110", CASE_110), ("220", CASE_220)):
-            for kind, noise in (("", model.LINE_NOISE), ("rated_", rated)):
-                sigma = model.decision_noise(parameters, case[2], "lower", noise)
-                figures.append((f"lower_{kind}noise_margin_3sigma_{label}", low / 2 / sigma))
+    low = trips.low_hysteresis()
+    figures.append(("lower_hysteresis_mean_mv", trips.hysteresis_mean() * 1e3))
+    figures.append(("lower_hysteresis_sigma_mv", trips.hysteresis_sigma() * 1e3))
+    figures.append(("lower_hysteresis_3sigma_mv", low * 1e3))
+    for label, case in (("110", CASE_110), ("220", CASE_220)):
+        for kind, noise in (("", model.LINE_NOISE), ("rated_", rated)):
+            sigma = model.decision_noise(parameters, case[2], "lower", noise)
+            figures.append((f"lower_{kind}noise_margin_3sigma_{label}", low / 2 / sigma))
 
     # ground edge at 220 V
     edges = [model.crossing(parameters, *CASE_220, direction) for direction in model.DIRECTIONS]
@@ -426,11 +432,11 @@ def main(argv=None):
 
         # the whole circuit on transistors, one crossing each way, beside the block runs
         assemble(ROOT / "benches" / "crossing110.sp", folder, top_netlist())
-        codes, trips = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
-                                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ["crossing110.sp"])
-        figures = report(codes[model.SPECIFIED_CODE], transistor_widths(folder), trips)
+        codes, samples = characterize(folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
+                                      os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ["crossing110.sp"])
+        figures = report(codes[model.SPECIFIED_CODE], transistor_widths(folder), samples[model.SPECIFIED_CODE])
         for code, parameters in codes.items():
-            figures += code_report(code, parameters, trips if code == model.SPECIFIED_CODE else None)
+            figures += code_report(code, parameters, samples[code])
     except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

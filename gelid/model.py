@@ -91,9 +91,17 @@ class Trips:
     def extremes(self):
         return {direction: self.extreme(direction) for direction in DIRECTIONS}
 
+    def hysteresis(self):
+        return np.asarray(self.rising) - np.asarray(self.falling)
+
+    def hysteresis_mean(self):
+        return float(np.mean(self.hysteresis()))
+
+    def hysteresis_sigma(self):
+        return float(np.std(self.hysteresis(), ddof=1))
+
     def low_hysteresis(self):
-        hysteresis = np.asarray(self.rising) - np.asarray(self.falling)
-        return float(np.mean(hysteresis) - 3 * np.std(hysteresis, ddof=1))
+        return self.hysteresis_mean() - 3 * self.hysteresis_sigma()
 
 
 @dataclass

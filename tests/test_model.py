@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 
@@ -200,6 +201,9 @@ def test_each_direction_takes_its_trip_away_from_ground():
 def test_low_hysteresis_takes_the_spread_of_each_samples_hysteresis():
     spread = trips()
     hysteresis = np.array([0.021, 0.021, 0.021, 0.021, 0.016])
+    assert spread.hysteresis() == pytest.approx(hysteresis)
+    assert spread.hysteresis_mean() == pytest.approx(np.mean(hysteresis))
+    assert spread.hysteresis_sigma() == pytest.approx(np.std(hysteresis, ddof=1))
     assert spread.low_hysteresis() == pytest.approx(np.mean(hysteresis) - 3 * np.std(hysteresis, ddof=1))
 
 
@@ -424,7 +428,7 @@ def code_parameters():
 
 
 def test_code_report_gives_each_comparators_hysteresis_and_midpoint():
-    figures = dict(characterize.code_report(2, code_parameters()))
+    figures = dict(characterize.code_report(2, code_parameters(), trips()))
     assert figures["code2_lower_trip_rising_mv"] == pytest.approx(30.0)
     assert figures["code2_lower_trip_falling_mv"] == pytest.approx(-10.0)
     assert figures["code2_lower_hysteresis_mv"] == pytest.approx(40.0)
@@ -436,7 +440,7 @@ def test_code_report_gives_each_comparators_hysteresis_and_midpoint():
 
 def test_code_report_takes_the_codes_rated_noise():
     values = code_parameters()
-    figures = dict(characterize.code_report(3, values))
+    figures = dict(characterize.code_report(3, values, trips()))
     rated = model.RATED_LINE_NOISE[3]
     assert figures["code3_rated_noise_mv"] == pytest.approx(rated * 1e3)
     for label, (rms, frequency, rext) in (("110", characterize.CASE_110), ("220", characterize.CASE_220)):
@@ -450,7 +454,7 @@ def test_code_report_takes_the_codes_rated_noise():
 
 
 def test_code_report_gives_each_ground_edge():
-    figures = dict(characterize.code_report(0, code_parameters()))
+    figures = dict(characterize.code_report(0, code_parameters(), trips()))
     slope = model.line_slope(220, 50)
     lag = 940e3 * 1.2e-12
     assert figures["code0_edge_rising_us"] == pytest.approx((lag + 0.03 / slope + 0.4e-6) * 1e6, rel=0.01)
@@ -478,6 +482,27 @@ def test_trip_points_fail_when_a_trip_lies_at_the_end_of_the_ramp():
     waveforms = {"time": time, "v(pin)": pin, "v(lo)": lower, "v(vdd)": np.full_like(time, 1.8)}
     with pytest.raises(ModelError, match="end of the ramp"):
         characterize.trip_points(waveforms, "lower")
+
+
+def wide_ramp(rising, falling):
+    time = np.linspace(0, 800e-6, 80001)
+    pin = np.interp(time, [0, 20e-6, 380e-6, 400e-6, 760e-6, 800e-6], [-0.09, -0.09, 0.09, 0.09, -0.09, -0.09])
+    rises = measure.crossings(time, pin, rising, "rising")[0]
+    falls = measure.crossings(time, pin, falling, "falling")[0]
+    lower = np.where((time > rises) & (time < falls), 1.8, 0.0)
+    return {"time": time, "v(pin)": pin, "v(lo)": lower, "v(vdd)": np.full_like(time, 1.8)}
+
+
+def test_trip_points_read_trips_near_the_end_of_the_wide_ramp():
+    trip = characterize.trip_points(wide_ramp(0.084, -0.083), "lower")
+    assert trip["rising"] == pytest.approx(0.084, abs=1e-4)
+    assert trip["falling"] == pytest.approx(-0.083, abs=1e-4)
+
+
+@pytest.mark.parametrize("rising, falling", [(0.086, -0.06), (0.06, -0.086)])
+def test_trip_points_fail_within_the_room_of_either_end(rising, falling):
+    with pytest.raises(ModelError, match="within 5 mV of an end of the ramp"):
+        characterize.trip_points(wide_ramp(rising, falling), "lower")
 
 
 # bench output for every code
@@ -657,27 +682,33 @@ def test_each_sample_gets_its_own_seed(tmp_path):
         assert (sample / "cells.spice").read_text() == "* cells\n"
 
 
-def sample_trips(seed):
-    return 9e-3 + 0.5e-3 * (seed % 5), -9e-3 + 0.4e-3 * (seed % 3)
+def sample_trips(seed, code):
+    half = {0: 15e-3, 1: 9e-3, 2: 62e-3, 3: 60e-3}[code]
+    return half + 0.5e-3 * (seed % 5), -half + 0.4e-3 * (seed % 3)
 
 
-def write_samples_run(folder, seeds):
-    time = np.linspace(0.0, 320e-6, 3201)
-    pin = np.interp(time, [0, 20e-6, 160e-6, 180e-6, 320e-6], [-0.035, -0.035, 0.035, 0.035, -0.035])
-    for seed in seeds:
-        sample = characterize.sample_folder(folder, seed)
-        sample.mkdir(parents=True)
-        write_run(sample / "trips.txt", "lower", time, pin, sample_trips(seed), 0.0)
+def write_samples_run(folder, seeds, codes=model.HYSTERESIS_CODES):
+    for code in codes:
+        span = 0.035 if code < 2 else 0.09
+        stop = 40e-6 + 4 * span / 500
+        time = np.linspace(0.0, stop, round(stop / 50e-9) + 1)
+        pin = np.interp(time, [0, 20e-6, stop / 2, stop / 2 + 20e-6, stop], [-span, -span, span, span, -span])
+        for seed in seeds:
+            sample = characterize.sample_folder(folder, seed)
+            sample.mkdir(parents=True, exist_ok=True)
+            write_run(sample / f"trips_code{code}.txt", "lower", time, pin, sample_trips(seed, code), 0.0)
 
 
-def test_samples_give_the_mean_and_sigma_of_each_trip(tmp_path):
+def test_samples_give_the_mean_and_sigma_of_each_codes_trips(tmp_path):
     write_samples_run(tmp_path, characterize.SEEDS)
-    spread = characterize.read_samples(tmp_path)
-    rising, falling = zip(*(sample_trips(seed) for seed in characterize.SEEDS))
-    assert spread.mean("rising") == pytest.approx(np.mean(rising), abs=0.05e-3)
-    assert spread.mean("falling") == pytest.approx(np.mean(falling), abs=0.05e-3)
-    assert spread.sigma("rising") == pytest.approx(np.std(rising, ddof=1), rel=0.05)
-    assert spread.sigma("falling") == pytest.approx(np.std(falling, ddof=1), rel=0.05)
+    samples = characterize.read_samples(tmp_path)
+    assert sorted(samples) == list(model.HYSTERESIS_CODES)
+    for code, spread in samples.items():
+        rising, falling = zip(*(sample_trips(seed, code) for seed in characterize.SEEDS))
+        assert spread.mean("rising") == pytest.approx(np.mean(rising), abs=0.05e-3)
+        assert spread.mean("falling") == pytest.approx(np.mean(falling), abs=0.05e-3)
+        assert spread.sigma("rising") == pytest.approx(np.std(rising, ddof=1), rel=0.05)
+        assert spread.sigma("falling") == pytest.approx(np.std(falling, ddof=1), rel=0.05)
 
 
 def test_a_missing_sample_fails_and_names_its_seed(tmp_path):
@@ -686,12 +717,41 @@ def test_a_missing_sample_fails_and_names_its_seed(tmp_path):
         characterize.read_samples(tmp_path)
 
 
-def test_code_report_gives_the_noise_margins_at_the_3_sigma_low_hysteresis():
+@pytest.mark.parametrize("code", model.HYSTERESIS_CODES)
+def test_a_missing_code_of_a_sample_fails_and_names_it(tmp_path, code):
+    write_samples_run(tmp_path, characterize.SEEDS)
+    (characterize.sample_folder(tmp_path, 7) / f"trips_code{code}.txt").unlink()
+    with pytest.raises(ModelError, match=f"mismatch sample 7, hysteresis code {code}"):
+        characterize.read_samples(tmp_path)
+
+
+def test_sample_deck_writes_the_trips_of_every_code():
+    deck = (characterize.DECKS / "trips.sp").read_text()
+    loops = re.findall(r"^\s*foreach\s+code\s+(.+)$", deck, flags=re.MULTILINE)
+    assert len(loops) == 1
+    assert tuple(int(code) for code in loops[0].split()) == model.HYSTERESIS_CODES
+    assert re.search(r"^\s*wrdata\s+trips_code\{\$code\}\.txt\s", deck, flags=re.MULTILINE)
+
+
+@pytest.mark.parametrize("code", model.HYSTERESIS_CODES)
+def test_code_report_gives_the_noise_margins_at_the_3_sigma_low_hysteresis(code):
     values, spread = code_parameters(), trips()
-    figures = dict(characterize.code_report(1, values, spread))
-    assert figures["code1_lower_hysteresis_3sigma_mv"] == pytest.approx(spread.low_hysteresis() * 1e3)
+    figures = dict(characterize.code_report(code, values, spread))
+    prefix = f"code{code}_lower_"
+    assert figures[prefix + "hysteresis_mean_mv"] == pytest.approx(spread.hysteresis_mean() * 1e3)
+    assert figures[prefix + "hysteresis_sigma_mv"] == pytest.approx(spread.hysteresis_sigma() * 1e3)
+    assert figures[prefix + "hysteresis_3sigma_mv"] == pytest.approx(spread.low_hysteresis() * 1e3)
     for label, (rms, frequency, rext) in (("110", characterize.CASE_110), ("220", characterize.CASE_220)):
-        for kind, noise in (("", model.LINE_NOISE), ("rated_", model.RATED_LINE_NOISE[1])):
+        for kind, noise in (("", model.LINE_NOISE), ("rated_", model.RATED_LINE_NOISE[code])):
             expected = spread.low_hysteresis() / 2 / model.decision_noise(values, rext, "lower", noise)
-            assert figures[f"code1_lower_{kind}noise_margin_3sigma_{label}"] == pytest.approx(expected)
-    assert not any("3sigma" in name for name, _ in characterize.code_report(1, values))
+            assert figures[f"{prefix}{kind}noise_margin_3sigma_{label}"] == pytest.approx(expected)
+
+
+def test_each_code_takes_its_own_samples():
+    values = code_parameters()
+    wide = model.Trips([0.062, 0.060, 0.064], [-0.061, -0.063, -0.059])
+    narrow = dict(characterize.code_report(2, values, trips()))
+    widened = dict(characterize.code_report(2, values, wide))
+    assert widened["code2_lower_hysteresis_3sigma_mv"] == pytest.approx(wide.low_hysteresis() * 1e3)
+    assert widened["code2_lower_noise_margin_3sigma_110"] > narrow["code2_lower_noise_margin_3sigma_110"]
+    assert widened["code2_noise_margin_110"] == pytest.approx(narrow["code2_noise_margin_110"])

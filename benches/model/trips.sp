@@ -1,8 +1,8 @@
-gelid-window model, lower comparator trip points of one mismatch sample
+gelid-window model, lower comparator trip points of one mismatch sample at every hysteresis code
 .include header.spice
 .include cells.spice
 
-* hysteresis code, 1 for the specified hysteresis
+* hysteresis code, stepped through 0 to 3 in the control section
 .param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 
 * the trip ramp of the lower comparator's deck, 0.5 mV/us each way
@@ -40,7 +40,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save pin lo out vdd
-tran 10n $&stop 0 0.1u
-wrdata trips.txt v(pin) v(lo) v(out) v(vdd)
+
+* each hysteresis code in turn
+* alterparam and reset keep the sample's mismatch, so every code sees the same part
+foreach code 0 1 2 3
+  alterparam hys=$code
+  reset
+  tran 10n $&stop 0 0.1u
+  wrdata trips_code{$code}.txt v(pin) v(lo) v(out) v(vdd)
+end
 .endc
 .end
