@@ -22,10 +22,8 @@ SLOPES = {"slope30": 30e3, "slope70": 70e3, "slope160": 160e3}
 # ignore output edges while the enable settles
 SETTLE = 15e-6
 
-# a trip within this of an end of the trip ramp is taken as the ramp stopping short of it
-# 5 mV is 10 us of the 0.5 mV/us ramp, about five times the shift that the comparator's response gives a trip there,
-# and leaves room on the 90 mV ramp of codes 10 and 11, whose mismatch samples trip up to 84 mV at fast_hot
-RAMP_ROOM = 5e-3
+# share of the trip ramp's span at either end in which a trip is taken as the ramp stopping short of it
+RAMP_END = 0.1
 
 # each comparator's output edge for a pin moving in each direction
 OUTPUT_EDGE = {
@@ -99,9 +97,10 @@ def trip_points(waveforms, comparator):
     ramp = pin[time >= SETTLE]
     low, high = float(np.min(ramp)), float(np.max(ramp))
     for direction, value in trip.items():
-        if not low + RAMP_ROOM < value < high - RAMP_ROOM:
+        room = RAMP_END * (high - low)
+        if not low + room < value < high - room:
             raise ModelError(f"{comparator} comparator: the {direction} trip at {value * 1e3:.2f} mV lies within "
-                             f"{RAMP_ROOM * 1e3:.0f} mV of an end of the ramp from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
+                             f"{RAMP_END:.0%} of an end of the ramp from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
     return trip
 
 

@@ -486,7 +486,7 @@ def test_trip_points_fail_when_a_trip_lies_at_the_end_of_the_ramp():
 
 def wide_ramp(rising, falling):
     time = np.linspace(0, 800e-6, 80001)
-    pin = np.interp(time, [0, 20e-6, 380e-6, 400e-6, 760e-6, 800e-6], [-0.09, -0.09, 0.09, 0.09, -0.09, -0.09])
+    pin = np.interp(time, [0, 20e-6, 380e-6, 400e-6, 760e-6, 800e-6], [-0.12, -0.12, 0.12, 0.12, -0.12, -0.12])
     rises = measure.crossings(time, pin, rising, "rising")[0]
     falls = measure.crossings(time, pin, falling, "falling")[0]
     lower = np.where((time > rises) & (time < falls), 1.8, 0.0)
@@ -499,9 +499,9 @@ def test_trip_points_read_trips_near_the_end_of_the_wide_ramp():
     assert trip["falling"] == pytest.approx(-0.083, abs=1e-4)
 
 
-@pytest.mark.parametrize("rising, falling", [(0.086, -0.06), (0.06, -0.086)])
-def test_trip_points_fail_within_the_room_of_either_end(rising, falling):
-    with pytest.raises(ModelError, match="within 5 mV of an end of the ramp"):
+@pytest.mark.parametrize("rising, falling", [(0.1, -0.06), (0.06, -0.1)])
+def test_trip_points_fail_within_a_tenth_of_either_end(rising, falling):
+    with pytest.raises(ModelError, match="within 10% of an end of the ramp"):
         characterize.trip_points(wide_ramp(rising, falling), "lower")
 
 

@@ -7,7 +7,7 @@ gelid-window model, lower comparator trip points of one mismatch sample at every
 
 * the trip ramp of the lower comparator's deck, 0.5 mV/us each way
 .param centre=0 slope=500 hold=20u
-.param span={hys < 2 ? 35m : 90m}
+.param span={hys < 2 ? 35m : 120m}
 .param stop={2*hold + 4*span/slope}
 .csparam stop={stop}
 

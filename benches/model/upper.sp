@@ -8,7 +8,7 @@ gelid-window model, upper comparator trip points, delays and noise
 * the input holds below the trip, ramps up, holds above and ramps back
 * the trip ramp spans each side of the threshold what the code's hysteresis and 15 mV of offset need
 .param centre={vdd/9} slope=500 hold=20u
-.param span={hys < 2 ? 35m : 90m}
+.param span={hys < 2 ? 35m : 120m}
 .param delays=0 below={delays > 0 ? 0.6 : span} above={delays > 0 ? 0.8 : span}
 .param stop={2*hold + 2*(below + above)/slope}
 .csparam stop={stop}
