@@ -32,15 +32,19 @@ cload out 0 10f
 xloadpol pol 0 0 vload vload loadpol sky130_fd_sc_hd__inv_1
 cloadpol pol 0 10f
 
+* trapezoidal integration with damping, as in the noisy bench, since the pad diode's charge step at PIN = -0.1 V
+* stopped the reworked core at slow_cold at a rising crossing that falls on a step of the noise
+.options xmu=0.2
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save mains pin out pol vdd vdd#branch v.xpad.vesd#branch
-* a 0.2 us step limit keeps any gap between two output pulses visible, since ngspice can step across an output edge
-* with 0.25 us, ngspice stopped on the flat core at slow_cold at a rising crossing with timestep too small
-tran 10n 33.333m 0 0.2u
+* a 0.15 us step limit keeps any gap between two output pulses visible, since ngspice can step across an output edge
+* 0.25 us, then 0.2 us alone or with the damping, stopped at slow_cold at 29.1655 ms with timestep too small
+tran 10n 33.333m 0 0.15u
 wrdata line.txt v(mains) v(pin) v(out) v(pol) v(vdd) i(vdd) i(v.xpad.vesd)
 .endc
 .end

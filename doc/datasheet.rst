@@ -262,7 +262,7 @@ The edge error carries two figures at tt, the falling crossing first. Over the w
 Hysteresis codes
 ----------------
 
-HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches in a long narrow diode finger a side while HYS[0] is low, which lowers the hysteresis, and a cross-coupled finger a side while HYS[1] is high, which raises it. The code must be set before EN rises. The specification's rows hold at code 01.
+HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches in a long narrow cross-coupled finger a side while HYS[0] is low, which raises the hysteresis by half, and a short cross-coupled finger a side while HYS[1] is high, which raises it about sixfold. The code must be set before EN rises. The specification's rows hold at code 01, which is the lowest code, since a hysteresis below 20 mV would not hold half its nominal value at 3 sigma of mismatch with loads small enough for the edge limit.
 
 .. list-table::
    :header-rows: 1
@@ -270,40 +270,40 @@ HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches
    * - HYS[1:0]
      - Nominal hysteresis
      - Hysteresis, tt, slow_cold, fast_hot
-     - Sigma of the hysteresis under mismatch, tt, at 4 mV/us
-     - Ground edge at 220 V, tt
+     - Hysteresis 3 sigma low, tt, slow_cold, fast_hot
+     - Ground edge at 220 V, tt, slow_cold, fast_hot
      - Rated line noise in 1 MHz
      - Supply current, tt
    * - 00
-     - 10 mV
-     - 9.6, 9.9, 7.7 mV
-     - 3.5 mV
-     - 1.70 us
-     - 20 mV rms
-     - 1.46 uA
+     - 30 mV
+     - 31.7, 28.2, 31.7 mV
+     - 24.6, 21.4, 25.1 mV
+     - 1.78, 1.73, 1.76 us
+     - RATED0
+     - 2.63 uA
    * - 01
      - 20 mV
-     - 19.4, 19.5, 16.8 mV
-     - 4.0 mV
-     - 1.66 us
-     - 20 mV rms
-     - 1.46 uA
+     - 20.1, 18.4, 18.9 mV
+     - 13.0, 11.7, 12.2 mV
+     - 1.65, 1.60, 1.61 us
+     - RATED1
+     - 2.63 uA
    * - 10
-     - 100 mV
-     - 107.9, 81.6, 114.5 mV
-     - 5.8 mV
-     - 2.18 us
-     - 20 mV rms
-     - 1.46 uA
+     - 125 mV
+     - 126.0, 92.1, 144.7 mV
+     - 110.2, 77.9, 128.5 mV
+     - 2.24, 2.06, 2.31 us
+     - RATED2
+     - 2.63 uA
    * - 11
-     - 110 mV
-     - 119.7, 93.8, 126.2 mV
-     - 6.1 mV
-     - 2.18 us
-     - 100 mV rms
-     - 1.46 uA
+     - 120 mV
+     - 120.4, 86.2, 139.0 mV
+     - 104.2, 72.0, 122.2 mV
+     - 2.13, 1.94, 2.20 us
+     - RATED3
+     - 2.63 uA
 
-The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code to within 30% of its nominal figure at every corner, and the upper comparator's lies within 1.2 mV of it. The sigma comes from 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt, and rows hold each code's midpoint within 15 mV of ground at 3 sigma at every corner, where it reaches 11.8 mV at code 11 at tt. The ground edge is the model bench's, and the supply current comes from line220 at tt with each code through ``signoff sim``. Note that the hysteresis spread of one part is not held by a row: at codes 00 and 01 a part 3 sigma low keeps about 7.7 and 13.9 mV at 4 mV/us, against 18.1 and 25.8 mV for the mean, at tt. At code 01 the model bench's 30 mismatch samples of the lower comparator at 0.5 mV/us give 8.5 mV at tt for a part 3 sigma low (section Noise). The sigma of code 00 was read at 4 mV/us only. If it is the same at the 1 mV/us of the nominal figures, a part 3 sigma low keeps almost no hysteresis at code 00, so the nominal figures of codes 00 and 01 do not bound one part.
+The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code within 30% of its nominal value at every corner. The upper comparator's lies within 1.7 mV of it at codes 00 and 01 and within 0.6 mV at codes 10 and 11. The 3 sigma low figure is the mean less three standard deviations of 30 mismatch samples of the same bench, which rows hold to at least half the nominal value at every corner, and the same samples hold each code's midpoint within 15 mV of ground at 3 sigma, where it reaches 11.1 mV at code 11 at fast_hot. The ground edge is the later of the falling and the rising crossing's from the model bench, which takes each code's trip points from its own block ramps. The supply current comes from line220 at tt with each code through ``signoff sim``, flat core. The rows on the ground edge with 0.7 pF at PIN beyond the pad hold at code 01, and a larger code moves the edge later by half its hysteresis over the line slope.
 
 A code is rated for a line noise when the noisy bench gives one pulse at each of ten falling and ten rising crossings, each under its own stretch of noise, at 220 V through 940 kOhm and at 110 V through 470 kOhm, at every corner (rows noise_code0_220 to noise_code3_110). Over the rated noise the ground edges of the twenty crossings spread over the figures below at tt.
 

@@ -179,3 +179,8 @@ Largest code beyond the code bench's ramp
 -----------------------------------------
 
 The first large-code fingers, 1 by 1 um, gave code 10 about 160 mV at fast_hot with the reworked loads, which puts its trip points near 80 mV and its mismatched ones beyond the code bench's 90 mV. A span of 110 mV stopped at slow_cold with timestep too small on the clamp diode's node, and crept at tt and fast_hot, as PIN held below -0.1 V (entry Transients held at PIN = -0.1 V). A length of 1.3 um brought the gate riser of one of those fingers within 0.13 um of a switch's contact riser in met1. The fingers are now 0.9 by 1 um, which keeps the drawn pitch and gives code 10 144.7 mV at fast_hot on the flat core.
+
+Line110 stalled again on the reworked core
+------------------------------------------
+
+With the reworked comparator, line110 at slow_cold stopped again at 29.1655 ms with timestep too small, first reporting the pad diode's inner node. A 0.15 us step limit alone and the trapezoidal damping xmu = 0.2 alone each stopped at the same instant, and the two together ran through with one pulse a half cycle and PIN between -0.813 V and VDD + 0.183 V (``signoff sim signoff/gelid_window.toml line110`` at slow_cold). The bench now uses both. The failing instant is a rising crossing that falls on a step of the noise source, so this remedy is no more than the one that ran through here, and another circuit change may need the same search.

@@ -37,14 +37,14 @@ HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gate
 
 ## Hysteresis codes
 
-| HYS[1:0] | Hysteresis, tt, slow_cold, fast_hot | Nominal, held within 30% | Sigma of the hysteresis under mismatch, tt, at 4 mV/us | Ground edge at 220 V, tt, model | Rated line noise in 1 MHz | Ground-edge spread at the rated noise, 220 V and 110 V, tt |
+| HYS[1:0] | Nominal, held within 30% | Hysteresis, tt, slow_cold, fast_hot | 3 sigma low, tt, slow_cold, fast_hot, held at half the nominal | Ground edge at 220 V, tt, model | Rated line noise in 1 MHz | Ground-edge spread at the rated noise, 220 V and 110 V, tt |
 |---|---|---|---|---|---|---|
-| 00 | 9.6, 9.9, 7.7 mV | 10 mV | 3.5 mV | 1.70 us | 20 mV rms | 0.36, 0.59 us |
-| 01 | 19.4, 19.5, 16.8 mV | 20 mV | 4.0 mV | 1.66 us | 20 mV rms | 0.36, 0.62 us |
-| 10 | 107.9, 81.6, 114.5 mV | 100 mV | 5.8 mV | 2.18 us | 20 mV rms | 0.31, 0.79 us |
-| 11 | 119.7, 93.8, 126.2 mV | 110 mV | 6.1 mV | 2.18 us | 100 mV rms | 1.43, 2.29 us |
+| 00 | 30 mV | 31.7, 28.2, 31.7 mV | 24.6, 21.4, 25.1 mV | 1.78 us | RATED0 | SPREAD0 |
+| 01 | 20 mV | 20.1, 18.4, 18.9 mV | 13.0, 11.7, 12.2 mV | 1.65 us | RATED1 | SPREAD1 |
+| 10 | 125 mV | 126.0, 92.1, 144.7 mV | 110.2, 77.9, 128.5 mV | 2.24 us | RATED2 | SPREAD2 |
+| 11 | 120 mV | 120.4, 86.2, 139.0 mV | 104.2, 72.0, 122.2 mV | 2.13 us | RATED3 | SPREAD3 |
 
-The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.2 mV of these. The sigma comes from the 30 mismatch samples of the same bench at 4 mV/us, whose delay adds 6 to 9 mV to the mean hysteresis at tt. The midpoint stays within 15 mV of ground at 3 sigma for every code at every corner, at 11.8 mV at worst (code 11 at tt). No row holds the hysteresis of a mismatched part, and the nominal figures of codes 00 and 01 are not a bound for one part: at 4 mV/us the mean less three sigma is 7.7 and 13.9 mV at tt. At code 01 a part 3 sigma low keeps 8.5 mV at tt and 6.9 mV at fast_hot in the model bench's 30 mismatch samples of the lower comparator at 0.5 mV/us, and if the sigma of code 00 is the same at that ramp, such a part keeps almost no hysteresis at code 00. The ground edge is the model bench's figure, and the transistors give 1.72 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings at both line cases and every corner (benches/noisy.sp). Wherever the simulation finished, codes 00 and 01 gave one pulse a crossing up to 50 mV and code 10 up to 100 mV (`signoff sim` at 5 to 100 mV), but some of those runs stopped on a step of the kit's diode charge at PIN = -0.1 V, as the design notes record, so they are rated at the highest level whose runs all finished. The supply current at tt is 1.46 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
+The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.7 mV of these. The 3 sigma low figure is the mean less three standard deviations of 30 mismatch samples of the same bench at every corner (rows hysteresis_low_0 to hysteresis_low_3), and the same samples hold each code's midpoint within 15 mV of ground at 3 sigma, at 11.1 mV at worst (code 11 at fast_hot). The ground edge is the model bench's, and the transistors give 1.68 us at code 01 (crossing220). NOISETEXT The supply current at tt is 2.63 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
 
 ## Results
 
@@ -54,68 +54,69 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 |---|---|---|---|---|
 | Pulses at each crossing, 220 V, 940 kOhm | exactly 1 | 1 | 1 at every corner | extracted core |
 | Pulses in each half cycle, 220 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
-| Pulses in each half cycle, 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
-| Ground-crossing edge after the true crossing, 220 V | at most 2.5 us | 1.66 and 1.72 us | 1.72 us at slow_cold | extracted core |
-| The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.311 and 2.331 us | 2.367 us at slow_cold | extracted core |
-| The same with 0.7 pF, mean and 3 sigma of 30 mismatch samples, the later of the two crossings, slow_cold | at most 2.5 us | | 2.473 us at slow_cold | extracted core |
-| The same with 1.0 pF at PIN beyond the pad (stretch) | at most 2.37 us | 2.59 and 2.58 us | 2.63 us at slow_cold, not met | extracted core |
-| Longest step across which an edge of OUT or POL is read, 220 V with 0, 0.7 and 1.0 pF, and 110 V | at most 5 ns | 2.1 ns | 2.1 ns at tt | extracted core |
-| Pulse width, 110 V, 470 kOhm | 2 to 8 us | 3.29 and 3.41 us | 2.98 us at slow_cold, 3.73 us at fast_hot | extracted core |
-| Midpoint of the lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -9.5 to 9.2 mV | -9.5 mV at tt | extracted comparator |
+| Pulses in each half cycle, 110 V, with 2 mV rms line noise | exactly 1 | 1 | LINE110PULSES | extracted core |
+| Ground-crossing edge after the true crossing, 220 V | at most 2.5 us | 1.64 and 1.68 us | 1.68 us at tt | extracted core |
+| The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.291 and 2.293 us | 2.302 us at slow_cold | extracted core |
+| The same with 0.7 pF, mean and 3 sigma of 30 mismatch samples, the later of the two crossings, slow_cold | at most 2.5 us | | 2.377 us at slow_cold | extracted core |
+| The same with 1.0 pF at PIN beyond the pad (stretch) | at most 2.37 us | 2.57 and 2.54 us | 2.57 us at slow_cold, not met | extracted core |
+| Longest step across which an edge of OUT or POL is read, 220 V with 0, 0.7 and 1.0 pF, and 110 V | at most 5 ns | 1.5 ns | 1.6 ns at slow_cold | extracted core |
+| Pulse width, 110 V, 470 kOhm | 2 to 8 us | 3.31 and 3.43 us | 3.00 us at slow_cold, 3.74 us at fast_hot | extracted core |
+| Midpoint of the lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -6.1 to 5.3 mV | -6.1 mV at tt | extracted comparator |
 | Pin above VDD at the positive peak, 220 V | at most 0.3 V | -0.09 V | 0.18 V at slow_cold | extracted core |
 | Pin at the negative peak, 220 V | at least -1.0 V | -0.72 V | -0.81 V at slow_cold | extracted core |
-| Pin above VDD at the positive peak, 110 V | at most 0.3 V | -0.09 V | 0.18 V at slow_cold | extracted core |
-| Pin at the negative peak, 110 V | at least -1.0 V | -0.72 V | -0.81 V at slow_cold | extracted core |
+| Pin above VDD at the positive peak, 110 V | at most 0.3 V | -0.09 V | LINE110HIGH | extracted core |
+| Pin at the negative peak, 110 V | at least -1.0 V | -0.72 V | LINE110LOW | extracted core |
 | Pin above VDD at the positive peak at the largest pin current, 253 V, 940 kOhm, no line noise | at most 0.3 V | -0.06 V | 0.20 V at slow_cold | extracted core |
 | Pin at the negative peak at the largest pin current | at least -1.0 V | -0.73 V | -0.82 V at slow_cold | extracted core |
-| Supply current over two cycles, IBIAS included | at most 4 uA (stretch 1.5 uA) | 1.46 uA | judged at tt only | extracted core |
+| Supply current over two cycles, IBIAS included | at most 4 uA (stretch 1.5 uA) | 2.63 uA, stretch not met | judged at tt only | extracted core |
 | Current from PIN into VDD through the pad's diode, average, at 220 V, 110 V and the largest pin current | at most 1 nA | -0.001 nA | -0.03 nA at fast_hot (reverse leakage) | extracted core |
 | False pulses with EN toggled near a 220 V and a 110 V crossing | none | 0 | 0 at every corner | extracted core |
 | Pulse at a 220 V and a 110 V crossing 20 us or more after EN rises, with its ground edge within 0.1 us of the edge after 50 us of lead and, at 110 V, 2 to 8 us wide | exactly 1 | 1 | 1 at every corner | extracted core |
-| Capacitance at PIN at 0 V with the pad | 1.15 to 1.35 pF | 1.223 pF | 1.197 pF at fast_hot | extracted core |
-| OUT and POL with EN low and the line live | at most 0.18 V | | 0.1 mV at fast_hot | extracted core |
-| Gate to well of the input pairs with EN low | at most 1.98 V | | 1.32 V at fast_hot | extracted core |
-| Model pulse width against the transistors, 110 V, 470 kOhm | within 10% | 0.12 % | 0.34 % at slow_cold | model against extracted blocks, model bench |
-| Model ground edge, 220 V | at most 2.5 us | 1.66 us | 1.66 us at tt | model |
-| Model noise margin, 110 V and 220 V | at least 5 | 7.4, 9.9 | 6.4 at 110 V at fast_hot | model, estimate from .noise |
-| POL's ground edges after the true crossing, 220 V | at most 2.5 us | 1.65 and 1.72 us | 1.73 us at slow_cold | extracted core |
-| The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.309 and 2.332 us | 2.372 us at slow_cold, not met | extracted core |
-| POL edges in each half cycle, 220 V and 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
-| Hysteresis of each code, both comparators | within 30% of 10, 20, 100 and 110 mV | see Hysteresis codes | 7.7 mV at code 00 at fast_hot | extracted core |
-| Midpoint of each code's lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -11.2 to 11.8 mV | 11.8 mV at code 11 at tt | extracted core |
-| Pulses at each of twenty crossings at the rated line noise of each code, 220 V and 110 V | exactly 1 | 1 | 1 at every corner | extracted core |
+| Capacitance at PIN at 0 V with the pad | 1.15 to 1.35 pF | 1.225 pF | 1.179 pF at fast_hot | extracted core |
+| OUT and POL with EN low and the line live | at most 0.18 V | | 0.13 mV at fast_hot | extracted core |
+| Gate to well of the input pairs with EN low | at most 1.98 V | | 1.33 V at fast_hot | extracted core |
+| Model pulse width against the transistors, 110 V, 470 kOhm | within 10% | 0.15 % | 0.38 % at slow_cold | model against extracted blocks, model bench |
+| Model ground edge, 220 V | at most 2.5 us | 1.65 us | 1.65 us at tt | model |
+| Model noise margin, 110 V and 220 V | at least 5 | 7.9, 10.6 | 7.2 at 110 V at slow_cold | model, estimate from .noise |
+| POL's ground edges after the true crossing, 220 V | at most 2.5 us | 1.63 and 1.68 us | 1.68 us at tt | extracted core |
+| The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.290 and 2.294 us | 2.305 us at slow_cold | extracted core |
+| POL edges in each half cycle, 220 V and 110 V, with 2 mV rms line noise | exactly 1 | 1 | LINE110POL | extracted core |
+| Hysteresis of each code, both comparators | within 30% of 30, 20, 125 and 120 mV | see Hysteresis codes | 86.1 mV at code 11 at slow_cold against 84 mV | extracted core |
+| Hysteresis of each code's lower comparator, mean less 3 sigma of 30 mismatch samples | at least half the nominal | see Hysteresis codes | 11.7 mV at code 01 at slow_cold against 10 mV | extracted core |
+| Midpoint of each code's lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -6.3 to 10.8 mV | 11.1 mV at code 11 at fast_hot | extracted core |
+| Pulses at each of twenty crossings at the rated line noise of each code, 220 V and 110 V | exactly 1 | 1 | NOISEROW | extracted core |
 
 Each drawn block also has a configuration of its own, which checks it in KLayout's and Magic's design rules, matches it against its schematic, and holds one row on the block alone, extracted.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| signoff/gw_comp.toml | midpoint of the trip points | within 15 mV | 0.10 mV | 0.07 mV | 0.13 mV |
+| signoff/gw_comp.toml | midpoint of the trip points | within 15 mV | 0.16 mV | 0.14 mV | 0.19 mV |
 | signoff/gw_clamp.toml | PIN at +400 uA | at most 1.92 V | 1.744 V | 1.831 V | 1.673 V |
 | signoff/gw_clamp.toml | PIN at -400 uA | at least -1.0 V | -0.789 V | -0.880 V | -0.698 V |
 | signoff/gw_ref.toml | REF against VDD/9 | within 1 % | 0.032 % | 0.027 % | 0.036 % |
 | signoff/gw_ref.toml | REF settling after EN | at most 10 us | 5.8 us | 7.3 us | 4.6 us |
-| signoff/gw_bias.toml | comparator tail current, at its least headroom | 360 to 540 nA | 426.9 nA | 422.1 nA | 429.1 nA |
+| signoff/gw_bias.toml | comparator tail current, at its least headroom | 720 to 1080 nA | 853.2 nA | 843.6 nA | 858.2 nA |
 | signoff/gw_and.toml | output errors over all input states | none | 0 | 0 | 0 |
 | signoff/gw_and.toml | POL errors over all input states | none | 0 | 0 | 0 |
-| signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.72 us | 1.72 us | 1.66 us |
+| signoff/core.toml | ground-crossing edge on the assembled core | at most 2.5 us | 1.68 us | 1.66 us | 1.65 us |
 
-The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. It also runs 30 mismatch samples of the lower comparator's trip ramp at code 01, at fixed seeds 1 to 30, and takes each direction's trip point 3 sigma away from ground, the falling trip below it and the rising trip above it. The allowance at PIN is the smaller of the two directions' capacitances at which the ground edge with that trip point reaches 2.5 us. The figures below come from the model bench at each corner (`signoff sim signoff/gelid_window.toml model`, the same bench that `signoff run` holds to its rows).
+The model bench (gelid/characterize.py) characterises the extracted blocks at each corner, fits the model of gelid/model.py, and runs the whole circuit at 110 V to compare the pulse width. It also runs 30 mismatch samples of the lower comparator's trip ramps at every code, at fixed seeds 1 to 30, prints each code's hysteresis 3 sigma low with the noise margins there, and takes code 01's trip point in each direction 3 sigma away from ground, the falling trip below it and the rising trip above it. The allowance at PIN is the smaller of the two directions' capacitances at which the ground edge with that trip point reaches 2.5 us. The figures below come from the model bench at each corner (`signoff sim signoff/gelid_window.toml model`, the same bench that `signoff run` holds to its rows).
 
 | Model figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Pulse width, falling and rising crossing, 110 V | 3.32, 3.41 us | 3.00, 3.11 us | 3.65, 3.72 us | model |
-| The same on transistors | 3.32, 3.42 us | 3.01, 3.10 us | 3.65, 3.73 us | extracted blocks |
-| Ground edge, falling and rising crossing, 220 V, 940 kOhm | 1.63, 1.66 us | 1.64, 1.65 us | 1.59, 1.63 us | model |
-| RC lag, falling and rising crossing, 220 V, 940 kOhm | 1.14, 1.14 us | 1.12, 1.13 us | 1.11, 1.11 us | model |
-| Lower comparator delay at 97.7 mV/us, falling and rising | 0.39, 0.46 us | 0.39, 0.44 us | 0.38, 0.47 us | model |
-| Ground edge with 0.5, 0.7 and 1.0 pF at PIN beyond the pad | 2.10, 2.29, 2.56 us | 2.11, 2.30, 2.58 us | 2.05, 2.23, 2.50 us | model |
-| Lower trip point, mean and sigma of 30 mismatch samples, rising and falling | 9.7, 2.7 and -9.8, 3.2 mV | 9.8, 2.6 and -9.9, 3.1 mV | 8.5, 2.5 and -8.5, 3.0 mV | extracted blocks |
-| Lower trip point 3 sigma from ground, rising and falling | 17.7, -19.3 mV | 17.7, -19.3 mV | 16.1, -17.4 mV | extracted blocks |
-| Ground edge with those trip points, falling and rising crossing, 220 V | 1.74, 1.75 us | 1.74, 1.73 us | 1.69, 1.71 us | model |
-| Capacitance allowed at PIN beyond the pad, falling and rising crossing, at those trip points | 0.81, 0.79 pF | 0.81, 0.82 pF | 0.87, 0.84 pF | model |
-| Noise margin, half hysteresis over rms noise, 110 V and 220 V | 7.4, 9.9 | 7.5, 10.0 | 6.4, 8.5 | model, estimate from .noise |
+| Pulse width, falling and rising crossing, 110 V | 3.33, 3.43 us | 3.00, 3.13 us | 3.63, 3.75 us | model |
+| The same on transistors | 3.32, 3.43 us | 3.02, 3.13 us | 3.64, 3.74 us | extracted blocks |
+| Ground edge, falling and rising crossing, 220 V, 940 kOhm | 1.61, 1.65 us | 1.60, 1.59 us | 1.57, 1.61 us | model |
+| RC lag, falling and rising crossing, 220 V, 940 kOhm | 1.14, 1.14 us | 1.13, 1.13 us | 1.10, 1.10 us | model |
+| Lower comparator delay at 97.7 mV/us, falling and rising | 0.37, 0.42 us | 0.36, 0.38 us | 0.36, 0.44 us | model |
+| Ground edge with 0.5, 0.7 and 1.0 pF at PIN beyond the pad | 2.09, 2.27, 2.55 us | 2.08, 2.27, 2.55 us | 2.04, 2.22, 2.49 us | model |
+| Lower trip point, mean and sigma of 30 mismatch samples, rising and falling | 9.7, 2.9 and -9.7, 2.3 mV | 8.8, 2.8 and -9.0, 2.2 mV | 9.2, 2.8 and -9.1, 2.2 mV | extracted blocks |
+| Lower trip point 3 sigma from ground, rising and falling | 18.2, -16.5 mV | 17.2, -15.7 mV | 17.6, -15.8 mV | extracted blocks |
+| Ground edge with those trip points, falling and rising crossing, 220 V | 1.68, 1.73 us | 1.67, 1.68 us | 1.64, 1.70 us | model |
+| Capacitance allowed at PIN beyond the pad, falling and rising crossing, at those trip points | 0.87, 0.81 pF | 0.88, 0.87 pF | 0.91, 0.85 pF | model |
+| Noise margin, half hysteresis over rms noise, 110 V and 220 V | 7.9, 10.6 | 7.2, 9.6 | 7.3, 9.7 | model, estimate from .noise |
 
-The datasheet (doc/datasheet.rst) gives the electrical characteristics, the edge-error budget, the capacitance allowed at PIN, the largest pin current, the tolerated injection share, the noise estimate and the conditions that an integrator must know. In short, the IP allows 0.7 pF at PIN beyond the pad at code 01 (model allowance 0.79 pF at worst, model bench; on the extracted core the ground edge with 0.7 pF reaches 2.473 us at mean plus 3 sigma of 30 mismatch samples at slow_cold, row edge_error_board_mismatch, and the nominal edge passes edge_error_board by 3.5 ns, while POL's misses pol_edge_error_board by 1.9 ns), takes at most 400 uA peak at PIN (clamp bench of signoff/gw_clamp.toml and linemax, extracted), and tolerated an injection share of 2.68e-2 of the negative line current in the injection runs of the previous core, set by the 4 uA supply limit at fast_hot (`make injection`, extracted core). Those runs were not repeated on the present core, whose junction areas the injection bench now carries. No simulation bounds the real injection share.
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the edge-error budget, the capacitance allowed at PIN, the largest pin current, the tolerated injection share, the noise estimate and the conditions that an integrator must know. In short, the IP allows 0.7 pF at PIN beyond the pad at code 01 (model allowance 0.81 pF at worst, model bench; on the extracted core the ground edge with 0.7 pF reaches 2.377 us at mean plus 3 sigma of 30 mismatch samples at slow_cold, row edge_error_board_mismatch, and the nominal edge passes edge_error_board with 68 ns to spare), takes at most 400 uA peak at PIN (clamp bench of signoff/gw_clamp.toml and linemax, extracted), and tolerated an injection share of 2.68e-2 of the negative line current in the injection runs of an earlier core, set by the 4 uA supply limit at fast_hot (`make injection`, extracted core). Those runs were not repeated on the present core, whose junction areas the injection bench now carries. No simulation bounds the real injection share.
 
 The rows on pin capacitance, pin current into VDD, false pulses, start-up, the disabled state, POL, the hysteresis codes, the rated noise, the edge resolution, the board edge under mismatch and the blocks are the project's own, and the others are the specification's. The runs that answer the design review and the range runs at the crossings of process, supply, temperature and passives are recorded in the design review (doc/design_review.rst), and the failures met on the way in the design notes (doc/design_notes.rst). What is not met or not built yet is listed in signoff/pending, which `make test` prints.
 
@@ -129,7 +130,7 @@ The core is 110.6 x 147.8 um and is drawn by gdstk scripts in layout/, one a blo
 
 `make` and `make test` build the Python environment themselves. They create build/venv, install in it numpy, pytest and gdstk with their dependencies at the versions pinned in requirements.txt, and build it anew whenever that file changes. The Makefile puts build/venv/bin first on the path, so its own Python steps and the scripts of signoff's benches all run in that environment. matplotlib is pinned apart in requirements-plots.txt and installed by `make plots` alone.
 
-The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Run it through `make test`, whose path gives the planted faults' copies the layout script's environment. signoff/pending lists what is still open, which is one stretch row and POL's edge with 0.7 pF at slow_cold, and `make test` prints it.
+The project needs ngspice 45, Magic and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make and patch, and `signoff`, the project's sign-off command, which checks the layouts and runs the benches at every corner and holds each figure to its limit. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Run it through `make test`, whose path gives the planted faults' copies the layout script's environment. signoff/pending lists what is still open, which is the two stretch rows on the edge with 1.0 pF and on the supply current, and `make test` prints it.
 
 An SoC flow takes the core as a hard macro from two files that `make layout` writes. build/gds/gelid_window.gds is the layout, and build/lef/gelid_window.lef its abstract, of CLASS BLOCK with the core's size. The LEF gives every port as a pin on the met3 shape under its label: PIN on the left edge, and IBIAS, EN, HYS[1:0], OUT, POL, VDD and VSS at the bottom edge, where VDD and VSS are the core's met3 trunks. li1, met1 and met2 are obstructed over the whole core, and met3 and met4 where the core draws them, so the SoC's router may cross the core on met5, and on met4 away from gw_ref's capacitor and POL's crossing. The flow places the LEF's macro, routes to its pins, and streams the GDS in at the macro's origin. signoff's lef check in signoff/core.toml holds the LEF to the layout.
 
