@@ -81,142 +81,142 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - Source and run
    * - Supply current
      - 220 V, 940 kOhm, IBIAS included, code 01
-     - 1.41
-     - 1.46
-     - 1.62
+     - 2.55
+     - 2.63
+     - 2.79
      - uA
      - extracted, line220
    * - Ground edge after the true crossing
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 1.61
-     - 1.66, 1.72
-     - 1.72
+     - 1.60
+     - 1.64, 1.68
+     - 1.68
      - us
      - extracted, crossing220
    * - Ground edge after the true crossing
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 1.59
-     - 1.63, 1.66
-     - 1.66
+     - 1.57
+     - 1.61, 1.65
+     - 1.65
      - us
      - model, model bench
    * - Ground edge, 0.7 pF at PIN beyond the pad
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 2.22
-     - 2.311, 2.331
-     - 2.367
+     - 2.201
+     - 2.291, 2.293
+     - 2.302
      - us
      - extracted, crossing220 at cboard = 0.7 pF
    * - Ground edge, 0.7 pF at PIN beyond the pad, mean and 3 sigma of 30 mismatch samples
      - 220 V, 50 Hz, 940 kOhm, code 01, slow_cold, the later of the two crossings
      -
      -
-     - 2.473
+     - 2.377
      - us
      - extracted, crossing220 at cboard = 0.7 pF
    * - Ground edge, 1.0 pF at PIN beyond the pad
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 2.43
-     - 2.59, 2.58
-     - 2.63
+     - 2.42
+     - 2.57, 2.54
+     - 2.57
      - us
      - extracted, crossing220 at cboard = 1.0 pF
    * - POL's ground edges
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 1.61
-     - 1.65, 1.72
-     - 1.73
+     - 1.60
+     - 1.63, 1.68
+     - 1.68
      - us
      - extracted, crossing220
    * - POL's ground edges, 0.7 pF at PIN beyond the pad
      - 220 V, 50 Hz, 940 kOhm, code 01
-     - 2.22
-     - 2.309, 2.332
-     - 2.372
+     - 2.201
+     - 2.290, 2.294
+     - 2.305
      - us
      - extracted, crossing220 at cboard = 0.7 pF
    * - Capacitance allowed at PIN beyond the pad
      - ground edge within 2.5 us at each direction's lower trip point 3 sigma from ground, 30 mismatch samples
-     - 0.79
-     - 0.79
-     - 0.84
+     - 0.81
+     - 0.81
+     - 0.87
      - pF
      - model, model bench
    * - Lower comparator delay
      - line slope of 97.7 mV/us, from the trip point
-     - 0.38
-     - 0.39, 0.46
-     - 0.47
+     - 0.36
+     - 0.37, 0.42
+     - 0.44
      - us
      - model, model bench
    * - Pulse width
      - 110 V, 60 Hz, 470 kOhm, code 01
-     - 2.98
-     - 3.29, 3.41
-     - 3.73
+     - 3.00
+     - 3.31, 3.43
+     - 3.74
      - us
      - extracted, crossing110
    * - Pulse width
      - 110 V, 60 Hz, 470 kOhm, code 01
      - 3.00
-     - 3.32, 3.41
-     - 3.72
+     - 3.33, 3.43
+     - 3.75
      - us
      - model, model bench
    * - Model width error
      - 110 V, 60 Hz, 470 kOhm
-     - 0.12
-     - 0.12
-     - 0.34
+     - 0.15
+     - 0.15
+     - 0.38
      - %
      - model against extracted blocks, model bench
    * - Lower trip point
      - PIN rising, code 01
-     - 7.98
-     - 9.14
-     - 9.20
+     - 8.74
+     - 9.59
+     - 9.59
      - mV
      - extracted blocks, model bench
    * - Lower trip point
      - PIN falling, code 01
-     - -9.14
-     - -9.00
-     - -7.74
+     - -9.47
+     - -9.47
+     - -8.70
      - mV
      - extracted blocks, model bench
    * - Lower trip point, mean and 3 sigma of 30 mismatch samples
      - PIN rising, code 01, mean plus 3 sigma
-     - 16.1
-     - 17.7
-     - 17.7
+     - 17.2
+     - 18.2
+     - 18.2
      - mV
      - extracted blocks, model bench
    * - Lower trip point, mean and 3 sigma of 30 mismatch samples
      - PIN falling, code 01, mean less 3 sigma
-     - -19.3
-     - -19.3
-     - -17.4
+     - -16.5
+     - -16.5
+     - -15.7
      - mV
      - extracted blocks, model bench
    * - Hysteresis, lower comparator
      - trip points at a 0.5 mV/us ramp, code 01
-     - 15.7
-     - 18.1
-     - 18.3
+     - 17.4
+     - 19.1
+     - 19.1
      - mV
      - extracted blocks, model bench
    * - Hysteresis, upper comparator
      - trip points at a 0.5 mV/us ramp, code 01
-     - 16.8
-     - 18.8
-     - 18.8
+     - 17.9
+     - 19.8
+     - 19.8
      - mV
      - extracted blocks, model bench
    * - Hysteresis midpoint, 3 sigma of 30 mismatch samples
      - lower comparator, code 01
-     - -9.5
+     - -6.1
      -
-     - 9.2
+     - 5.3
      - mV
      - extracted comparator, hysteresis
    * - REF
@@ -228,9 +228,9 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
      - extracted blocks, model bench
    * - PIN capacitance with the pad
      - PIN at 0 V
-     - 1.197
-     - 1.223
-     - 1.223
+     - 1.179
+     - 1.225
+     - 1.225
      - pF
      - extracted, pincap
    * - PIN at the line peaks
@@ -336,7 +336,7 @@ Wherever the simulation finished, codes 00 and 01 gave one pulse at every crossi
 POL
 ---
 
-POL is the lower comparator's decision gated with EN, through a NAND2 and an inverter of its own sized as OUT's, so that its inv_1 and 10 fF load adds only one minimum gate to node lo. Its ground edges follow OUT's by at most 6 ns: 1.65 and 1.72 us at 220 V at tt and 1.73 us at worst (slow_cold, row pol_edge_error). With 0.7 pF at PIN beyond the pad POL's edge reaches 2.372 us at slow_cold, 1.9 ns past the 2.37 us of row pol_edge_error_board, which is listed as open (crossing220). It makes one edge in each half cycle at both line cases with the specification's line noise (rows pol_one_edge_220 and pol_one_edge_110), stays below 0.2 mV with EN low and the line live (row disabled_pol), and makes no false edge as EN toggles near a crossing (rows enable_pol_false_edges and enable_pol_started).
+POL is the lower comparator's decision gated with EN, through a NAND2 and an inverter of its own sized as OUT's, so that its inv_1 and 10 fF load adds only one minimum gate to node lo. Its ground edges lie within 4 ns of OUT's: 1.63 and 1.68 us at 220 V at tt, which is also the worst corner (row pol_edge_error). With 0.7 pF at PIN beyond the pad POL's edge reaches 2.305 us at slow_cold against the 2.37 us of row pol_edge_error_board (crossing220). It makes one edge in each half cycle at both line cases with the specification's line noise (rows pol_one_edge_220 and pol_one_edge_110), stays below 0.2 mV with EN low and the line live (row disabled_pol), and makes no false edge as EN toggles near a crossing (rows enable_pol_false_edges and enable_pol_started).
 
 Edge-error budget
 -----------------
@@ -351,40 +351,40 @@ The ground edge follows the true crossing by the sum of the terms below, taken f
      - Rising line, tt
      - Origin
    * - RC lag, Rext times the pin capacitance
-     - 1.111 us
-     - 1.116 us
+     - 1.138 us
+     - 1.140 us
      - AC run at PIN
    * - Trip point over slope (half hysteresis and offset)
-     - 0.092 us
-     - 0.095 us
+     - 0.097 us
+     - 0.098 us
      - slow ramp on the lower comparator
    * - Comparator delay at that slope
-     - 0.378 us
-     - 0.453 us
+     - 0.369 us
+     - 0.418 us
      - ramps of 30, 70 and 160 mV/us
    * - AND gate, from lo at VDD/2 to OUT at VDD/2
      - 0.001 us
-     - -0.009 us
+     - -0.004 us
      - the same ramps
    * - Sum of the terms
-     - 1.582 us
-     - 1.656 us
+     - 1.605 us
+     - 1.652 us
      -
    * - Model, pin equation integrated
-     - 1.605 us
-     - 1.650 us
+     - 1.613 us
+     - 1.646 us
      - model bench
    * - Transistors
-     - 1.655 us
-     - 1.717 us
+     - 1.636 us
+     - 1.678 us
      - crossing220, flat extraction of the core
 
-The lag of about 1.1 us is most of the budget, and the limit is 2.5 us. The model integrates C dV/dt = (Vline - V)/Rext - I(V) with the pin's capacitance and current as functions of V, which is why its figure differs a little from the plain sum. At slow_cold the model gives 1.62 and 1.64 us and at fast_hot 1.58 and 1.62 us. The model bench prints each term and each direction's lag and edge.
+The lag of about 1.1 us is most of the budget, and the limit is 2.5 us. The model integrates C dV/dt = (Vline - V)/Rext - I(V) with the pin's capacitance and current as functions of V, which is why its figure differs a little from the plain sum. At slow_cold the model gives 1.60 and 1.59 us and at fast_hot 1.57 and 1.61 us. The model bench prints each term and each direction's lag and edge.
 
 Capacitance at PIN
 ------------------
 
-Capacitance at PIN beyond the pad adds Rext times itself to the lag, and mismatch moves the lower comparator's trip points away from their nominal 9.1 and -9.0 mV at tt. The model bench runs 30 mismatch samples of the lower comparator's trip ramp at code 01, at the fixed seeds 1 to 30, and takes the falling trip point's mean less 3 sigma for a falling line and the rising trip point's mean plus 3 sigma for a rising line. With those trip points it gives the ground edge at 220 V against the added capacitance at each corner, and the allowance of each direction is the capacitance at which that edge reaches 2.5 us.
+Capacitance at PIN beyond the pad adds Rext times itself to the lag, and mismatch moves the lower comparator's trip points away from their nominal 9.6 and -9.5 mV at tt. The model bench runs 30 mismatch samples of the lower comparator's trip ramps at every code, and the allowance takes those of code 01, at the fixed seeds 1 to 30, and takes the falling trip point's mean less 3 sigma for a falling line and the rising trip point's mean plus 3 sigma for a rising line. With those trip points it gives the ground edge at 220 V against the added capacitance at each corner, and the allowance of each direction is the capacitance at which that edge reaches 2.5 us.
 
 .. list-table::
    :header-rows: 1
@@ -394,23 +394,23 @@ Capacitance at PIN beyond the pad adds Rext times itself to the lag, and mismatc
      - Ground edge at those trip points, falling and rising
      - Allowance, falling and rising
    * - tt
-     - -19.3, 17.7 mV
-     - 1.74, 1.75 us
-     - 0.81, 0.79 pF
+     - -16.5, 18.2 mV
+     - 1.68, 1.73 us
+     - 0.87, 0.81 pF
    * - slow_cold
-     - -19.3, 17.7 mV
-     - 1.74, 1.73 us
-     - 0.81, 0.82 pF
+     - -15.7, 17.2 mV
+     - 1.67, 1.68 us
+     - 0.88, 0.87 pF
    * - fast_hot
-     - -17.4, 16.1 mV
-     - 1.69, 1.71 us
-     - 0.87, 0.84 pF
+     - -15.8, 17.6 mV
+     - 1.64, 1.70 us
+     - 0.91, 0.85 pF
 
-The model allows 0.79 pF at worst, for a rising line at tt (model bench, ``signoff sim signoff/gelid_window.toml model`` at each corner). The figure shows the later edge at each corner with the 3 sigma trip points and, dotted, with the nominal ones.
+The model allows 0.81 pF at worst, for a rising line at tt (model bench, ``signoff sim signoff/gelid_window.toml model`` at each corner). The figure shows the later edge at each corner with the 3 sigma trip points and, dotted, with the nominal ones.
 
 .. image:: added_capacitance.png
 
-The model's edge runs 25 to 70 ns ahead of the flat extracted core with 0.7 pF added (model bench against crossing220), so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. crossing220 reads every output edge across a step of at most 5 ns (rows edge_resolution_220 and edge_resolution_220_board), and the largest such step at any corner is 2.1 ns. The row edge_error_board_mismatch holds the later of the two edges with 0.7 pF to 2.5 us at mean plus 3 sigma of 30 mismatch samples at slow_cold, where the nominal edge is latest. It gives a mean of 2.375 us and a sigma of 33 ns, so 2.473 us, and 2.454 us in the latest sample (flat extraction of the core). The same samples give 2.439 us at tt and 2.338 us at fast_hot (``signoff sim`` with ``--corner``). The row edge_error_board holds the nominal edge with 0.7 pF to 2.37 us at every corner, which leaves 0.13 us, the time that a 12.0 mV midpoint takes at the line slope, for mismatch. The edge reaches 2.367 us at slow_cold, and POL's edge 2.372 us, so pol_edge_error_board, which holds POL's edge in the same way, misses by 1.9 ns and is listed as open. With 1.0 pF the edge reaches 2.63 us at slow_cold, and the stretch row at 1.0 pF is not met. The allowance holds at code 01, and the larger codes move the ground edge later by half their hysteresis over the line slope.
+The model's edge runs 24 to 37 ns ahead of the flat extracted core with 0.7 pF added (model bench against crossing220), so the allowance stated for the IP is 0.7 pF beyond the pad, or 1.7 pF with the pad. crossing220 reads every output edge across a step of at most 5 ns (rows edge_resolution_220 and edge_resolution_220_board), and the largest such step at any corner is 1.6 ns. The row edge_error_board_mismatch holds the later of the two edges with 0.7 pF to 2.5 us at mean plus 3 sigma of 30 mismatch samples at slow_cold, where the nominal edge is latest. It gives a mean of 2.320 us and a sigma of 19 ns, so 2.377 us, and 2.365 us in the latest sample (flat extraction of the core). The same samples give 2.371 us at tt and 2.315 us at fast_hot (``signoff sim`` with ``--corner``). The row edge_error_board holds the nominal edge with 0.7 pF to 2.37 us at every corner, and the edge reaches 2.302 us at slow_cold, with POL's at 2.305 us. With 1.0 pF the edge reaches 2.57 us at slow_cold, and the stretch row at 1.0 pF is not met. The allowance holds at code 01, and the larger codes move the ground edge later by half their hysteresis over the line slope.
 
 Noise
 -----
@@ -426,24 +426,24 @@ The model estimates the rms noise at each comparator's decision from three terms
      - Noise at the decision, 220 V
      - Margin, 220 V
    * - tt
-     - 1.22 mV
-     - 7.4
-     - 0.91 mV
-     - 9.9
+     - 1.21 mV
+     - 7.9
+     - 0.90 mV
+     - 10.6
    * - slow_cold
-     - 1.22 mV
-     - 7.5
+     - 1.21 mV
+     - 7.2
      - 0.91 mV
-     - 10.0
+     - 9.6
    * - fast_hot
      - 1.23 mV
-     - 6.4
+     - 7.3
      - 0.92 mV
-     - 8.5
+     - 9.7
 
-The figures are those of code 01. The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The largest chance of a second pulse at a crossing is 1.7e-12, at 110 V at fast_hot. All come from the model bench on the extracted blocks (``signoff sim signoff/gelid_window.toml model`` at each corner).
+The figures are those of code 01. The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The largest chance of a second pulse at a crossing is 6.8e-15, at 110 V at slow_cold. All come from the model bench on the extracted blocks (``signoff sim signoff/gelid_window.toml model`` at each corner).
 
-A part whose hysteresis lies 3 sigma low has less margin. At code 01 the model bench takes the mean less 3 sigma of the hysteresis of its 30 mismatch samples of the lower comparator, which is 8.5 mV at tt, 8.8 mV at slow_cold and 6.9 mV at fast_hot, and gives that comparator's margin at it as code1_lower_noise_margin_3sigma_110 and _220. The margins are 3.5 and 4.7 at tt, 3.6 and 4.8 at slow_cold, and 2.8 and 3.7 at fast_hot, at 110 and 220 V. No row holds them, and the other codes are not sampled.
+A part whose hysteresis lies 3 sigma low has less margin. For each code the model bench takes the mean less 3 sigma of the hysteresis of its 30 mismatch samples of the lower comparator, at the fixed seeds 1 to 30, and gives that comparator's margin there (code1_lower_noise_margin_3sigma_110 and _220 for code 01). At code 01 the 3 sigma low hysteresis is 12.7 mV at tt, 11.4 mV at slow_cold and 11.8 mV at fast_hot, and the margins there are 5.2 and 7.0 at tt, 4.7 and 6.3 at slow_cold, and 4.8 and 6.4 at fast_hot, at 110 and 220 V. At the other codes they are larger, at least 8.4 at code 00 and 30 at codes 10 and 11. No row holds them, so a part 3 sigma low at code 01 has a margin of 4.7 at 110 V at slow_cold against the 5 that the nominal rows hold.
 
 The model bench gives the same noise figures for each hysteresis code, with the code in their names (code2_noise_margin_110), at the specification's 2 mV rms and at the line noise that the code is rated for, and each code's trip points and ground edge at 220 V, from its own ramps. At the rated noise the model's margins fall to 0.2 to 1.4 for codes 00, 01 and 11, and its second-pulse chances rise to 0.04 to 0.21, while the noisy bench gives one pulse at every crossing there. The model's margin takes the whole noise to the comparator's input and its chance counts every crossing of the margin as a second pulse, while the comparator's own delay and the pin's lag filter the noise further, so at these levels the model's figures are a pessimistic bound and the transistors' runs set the rating.
 
@@ -452,11 +452,11 @@ Note that ngspice turns the body of sky130_fd_pr__res_xhigh_po into a behavioura
 Special conditions
 ------------------
 
-Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak, and no simulation bounds the share of them that reaches the IP's junctions. The clamp's p+ ring and n-well collector ring, and an n-well plate tied to VSS between the clamp and the row of gw_bias and gw_and, are what limit them. The injection bench feeds a share of the negative line current into the n-type junctions at a positive potential of every block, split by drawn area, and prints the pulse count and the supply current. One pulse per half cycle holds up to a share of 0.22 at tt, slow_cold and fast_hot and fails from 0.25. The supply current reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, because most of that area is VDD well whose share is drawn from VDD. The tolerated share is the lower of the two limits, 2.68e-2. These are the injection runs of the design review (``make injection``, flat extraction of the previous core), which were not repeated on the present core, whose junction areas, with the code's and POL's, the injection bench now carries.
+Magic's extraction models no substrate injection, so no simulation of the extracted core includes the electrons that the clamp injects at each negative peak, and no simulation bounds the share of them that reaches the IP's junctions. The clamp's p+ ring and n-well collector ring, and an n-well plate tied to VSS between the clamp and the row of gw_bias and gw_and, are what limit them. The injection bench feeds a share of the negative line current into the n-type junctions at a positive potential of every block, split by drawn area, and prints the pulse count and the supply current. One pulse per half cycle holds up to a share of 0.22 at tt, slow_cold and fast_hot and fails from 0.25. The supply current reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, because most of that area is VDD well whose share is drawn from VDD. The tolerated share is the lower of the two limits, 2.68e-2. These are the injection runs of the design review (``make injection``, flat extraction of an earlier core), which were not repeated on the present core, whose junction areas, with the code's and POL's, the injection bench now carries.
 
-With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 142 uA average and 327 uA peak into VDD, with OUT below 88 mV (``make powerup``, flat extraction of the core, tt). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
+With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 141.5 uA average and 327.0 uA peak into VDD, with OUT below 88 mV (``make powerup``, flat extraction of the core, tt). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
 
-OUT and POL are valid for a crossing that comes at least 20 us after EN rises, at 220 V and at 110 V. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The enable bench raises EN 50, 20 and 5 us before a falling crossing and 0.5 us after it, and drops EN 0.5 us after it, at each line case. The row enable_started holds the pulse after 20 us of lead to a ground edge within 0.1 us of the edge after 50 us of lead, and at 110 V to the specification's width of 2 to 8 us, at every corner on the flat core. The 220 V pulse is held to no width, because the specification gives the width at 110 V alone and the 220 V pulse is 1.71 to 2.15 us wide. The row enable_pol_started holds POL's edge in the same runs. The run with EN falling inside the pulse leaves no whole pulse, so only the false-pulse rows judge it. The table gives the enable bench's figures (``signoff sim`` at each corner, flat core).
+OUT and POL are valid for a crossing that comes at least 20 us after EN rises, at 220 V and at 110 V. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The enable bench raises EN 50, 20 and 5 us before a falling crossing and 0.5 us after it, and drops EN 0.5 us after it, at each line case. The row enable_started holds the pulse after 20 us of lead to a ground edge within 0.1 us of the edge after 50 us of lead, and at 110 V to the specification's width of 2 to 8 us, at every corner on the flat core. The 220 V pulse is held to no width, because the specification gives the width at 110 V alone and the 220 V pulse is 1.81 to 2.15 us wide. The row enable_pol_started holds POL's edge in the same runs. The run with EN falling inside the pulse leaves no whole pulse, so only the false-pulse rows judge it. The table gives the enable bench's figures (``signoff sim`` at each corner, flat core).
 
 .. list-table::
    :header-rows: 1
@@ -466,34 +466,34 @@ OUT and POL are valid for a crossing that comes at least 20 us after EN rises, a
      - slow_cold
      - fast_hot
    * - Ground edge after the crossing, 50 us of lead, 220 V
-     - 1.640 us
-     - 1.647 us
-     - 1.616 us
+     - 1.654 us
+     - 1.642 us
+     - 1.587 us
    * - Its shift with 20 us of lead, 220 V
-     - 0.000 us
-     - 0.032 us
-     - -0.003 us
+     - -0.045 us
+     - 0.005 us
+     - 0.039 us
    * - Pulse width with 20 us of lead, 220 V
-     - 1.91 us
-     - 1.75 us
-     - 2.15 us
+     - 1.95 us
+     - 1.80 us
+     - 2.21 us
    * - Ground edge after the crossing, 50 us of lead, 110 V
-     - 1.243 us
-     - 1.249 us
-     - 1.178 us
+     - 1.191 us
+     - 1.184 us
+     - 1.175 us
    * - Its shift with 20 us of lead, 110 V
-     - -0.001 us
-     - -0.001 us
-     - 0.003 us
+     - 0.004 us
+     - -0.013 us
+     - -0.008 us
    * - Pulse width with 20 us of lead, 110 V
      - 3.31 us
      - 3.01 us
      - 3.61 us
    * - Start of the pulse after EN, 5 us of lead, 220 V and 110 V
-     - 5.09, 5.02 us
-     - 6.47, 6.50 us
-     - 4.76, 4.01 us
+     - 4.83, 3.23 us
+     - 5.10, 3.67 us
+     - 4.57, 2.81 us
 
-No run of the enable bench gives a false pulse. With 15, 12, 10 and 8 us of lead at slow_cold the ground edge lies within 0.1 us of the edge after 50 us of lead at both line cases (``make startup``, flat core), but 20 us is the lead that the rows hold at every corner.
+No run of the enable bench gives a false pulse. With 15, 12, 10 and 8 us of lead at slow_cold the ground edge lies within 0.018 us of the edge after 50 us of lead at both line cases (``make startup``, flat core), but 20 us is the lead that the rows hold at every corner.
 
 ngspice ignores the temperature coefficients of res_xhigh_po, so the divider's current stays flat over temperature in simulation. REF is a ratio of equal units and does not depend on it, but the divider's supply current at -40 C and 85 C and its thermal noise there are untested.

@@ -33,7 +33,7 @@ Each comparator's load is a pair of diodes and a cross-coupled pair, whose width
 | OUT | digital output | VSS to VDD | high while PIN is inside the window, valid for a 220 V or 110 V crossing that comes at least 20 us after EN rises |
 | POL | digital output | VSS to VDD | high while PIN lies above ground, with the lower comparator's hysteresis, and low while EN is low |
 
-HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gates stay on the bias master, since IBIAS flows anyway, and EN cuts the cascode bias branch, so that every cascoded branch of the comparators is off and only vbc and REF have to settle after EN rises. With EN rising 20 us before a 220 V or a 110 V crossing, the enable bench gives a pulse whose ground edge lies within 0.032 us of the edge after 50 us of lead at every corner, and whose width at 110 V is 3.01 to 3.61 us (rows enable_started and enable_pol_started, flat core). With only 5 us of lead it gives a pulse that starts 4.0 to 6.5 us after EN.
+HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gates stay on the bias master, since IBIAS flows anyway, and EN cuts the cascode bias branch, so that every cascoded branch of the comparators is off and only vbc and REF have to settle after EN rises. With EN rising 20 us before a 220 V or a 110 V crossing, the enable bench gives a pulse whose ground edge lies within 0.045 us of the edge after 50 us of lead at every corner, and whose width at 110 V is 3.01 to 3.61 us (rows enable_started and enable_pol_started, flat core). With only 5 us of lead it gives a pulse that starts 2.8 to 5.1 us after EN.
 
 ## Hysteresis codes
 
