@@ -54,7 +54,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 |---|---|---|---|---|
 | Pulses at each crossing, 220 V, 940 kOhm | exactly 1 | 1 | 1 at every corner | extracted core |
 | Pulses in each half cycle, 220 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
-| Pulses in each half cycle, 110 V, with 2 mV rms line noise | exactly 1 | 1 | LINE110PULSES | extracted core |
+| Pulses in each half cycle, 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
 | Ground-crossing edge after the true crossing, 220 V | at most 2.5 us | 1.64 and 1.68 us | 1.68 us at tt | extracted core |
 | The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.291 and 2.293 us | 2.302 us at slow_cold | extracted core |
 | The same with 0.7 pF, mean and 3 sigma of 30 mismatch samples, the later of the two crossings, slow_cold | at most 2.5 us | | 2.377 us at slow_cold | extracted core |
@@ -64,8 +64,8 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Midpoint of the lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -6.1 to 5.3 mV | -6.1 mV at tt | extracted comparator |
 | Pin above VDD at the positive peak, 220 V | at most 0.3 V | -0.09 V | 0.18 V at slow_cold | extracted core |
 | Pin at the negative peak, 220 V | at least -1.0 V | -0.72 V | -0.81 V at slow_cold | extracted core |
-| Pin above VDD at the positive peak, 110 V | at most 0.3 V | -0.09 V | LINE110HIGH | extracted core |
-| Pin at the negative peak, 110 V | at least -1.0 V | -0.72 V | LINE110LOW | extracted core |
+| Pin above VDD at the positive peak, 110 V | at most 0.3 V | -0.09 V | 0.18 V at slow_cold | extracted core |
+| Pin at the negative peak, 110 V | at least -1.0 V | -0.72 V | -0.81 V at slow_cold | extracted core |
 | Pin above VDD at the positive peak at the largest pin current, 253 V, 940 kOhm, no line noise | at most 0.3 V | -0.06 V | 0.20 V at slow_cold | extracted core |
 | Pin at the negative peak at the largest pin current | at least -1.0 V | -0.73 V | -0.82 V at slow_cold | extracted core |
 | Supply current over two cycles, IBIAS included | at most 4 uA (stretch 1.5 uA) | 2.63 uA, stretch not met | judged at tt only | extracted core |
@@ -80,7 +80,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | Model noise margin, 110 V and 220 V | at least 5 | 7.9, 10.6 | 7.2 at 110 V at slow_cold | model, estimate from .noise |
 | POL's ground edges after the true crossing, 220 V | at most 2.5 us | 1.63 and 1.68 us | 1.68 us at tt | extracted core |
 | The same with 0.7 pF at PIN beyond the pad | at most 2.37 us | 2.290 and 2.294 us | 2.305 us at slow_cold | extracted core |
-| POL edges in each half cycle, 220 V and 110 V, with 2 mV rms line noise | exactly 1 | 1 | LINE110POL | extracted core |
+| POL edges in each half cycle, 220 V and 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
 | Hysteresis of each code, both comparators | within 30% of 30, 20, 125 and 120 mV | see Hysteresis codes | 86.1 mV at code 11 at slow_cold against 84 mV | extracted core |
 | Hysteresis of each code's lower comparator, mean less 3 sigma of 30 mismatch samples | at least half the nominal | see Hysteresis codes | 11.7 mV at code 01 at slow_cold against 10 mV | extracted core |
 | Midpoint of each code's lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -6.3 to 10.8 mV | 11.1 mV at code 11 at fast_hot | extracted core |
