@@ -16,7 +16,7 @@ HYSTERESIS_CODES = (0, 1, 2, 3)
 SPECIFIED_CODE = 1
 
 # rms line noise in LINE_BANDWIDTH that each code is rated for, held by the noisy-crossing bench's rows
-RATED_LINE_NOISE = {0: 20e-3, 1: 20e-3, 2: 20e-3, 3: 100e-3}
+RATED_LINE_NOISE = {0: 20e-3, 1: 20e-3, 2: 100e-3, 3: 100e-3}
 
 DIRECTIONS = ("falling", "rising")
 
