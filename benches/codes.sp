@@ -9,10 +9,11 @@ gelid-window, trip points of both comparators at each hysteresis code
 * the span stays within 100 mV, where the pad diode's charge steps and the simulation stalls
 * upper=0 ends the run after the lower triangle, which is all that the mismatch rows read
 * narrow sets the span of codes 00 and 01 alone, which the mismatch rows take at 40 mV to save run time
+* large sets the ramp of codes 10 and 11 alone, which the mismatch rows take at 2 mV/us, since their spread lies far above half their nominal
 .param slope=1e3 hold=10u upper=1
-.param narrow=90m
+.param narrow=90m large=1e3
 .param span={hys<2?narrow:90m}
-.param ramp={2*span/slope}
+.param ramp={2*span/(hys<2?slope:large)}
 .param stop={upper > 0 ? 2*hold + 4*ramp : hold + 2*ramp + 2u}
 .csparam stop={stop}
 

@@ -291,19 +291,19 @@ HYS[1:0] set the hysteresis of both comparators. Each comparator's load switches
    * - 10
      - 125 mV
      - 126.0, 92.1, 144.7 mV
-     - 110.2, 77.9, 128.5 mV
+     - 112.9, 80.6, 131.0 mV
      - 2.24, 2.06, 2.31 us
      - 100 mV rms, missed at 110 V
      - 2.63 uA
    * - 11
      - 120 mV
      - 120.4, 86.2, 139.0 mV
-     - 104.2, 72.0, 122.2 mV
+     - 106.1, 74.4, 124.5 mV
      - 2.13, 1.94, 2.20 us
      - 100 mV rms, missed at 110 V
      - 2.63 uA
 
-The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code within 30% of its nominal value at every corner. The upper comparator's lies within 1.7 mV of it at codes 00 and 01 and within 0.6 mV at codes 10 and 11. The 3 sigma low figure is the mean less three standard deviations of 30 mismatch samples of the same bench, which rows hold to at least half the nominal value at every corner, and the same samples hold each code's midpoint within 15 mV of ground at 3 sigma, where it reaches 11.1 mV at code 11 at fast_hot. The ground edge is the later of the falling and the rising crossing's from the model bench, which takes each code's trip points from its own block ramps. The supply current comes from line220 at tt with each code through ``signoff sim``, flat core. The rows on the ground edge with 0.7 pF at PIN beyond the pad hold at code 01, and a larger code moves the edge later by half its hysteresis over the line slope.
+The hysteresis is the lower comparator's on the flat core, at a 1 mV/us ramp through 940 kOhm (code bench), where rows hold each code within 30% of its nominal value at every corner. The upper comparator's lies within 1.7 mV of it at codes 00 and 01 and within 0.6 mV at codes 10 and 11. The 3 sigma low figure is the mean less three standard deviations of 30 mismatch samples of the same bench, whose codes 10 and 11 ramp at 2 mV/us to save run time, which rows hold to at least half the nominal value at every corner, and the same samples hold each code's midpoint within 15 mV of ground at 3 sigma, where it reaches 11.1 mV at code 10 at fast_hot. The ground edge is the later of the falling and the rising crossing's from the model bench, which takes each code's trip points from its own block ramps. The supply current comes from line220 at tt with each code through ``signoff sim``, flat core. The rows on the ground edge with 0.7 pF at PIN beyond the pad hold at code 01, and a larger code moves the edge later by half its hysteresis over the line slope.
 
 A code is rated for a line noise when the noisy bench gives one pulse at each of ten falling and ten rising crossings, each inside 40 us of line under its own stretch of noise, at 220 V through 940 kOhm and at 110 V through 470 kOhm, at every corner (rows noise_code0_220 to noise_code3_110). Over the rated noise the ground edges of the twenty crossings spread over the figures below at tt (``signoff sim`` of the noisy bench, flat core).
 
@@ -443,7 +443,7 @@ The model estimates the rms noise at each comparator's decision from three terms
 
 The figures are those of code 01. The rows model_noise_margin_110 and model_noise_margin_220 hold each margin to at least 5 at every corner. The largest chance of a second pulse at a crossing is 6.8e-15, at 110 V at slow_cold. All come from the model bench on the extracted blocks (``signoff sim signoff/gelid_window.toml model`` at each corner).
 
-A part whose hysteresis lies 3 sigma low has less margin. For each code the model bench takes the mean less 3 sigma of the hysteresis of its 30 mismatch samples of the lower comparator, at the fixed seeds 1 to 30, and gives that comparator's margin there (code1_lower_noise_margin_3sigma_110 and _220 for code 01). At code 01 the 3 sigma low hysteresis is 12.7 mV at tt, 11.4 mV at slow_cold and 11.8 mV at fast_hot, and the margins there are 5.2 and 7.0 at tt, 4.7 and 6.3 at slow_cold, and 4.8 and 6.4 at fast_hot, at 110 and 220 V. At the other codes they are larger, at least 8.4 at code 00 and 30 at codes 10 and 11. No row holds them, so a part 3 sigma low at code 01 has a margin of 4.7 at 110 V at slow_cold against the 5 that the nominal rows hold.
+A part whose hysteresis lies 3 sigma low has less margin. For each code the model bench takes the mean less 3 sigma of the hysteresis of its 30 mismatch samples of the lower comparator, at the fixed seeds 1 to 30, ramped at 0.5 mV/us at code 01 and 1 mV/us at the others, and gives that comparator's margin there (code1_lower_noise_margin_3sigma_110 and _220 for code 01). At code 01 the 3 sigma low hysteresis is 12.7 mV at tt, 11.4 mV at slow_cold and 11.8 mV at fast_hot, and the margins there are 5.2 and 7.0 at tt, 4.7 and 6.3 at slow_cold, and 4.8 and 6.4 at fast_hot, at 110 and 220 V. At the other codes they are larger, at least 9.2 at code 00 and 30 at codes 10 and 11. No row holds them, so a part 3 sigma low at code 01 has a margin of 4.7 at 110 V at slow_cold against the 5 that the nominal rows hold.
 
 The model bench gives the same noise figures for each hysteresis code, with the code in their names (code2_noise_margin_110), at the specification's 2 mV rms and at the line noise that the code is rated for, and each code's trip points and ground edge at 220 V, from its own ramps. At the rated noise the model's margins at tt fall to 0.8 to 1.7 at every code, while the noisy bench gives one pulse at every crossing of codes 00 and 01 and at 220 V of codes 10 and 11. The model's margin takes the whole noise to the comparator's input and its chance counts every crossing of the margin as a second pulse, while the comparator's own delay and the pin's lag filter the noise further, so at these levels the model's figures are a pessimistic bound and the transistors' runs set the rating.
 

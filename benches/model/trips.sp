@@ -5,8 +5,9 @@ gelid-window model, lower comparator trip points of one mismatch sample at every
 * hysteresis code, stepped through 0 to 3 in the control section
 .param hys=1 bit0={hys-2*floor(hys/2)} bit1={floor(hys/2)}
 
-* the trip ramp of the lower comparator's deck, 0.5 mV/us each way
-.param centre=0 slope=500 hold=20u
+* the trip ramp of the lower comparator's deck, 0.5 mV/us each way at code 01, whose trip points set the allowance at PIN
+* the other codes, whose samples give only their hysteresis spread, ramp at 1 mV/us to save run time
+.param centre=0 slope={hys == 1 ? 500 : 1000} hold=20u
 .param span={hys < 2 ? 35m : 120m}
 .param stop={2*hold + 4*span/slope}
 .csparam stop={stop}

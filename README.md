@@ -41,10 +41,10 @@ HYS[1:0] are the pins hys1 and hys0 of the core. While EN is low the mirror gate
 |---|---|---|---|---|---|---|
 | 00 | 30 mV | 31.7, 28.2, 31.7 mV | 24.6, 21.4, 25.1 mV | 1.78 us | 20 mV rms | not measured at tt, 0.62 us |
 | 01 | 20 mV | 20.1, 18.4, 18.9 mV | 13.0, 11.7, 12.2 mV | 1.65 us | 20 mV rms | 0.25, 0.73 us |
-| 10 | 125 mV | 126.0, 92.1, 144.7 mV | 110.2, 77.9, 128.5 mV | 2.24 us | 100 mV rms, missed at 110 V | 0.89 us, two pulses at 110 V |
-| 11 | 120 mV | 120.4, 86.2, 139.0 mV | 104.2, 72.0, 122.2 mV | 2.13 us | 100 mV rms, missed at 110 V | 0.90 us, two pulses at 110 V |
+| 10 | 125 mV | 126.0, 92.1, 144.7 mV | 112.9, 80.6, 131.0 mV | 2.24 us | 100 mV rms, missed at 110 V | 0.89 us, two pulses at 110 V |
+| 11 | 120 mV | 120.4, 86.2, 139.0 mV | 106.1, 74.4, 124.5 mV | 2.13 us | 100 mV rms, missed at 110 V | 0.90 us, two pulses at 110 V |
 
-The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.7 mV of these. The 3 sigma low figure is the mean less three standard deviations of 30 mismatch samples of the same bench at every corner (rows hysteresis_low_0 to hysteresis_low_3), and the same samples hold each code's midpoint within 15 mV of ground at 3 sigma, at 11.1 mV at worst (code 11 at fast_hot). The ground edge is the model bench's, and the transistors give 1.68 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings, each inside 40 us of line under its own stretch of noise, at both line cases and every corner (benches/noisy.sp). Codes 00 and 01 hold 20 mV rms, except that at 220 V at tt the run of code 00 stops on a step of the kit's diode charge at PIN = -0.1 V. Codes 10 and 11 hold 100 mV rms at 220 V at every corner, but at 110 V both give two pulses at one crossing at tt, and some of their 110 V runs stop on the same diode step, so the largest code is not yet rated for 100 mV rms at 110 V. Those three rows are listed as open. The supply current at tt is 2.63 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
+The hysteresis is the lower comparator's, from the code bench (benches/codes.sp) on the flat core, which reads the lower comparator on POL and the upper one on OUT at a 1 mV/us ramp through 940 kOhm. The upper comparator's figures lie within 1.7 mV of these. The 3 sigma low figure is the mean less three standard deviations of 30 mismatch samples of the same bench at every corner (rows hysteresis_low_0 to hysteresis_low_3), whose codes 10 and 11 ramp at 2 mV/us to save run time, and the same samples hold each code's midpoint within 15 mV of ground at 3 sigma, at 11.1 mV at worst (code 10 at fast_hot). The ground edge is the model bench's, and the transistors give 1.68 us at code 01 (crossing220). A code is rated for a line noise when one pulse comes at each of ten falling and ten rising crossings, each inside 40 us of line under its own stretch of noise, at both line cases and every corner (benches/noisy.sp). Codes 00 and 01 hold 20 mV rms, except that at 220 V at tt the run of code 00 stops on a step of the kit's diode charge at PIN = -0.1 V. Codes 10 and 11 hold 100 mV rms at 220 V at every corner, but at 110 V both give two pulses at one crossing at tt, and some of their 110 V runs stop on the same diode step, so the largest code is not yet rated for 100 mV rms at 110 V. Those three rows are listed as open. The supply current at tt is 2.63 uA at every code (line220 at tt with each code through `signoff sim`, flat core).
 
 ## Results
 
@@ -83,7 +83,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and ca
 | POL edges in each half cycle, 220 V and 110 V, with 2 mV rms line noise | exactly 1 | 1 | 1 at every corner | extracted core |
 | Hysteresis of each code, both comparators | within 30% of 30, 20, 125 and 120 mV | see Hysteresis codes | 86.1 mV at code 11 at slow_cold against 84 mV | extracted core |
 | Hysteresis of each code's lower comparator, mean less 3 sigma of 30 mismatch samples | at least half the nominal | see Hysteresis codes | 11.7 mV at code 01 at slow_cold against 10 mV | extracted core |
-| Midpoint of each code's lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -6.3 to 10.8 mV | 11.1 mV at code 11 at fast_hot | extracted core |
+| Midpoint of each code's lower hysteresis, mean and 3 sigma of 30 mismatch samples | within 15 mV | -8.3 to 10.9 mV | 11.1 mV at code 10 at fast_hot | extracted core |
 | Pulses at each of twenty crossings at the rated line noise of each code, 220 V and 110 V | exactly 1 | 1, and 2 at 110 V at codes 10 and 11 | 2 at 110 V at codes 10 and 11 at tt, not met | extracted core |
 
 Each drawn block also has a configuration of its own, which checks it in KLayout's and Magic's design rules, matches it against its schematic, and holds one row on the block alone, extracted.
