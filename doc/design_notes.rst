@@ -188,4 +188,4 @@ With the reworked comparator, line110 at slow_cold stopped again at 29.1655 ms w
 Noise rows on the short noisy bench
 -----------------------------------
 
-The noisy bench now holds 40 us of line round each crossing in place of 100 us. On the reworked core, at 20 mV rms, code 00 at 220 V at tt stopped at 0.682 ms with timestep too small on the clamp diode's node, and code 11 at 110 V and 100 mV rms gave two pulses at one crossing at tt and stopped at slow_cold at 0.123 ms. With code 10 rated for 100 mV rms as the largest code, its 110 V runs gave two pulses at tt, stopped at slow_cold and crept at fast_hot until they were stopped (``signoff sim signoff/gelid_window.toml noisy`` at each corner). A 0.15 us step limit, a gmin of 1e-10 S and a damping of xmu = 0.4 each carried one of the stopped runs through and stopped another, so none was kept. The double pulses are the comparator's: through 470 kOhm the pin's pole near 280 kHz passes about two thirds of the 100 mV rms, and its peaks reach beyond half of the 125 mV hysteresis. The three rows stay open, and a run that creeps is stopped after 3 minutes and fails, so that it cannot hold CI.
+The noisy bench now holds 40 us of line round each crossing in place of 100 us. On the reworked core, at 20 mV rms, code 00 at 220 V at tt stopped at 0.682 ms with timestep too small on the clamp diode's node, and code 11 at 110 V and 100 mV rms gave two pulses at one crossing at tt and stopped at slow_cold at 0.123 ms. With code 10 rated for 100 mV rms as the largest code, its 110 V runs gave two pulses at tt, stopped at slow_cold and crept at fast_hot until they were stopped (``signoff sim signoff/gelid_window.toml noisy`` at each corner). A 0.15 us step limit, a gmin of 1e-10 S and a damping of xmu = 0.4 each carried one of the stopped runs through and stopped another, so none was kept. To see how often runs stop, copies of the deck were run with twelve other noise seeds at both line cases for code 10 at 100 mV rms at tt, where the bench as kept stops in 5 of 24 runs. xmu of 0.3, 0.1, 0.05 and 0 stopped 9, 5, 4 and 4, gear integration 10 and with maxord = 1 21, step limits of 0.1 and 0.5 us 12 and 5, and noise steps shifted by 0.25 us against the crossings 13 of 24 at 20 mV. ngspice 45 ignored minbreak and delmin. A trtol of 12 to 200 stopped 1 to 3 runs at tt but 8 of 48 at slow_cold and fast_hot, as many as before, and it moved the ground edges by up to 294 ns, so it was not kept. The stops fall where a step is cut short to land on a step of the noise as PIN arrives at -0.1 V, where the ground edge of codes 10 and 11 comes near -0.1 V, or where the noise turns PIN back just past it. The seeds served only to count stops, and the bench keeps signoff's seed. The double pulses are the comparator's: through 470 kOhm the pin's pole near 280 kHz passes about two thirds of the 100 mV rms, and its peaks reach beyond half of the 125 mV hysteresis. The three rows stay open, and a run that creeps is stopped after 3 minutes and fails, so that it cannot hold CI.
