@@ -6,7 +6,7 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascoded tail
-* eighteen fingers of the bias master's 5 um unit for about 0.9 uA, twice the current that the 1.5 uA budget allowed, which buys back the delay of the larger loads
+* eighteen fingers of the bias master's 5 um unit for about 0.85 uA in the bias bench, twice the current that the 1.5 uA budget allowed, which buys back the delay of the larger loads
 * every mirror is written finger by finger as drawn, because a 5 um finger and one wide device fall in different model bins
 xtail1 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail2 tailx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -192,6 +192,174 @@ Each run below went through ``signoff sim`` on the extracted leaf blocks (the to
      - one 220 V cycle at tt, with a share of the negative line current drawn from both comparators' junctions by drawn area (pair wells 121.9 um2, VDD wells 444.0 um2, drains of a 1.064, b 1.108, hold 0.720 and out 0.876 um2, each comparator), for shares of 1e-3, 3e-3, 1e-2, 3e-2 and 0.1; then 0.2 and 0.3 at tt, and 0.1 at slow_cold and fast_hot
      - One pulse in each half cycle up to a share of 0.1 at all three corners. At 0.2 and 0.3 OUT is high at a window's edge. By the bench's split, the hold junction is drawn about 21 nA at the negative peak at 0.1 and about 42 nA at 0.2, against its 25 nA pull-up, so the failure at 0.2 is most likely the hold releasing while the tail is starved. The hold node itself was not probed in these runs. The supply current averages 1.88 uA at a share of 1e-2 and 9.27 uA at 0.1, almost all of it the share of the VDD wells.
    * - ``make startup``
+     - EN rising 15, 12, 10 and 8 us before a falling 220 V crossing, at slow_cold
+     - On the extracted leaf blocks, a pulse that starts 0.25 us later than with 50 or 20 us of lead at 15 us, and none at 12, 10 or 8 us. On the schematic, before the layout, the pulse kept its timing at 15 us, started 0.29 and 1.27 us late at 12 and 10 us, and was missing at 8 us. No run gave a false pulse. The enable bench in CI shows the normal pulse with 20 us of lead at every corner.
+   * - line220 with only gw_clamp extracted
+     - slow_cold, the clamp diode still with rs_int=981 in the schematic and none in the extraction
+     - The transient ran through, with one pulse a half cycle and PIN between -0.812 and VDD + 0.184 V, the same as on the schematic. This run came before the series resistor of R13.
+
+Range runs
+----------
+
+Before the corners were counted as closed, each block's shortest bench and the whole circuit's crossing and enable benches were run once, outside CI, at the crossings of process, supply, temperature and passives that the specification's ranges allow. ``make ranges`` runs them through the configuration benches/ranges.toml, which adds six corners and the blocks' own benches to the whole circuit's configuration. The figures below are from the extracted leaf blocks, with the top cell as schematic, after the last change to the blocks. A first pass on the schematic, before the layout, gave the same verdicts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 8 10 8
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+   * - slow_cold_high_supply
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - fast_hot_low_supply
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - slow_passives_low
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - fast_passives_high
+     - ff
+     - 1.98
+     - 85
+     - high
+   * - typical_cold
+     - tt
+     - 1.8
+     - -40
+     - typical
+   * - typical_hot
+     - tt
+     - 1.8
+     - 85
+     - typical
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Bench
+     - Figure
+     - Result over the six corners
+   * - clamp
+     - PIN at +331 uA, at -331 uA, and leakage at 0.2 V
+     - 1.640 to 1.805 V, -0.869 to -0.689 V, and at most 0.446 nA. PIN stays below VDD + 0.3 V at every corner, 0.18 V above VDD at worst (ss, 1.62 V, -40 C).
+   * - ref
+     - REF against VDD/9, and settling after EN
+     - 0.023 to 0.040 %, and 4.3 to 7.8 us
+   * - bias
+     - tail current from vbp and vbc, IBIAS below VDD
+     - 280.5 to 286.3 nA with the tail 0.55 V below VDD, and IBIAS 0.69 to 0.99 V below VDD
+   * - and
+     - output errors over the eight input states
+     - 0
+   * - hysteresis
+     - midpoint, mean and 3 sigma of 30 mismatch samples
+     - within -10.5 and +9.3 mV (limit 15 mV), hysteresis of single samples 13.3 to 28.6 mV
+   * - crossing220
+     - pulses, ground-edge error
+     - one pulse at each crossing, edge error 1.76 to 1.94 us (limit 2.5 us)
+   * - crossing110
+     - pulses, pulse width
+     - one pulse at each crossing, width 2.91 to 3.72 us (limit 2 to 8 us)
+   * - enable
+     - false pulses
+     - none at any corner
+
+No block stopped working or missed a row at these corners, so no case was added as a row. The line benches (two full cycles) were not run at these corners, since the clamp bench covers the pin's range at the peaks and the crossing benches the pulses.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core and the model were reviewed for the margin that a deployed IP needs. R17 to R23 below are its findings. Each run in the last column went through ``signoff sim`` or ``signoff run`` on the configuration named, and the runs of R17 and R18 are recorded in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 30 24 18
+
+   * - Item
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - The ground edge has room for little capacitance beyond the pad
+     - serious
+     - With 0.7 pF added at PIN, crossing220 gave 2.46 and 2.55 us at slow_cold on the extracted blocks. The comparator's own delay at the 220 V slope was 0.56 to 0.70 us at tt, most of it the first stage regenerating across about 0.1 pF of long load gates.
+     - The comparator has one load finger a side, eighteen tail fingers for 0.45 uA, a second-stage device of half the width and a 0.2 uA second-stage load. The design notes keep the four attempts before it. crossing220 takes the added capacitance as a parameter, and the datasheet states the allowance from the model with the 3 sigma midpoint counted.
+     - rows edge_error_board (0.7 pF) and edge_error_board_stretch (1.0 pF) on the flat extracted core; model bench (capacitance_allowance_pf); supply_current_stretch
+   * - R18
+     - The tolerated injection share broke the supply row, and the split left out the nearest block
+     - serious
+     - The datasheet said one pulse holds up to a share of 0.1, while the supply current reached 4 uA from a share of about 3.6e-2. The split covered the comparators alone, though gw_bias lies nearest the clamp with nodes of 25 nA.
+     - The injection bench splits the share over the n-type junctions at a positive potential of every block by drawn area and prints the supply current. An n-well plate tied to VSS, tapped round its edge and across its middle, lies between the clamp and the row of gw_bias and gw_and. The datasheet gives the tolerated share as the lower of the one-pulse and 4 uA limits and says that no simulation bounds the real share.
+     - ``make injection`` at tt, slow_cold and fast_hot
+   * - R19
+     - Only one row saw the top-level wiring
+     - minor
+     - The rows of the whole circuit simulated extracted leaves wired by the top's schematic, and the flat extraction adds about 12 fF on PIN and moves the edge 33 to 52 ns later.
+     - The configuration of the whole circuit lists the core among its cells, so every whole-circuit bench simulates the flat extraction of the assembled core. The model bench keeps its list of leaves, and the hysteresis bench keeps the drawn comparator's extraction. signoff/core.toml keeps the core's DRC and LVS, which the whole circuit's configuration does not run for its kind, and its edge row.
+     - every row of signoff/gelid_window.toml in CI; .ci/run on a clean clone with an empty HOME took 21 min 18 s on 8 cores, with line220 the longest bench at each corner (13.6 min at tt, 13.8 min at slow_cold and 13.3 min at fast_hot, all runs sharing the cores)
+   * - R20
+     - The clamp's current path narrowed to 0.5 um, and its series resistor was longer than its netlist
+     - minor
+     - All current into the diode branch crossed a met2 overlap of 0.3 by 0.5 um, and the middle node carried the stack's current in a 0.5 um bar and 0.29 um stubs. The generated resistor kept about 1.9 um of bare poly at each end outside its body marker, so it drew about 157 ohm against 96 ohm simulated.
+     - The clamp's fingers alternate so that each middle column lies between an upper and a lower finger, and the stack's current crosses in the diffusion. The pin and vss strips are 0.6 um wide, and the pin plate overlaps the pad by 2.5 by 1.65 um. The resistor is generated shorter with its marker stretched to the contacts, so that drawn, extracted and netlisted lengths are all 6 um (96 ohm at tt).
+     - gw_clamp configuration (DRC, LVS, rows clamp_positive and clamp_negative at 400 uA)
+   * - R21
+     - Datasheet figures that no run printed
+     - minor
+     - The model bench printed the worse ground edge and the falling lag only, while the datasheet quoted each direction.
+     - The model bench prints each direction's lag, edge and lower comparator delay at 220 V, the edge with 0.5, 0.7 and 1.0 pF added, the midpoint it counts and the allowance.
+     - model bench
+   * - R22
+     - No maximum pin current
+     - minor
+     - The model's plot ran to 797 uA peak, a 230 V line 10% high gives 381 uA through 940 kOhm, and only 331 uA was run.
+     - The datasheet states 400 uA as the largest pin current. The clamp bench runs at +400 and -400 uA, linemax runs a 253 V line through 940 kOhm, and the model's plot stops at 400 uA.
+     - rows clamp_positive and clamp_negative; rows pin_high_max, pin_low_max and pin_to_vdd_max
+   * - R23
+     - No fault moved a figure of the model
+     - minor
+     - The divider fault was caught by reference_ratio, and the model bench met a slipped REF with an error from its own check rather than a moved figure.
+     - Own rows model_edge_error, model_noise_margin_110 and model_noise_margin_220 at every corner. The fault cross_width_slipped draws and netlists the cross-coupled devices 1.05 um wide instead of 1.15 um. In a patched copy the model bench completes and prints a noise margin of 2.79 at 110 V at tt, against 7.39 without the fault, with a lower hysteresis of 6.95 mV (``signoff sim`` of the model bench at tt). CI's fault run catches it on that row.
+     - fault cross_width_slipped on row model_noise_margin_110
+
+Runs for the drawn core's review
+--------------------------------
+
+Each run below went through ``signoff sim`` on the flat extraction of the assembled core, one corner a call.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Run
+     - Conditions
+     - Result
+   * - crossing220 with added capacitance
+     - 0.7 and 1.0 pF at PIN beyond the pad, slow_cold, ``--at cboard=0.7p,1.0p``
+     - With 0.7 pF the ground edge comes 2.30 and 2.35 us after the true crossing, within the 2.37 us of the row edge_error_board. With 1.0 pF it comes 2.59 and 2.61 us after it, so the stretch row is not met. The first comparator gave 2.46 and 2.55 us with 0.7 pF on the extracted blocks.
+   * - injection, supply limit
+     - one 220 V cycle with shares of 2e-2 and 3e-2, at tt, slow_cold and fast_hot
+     - The supply current grows by about 94 uA for each unit of share. It reaches 4 uA at a share of 2.81e-2 at tt, 2.87e-2 at slow_cold and 2.68e-2 at fast_hot, by straight interpolation between the two runs. VDD wells make 86% of the drawn junction area and draw their share from VDD.
+   * - injection, one-pulse limit
+     - shares of 0.178, 0.198, 0.22, 0.25, 0.27, 0.3, 0.45, 0.7 and 1.0, at tt, slow_cold and fast_hot
+     - One pulse in each half cycle up to 0.22 at all three corners, and OUT high at a window's edge from 0.25. The tolerated share is therefore the supply limit, 2.68e-2 at fast_hot.
+   * - injection with the collector
+     - the bracket points before and after the VSS-tied n-well between the clamp and the bias row, with the first comparator
+     - The same figures to the printed digits. The bench feeds a share of the line current to junctions at a positive potential, split by area with no term for distance, so it shows that the collector disturbs nothing but not how much it collects.
+   * - ``make startup``
      - EN rising 15, 12, 10 and 8 us before a falling crossing at 220 V and at 110 V, at slow_cold, on the reworked comparator
      - Every run gives one pulse and no false pulse. The ground edge lies 0.001, 0.003, 0.008 and 0.012 us after the edge with 50 us of lead at 220 V, and within 0.018 us of it at 110 V. With 8 us of lead the 110 V pulse starts 6.15 us after EN and is 3.04 us wide against 3.01 us settled.
    * - ``make powerup``

@@ -1,6 +1,6 @@
 # gelid-window
 
-gelid-window is a microwatt mains zero-crossing detector IP for a smart-home radio SoC on the sky130A process. The line reaches the pin PIN only through an external resistor, so the pin carries a current-limited copy of the line. A clamp holds PIN near +1.7 V and -0.7 V for most of the cycle, and the pin follows the line only in the few hundred millivolts around each crossing. Two comparators watch the pin, one tripping at ground and one at REF, about +200 mV taken from a divider on VDD. A three-input AND of their decisions and EN drives OUT, so OUT is a short pulse while PIN lies between ground and REF. Its ground-crossing edge lies within 2.5 us of the true line crossing, and the IP draws about 2.6 uA. A second output, POL, follows the ground comparator alone, so it is high while PIN lies above ground and both of its edges mark crossings. The two pins HYS[1:0] set the hysteresis of both comparators, from the specified 20 mV at code 01 through 30 mV to about 120 mV for noisy lines.
+gelid-window is a microwatt mains zero-crossing detector IP for a smart-home radio SoC on the sky130A process. The line reaches the pin PIN only through an external resistor, so the pin carries a current-limited copy of the line. A clamp holds PIN near +1.7 V and -0.7 V for most of the cycle, and the pin follows the line only in the few hundred millivolts around each crossing. Two comparators watch the pin, one tripping at ground and one at REF, about +200 mV taken from a divider on VDD. A three-input AND of their decisions and EN drives OUT, so OUT is a short pulse while PIN lies between ground and REF. Its ground-crossing edge lies within 2.5 us of the true line crossing, and the IP draws 2.55 to 2.79 uA over the corners. A second output, POL, follows the ground comparator alone, so it is high while PIN lies above ground and both of its edges mark crossings. The two pins HYS[1:0] set the hysteresis of both comparators, from the specified 20 mV at code 01 through 30 mV to about 120 mV for noisy lines.
 
 ```
  line --Rext--+------------ PIN ------+-------------------+------------------+
