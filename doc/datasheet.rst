@@ -456,7 +456,7 @@ Magic's extraction models no substrate injection, so no simulation of the extrac
 
 With VDD absent and the line live, the pad's diode to VDD carries the pin current into the supply. The powerup run ramps VDD from 0 to 1.62 V in 1 ms under a 220 V line and gives 141.5 uA average and 327.0 uA peak into VDD, with OUT below 88 mV (``make powerup``, flat extraction of the core, tt). The system must accept this current or use a pad whose positive ESD path returns to VSS. Within the operating range no pin current enters VDD.
 
-OUT and POL are valid for a crossing that comes at least 20 us after EN rises, at 220 V and at 110 V. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The enable bench raises EN 50, 20 and 5 us before a falling crossing and 0.5 us after it, and drops EN 0.5 us after it, at each line case. The row enable_started holds the pulse after 20 us of lead to a ground edge within 0.1 us of the edge after 50 us of lead, and at 110 V to the specification's width of 2 to 8 us, at every corner on the flat core. The 220 V pulse is held to no width, because the specification gives the width at 110 V alone and the 220 V pulse is 1.81 to 2.15 us wide. The row enable_pol_started holds POL's edge in the same runs. The run with EN falling inside the pulse leaves no whole pulse, so only the false-pulse rows judge it. The table gives the enable bench's figures (``signoff sim`` at each corner, flat core).
+OUT and POL are valid for a crossing that comes at least 20 us after EN rises, at 220 V and at 110 V. The mirror gates stay on the bias master while EN is low, so after EN rises only the cascode bias and REF settle. The enable bench raises EN 50, 20 and 5 us before a falling crossing and 0.5 us after it, and drops EN 0.5 us after it, at each line case. The row enable_started holds the pulse after 20 us of lead to a ground edge within 0.1 us of the edge after 50 us of lead, and at 110 V to the specification's width of 2 to 8 us, at every corner on the flat core. The 220 V pulse is held to no width, because the specification gives the width at 110 V alone and the 220 V pulse is 1.81 to 2.15 us wide. The row enable_pol_started holds POL's edge in the same runs. The run with EN falling inside the pulse leaves no whole pulse, so only the false-pulse rows judge it. The table gives the enable bench's figures (``signoff sim`` at each corner, flat core). The enable bench steps at up to 50 ns and has no edge windows, so its edges and their shifts are read only to about 50 ns, half the 0.1 us that enable_started allows.
 
 .. list-table::
    :header-rows: 1
